@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+"""Figures of the reference's benches, computed from the traces that each deck writes."""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+STUCK_NA = 10.0
+VREF1_RANGE = (1.12, 1.30)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such trace file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no header line starting with 'time'")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(missing)}")
+    columns = {name: [] for name in ["time", *names]}
+    index = {name: header.index(name) for name in columns}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value that is not finite")
+        for name, column in columns.items():
+            column.append(values[index[name]])
+    time = columns["time"]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def interpolate(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"t = {at:g} s lies outside the trace, {time[0]:g} to {time[-1]:g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    share = (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def window(time, values, start, stop):
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    inside = [(t, v) for t, v in zip(time, values) if start < t < stop]
+    return (
+        [start, *(t for t, _ in inside), stop],
+        [interpolate(time, values, start), *(v for _, v in inside), interpolate(time, values, stop)],
+    )
+
+
+def window_mean(time, values, start, stop):
+    times, samples = window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], samples, samples[1:]))
+    return area / (stop - start)
+
+
+def settle_time(time, values, final, tolerance=0.01):
+    """Last time the trace lies outside final +- tolerance * final."""
+    band = abs(final) * tolerance
+    outside = [t for t, v in zip(time, values) if abs(v - final) > band]
+    if not outside:
+        raise MeasureError("the trace never leaves the band, so it has no start to settle from")
+    if abs(values[-1] - final) > band:
+        raise MeasureError("the trace ends outside the band")
+    return outside[-1]
+
+
+def box_tc_ppm(temperatures, values):
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise MeasureError("a box coefficient needs two or more temperatures, each with one value")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise MeasureError("the temperatures do not span a range")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (mean * span) * 1e6
+
+
+def line_regulation_pct_per_v(vref_low, vref_high, vdd_low, vdd_high):
+    if vdd_high <= vdd_low:
+        raise MeasureError("the high supply must lie above the low one")
+    return abs(vref_high - vref_low) / ((vref_high + vref_low) / 2) / (vdd_high - vdd_low) * 100
+
+
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def sine_amplitude(time, values, frequency, start, cycles):
+    """Amplitude at frequency by a least-squares fit of offset, drift, sine and cosine over whole cycles."""
+    if cycles < 1 or cycles != int(cycles):
+        raise MeasureError("the fit needs a whole number of cycles")
+    stop = start + cycles / frequency
+    times, samples = window(time, values, start, stop)
+    if len(times) < 20 * cycles:
+        raise MeasureError(f"{len(times)} samples for {cycles} cycles is too few for a fit")
+    omega = 2 * math.pi * frequency
+    basis = [
+        [1.0, t - start, math.sin(omega * (t - start)), math.cos(omega * (t - start))] for t in times
+    ]
+    weights = [
+        ((times[min(i + 1, len(times) - 1)] - times[max(i - 1, 0)]) / 2) for i in range(len(times))
+    ]
+    normal = [[sum(w * b[i] * b[j] for w, b in zip(weights, basis)) for j in range(4)] for i in range(4)]
+    right = [sum(w * b[i] * v for w, b, v in zip(weights, basis, samples)) for i in range(4)]
+    _, _, sine, cosine = solve(normal, right)
+    return math.hypot(sine, cosine)
+
+
+def supply_current_na(columns, start, stop):
+    return -window_mean(columns["time"], columns["i(vsup)"], start, stop) * 1e9
+
+
+def check_running(idd_na):
+    if not idd_na >= STUCK_NA:
+        raise MeasureError(
+            f"stuck: the mean supply current over the last ms is {idd_na:.4g} nA, below {STUCK_NA:g} nA"
+        )
+
+
+def bench_vref(folder):
+    columns = read_wrdata(folder / "vref.txt", ["v(vref1)", "v(vref2)", "i(vsup)"])
+    stop = columns["time"][-1]
+    start = stop - 1e-3
+    idd_na = supply_current_na(columns, start, stop)
+    check_running(idd_na)
+    return {
+        "idd_na": idd_na,
+        "vref1_v": window_mean(columns["time"], columns["v(vref1)"], start, stop),
+        "vref2_v": window_mean(columns["time"], columns["v(vref2)"], start, stop),
+    }
+
+
+def bench_startup(folder):
+    columns = read_wrdata(folder / "startup.txt", ["v(vref1)", "i(vsup)"])
+    time, vref1 = columns["time"], columns["v(vref1)"]
+    stop = time[-1]
+    start = stop - 1e-3
+    check_running(supply_current_na(columns, start, stop))
+    final = window_mean(time, vref1, start, stop)
+    if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
+        raise MeasureError(f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V")
+    return {"settle_ms": settle_time(time, vref1, final) * 1e3, "vref1_final_v": final}
+
+
+def bench_line(folder, low_end, high_end, vdd_low, vdd_high):
+    columns = read_wrdata(folder / "line.txt", ["v(vref1)", "i(vsup)"])
+    time, vref1 = columns["time"], columns["v(vref1)"]
+    check_running(supply_current_na(columns, low_end - 1e-3, low_end))
+    check_running(supply_current_na(columns, high_end - 1e-3, high_end))
+    vref_low = window_mean(time, vref1, low_end - 1e-3, low_end)
+    vref_high = window_mean(time, vref1, high_end - 1e-3, high_end)
+    return {
+        "vref1_low_v": vref_low,
+        "vref1_high_v": vref_high,
+        "line_reg_pct_per_v": line_regulation_pct_per_v(vref_low, vref_high, vdd_low, vdd_high),
+    }
+
+
+def bench_psrr(folder, frequency, start, cycles):
+    columns = read_wrdata(folder / "psrr.txt", ["v(vdd)", "v(vref1)", "i(vsup)"])
+    time = columns["time"]
+    check_running(supply_current_na(columns, start, start + 1e-3))
+    supply = sine_amplitude(time, columns["v(vdd)"], frequency, start, cycles)
+    output = sine_amplitude(time, columns["v(vref1)"], frequency, start, cycles)
+    if supply <= 0:
+        raise MeasureError("no ripple on the supply")
+    if output <= 0:
+        raise MeasureError("no ripple on VREF1 to compare")
+    return {"psrr_1k_db": 20 * math.log10(supply / output)}
+
+
+def seconds(text):
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    benches = parser.add_subparsers(dest="bench", required=True)
+    benches.add_parser("vref")
+    benches.add_parser("startup")
+    line = benches.add_parser("line")
+    line.add_argument("--low-end", type=seconds, required=True)
+    line.add_argument("--high-end", type=seconds, required=True)
+    line.add_argument("--vdd-low", type=float, required=True)
+    line.add_argument("--vdd-high", type=float, required=True)
+    psrr = benches.add_parser("psrr")
+    psrr.add_argument("--frequency", type=float, default=1e3)
+    psrr.add_argument("--start", type=seconds, required=True)
+    psrr.add_argument("--cycles", type=int, default=4)
+    arguments = parser.parse_args(argv)
+
+    folder = pathlib.Path(arguments.folder)
+    try:
+        if arguments.bench == "vref":
+            figures = bench_vref(folder)
+        elif arguments.bench == "startup":
+            figures = bench_startup(folder)
+        elif arguments.bench == "line":
+            figures = bench_line(
+                folder, arguments.low_end, arguments.high_end, arguments.vdd_low, arguments.vdd_high
+            )
+        else:
+            figures = bench_psrr(folder, arguments.frequency, arguments.start, arguments.cycles)
+    except MeasureError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

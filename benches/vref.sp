@@ -1,0 +1,25 @@
+vref: VREF1, VREF2 and supply current after start-up
+.include ../circuits/bgr_top.spice
+.include loads.spice
+
+* supply, 10 ohm source
+VSUP sup 0 pwl(0 0 100u {vdd})
+RSUP sup vdd 10
+
+* default code 100, pins tied through 10 kohm
+RT2 vdd trim2 10k
+RT1 0 trim1 10k
+RT0 0 trim0 10k
+
+XDUT vdd 0 trim2 trim1 trim0 vref1 vref2 bgr_top
+XLOADS vref1 vref2 0 bgr_loads
+
+.control
+save v(vref1) v(vref2) i(vsup)
+tran 5u 10m
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata vref.txt v(vref1) v(vref2) i(vsup)
+.endc
+.end

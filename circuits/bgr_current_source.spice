@@ -1,0 +1,75 @@
+* bgr_current_source: self-biased nanoamp current source
+.subckt bgr_current_source VDD VSS PB NB SU
+
+* pb diode, branch a
+* self-cascode unit: 50 um2 top device sets the current, 10 um x 4 um lower device keeps it saturated
+XMA1 pbm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XMA2 PB PB pbm VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XNA1 nam NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
+XNA2 PB NB nam VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+
+* triode resistor, branch b
+* eight 0.5 um x 20 um devices in series against eleven in the bias diode, so the resistor is
+* 11/8 wider; the current moves by about 25% for one device more or less on either side
+XR1 r1 VGR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR2 r2 VGR r1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR3 r3 VGR r2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR4 r4 VGR r3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR5 r5 VGR r4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR6 r6 VGR r5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR7 r7 VGR r6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XR8 R VGR r7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+
+* degenerated pair side, branch b
+* eight units in a well tied to R, so VDD - R = n VT ln 8 with no body effect
+XB1A b1 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB1B NB PB b1 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB2A b2 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB2B NB PB b2 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB3A b3 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB3B NB PB b3 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB4A b4 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB4B NB PB b4 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB5A b5 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB5B NB PB b5 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB6A b6 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB6B NB PB b6 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB7A b7 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB7B NB PB b7 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XB8A b8 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XB8B NB PB b8 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XNB1 nbm NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
+XNB2 NB NB nbm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+
+* resistor gate diode, branch c
+XG1 g1 VGR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG2 g2 VGR g1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG3 g3 VGR g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG4 g4 VGR g3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG5 g5 VGR g4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG6 g6 VGR g5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG7 g7 VGR g6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG8 g8 VGR g7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG9 g9 VGR g8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG10 g10 VGR g9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XG11 VGR VGR g10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+XNC1 ncm NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
+XNC2 VGR NB ncm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+
+* start-up
+* SU follows VDD through the MIM capacitor at power-up and XS0 pushes current into NB.
+* Once NB is up, XS1 empties SU, and XS0 then sits at VGS = -NB with no current.
+* SU also drives the injectors in the core.
+XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* long, so the kick stays in the tens of nA and the tails do not drag the pair wells up
+XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
+XS1 SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
+
+* wire estimates
+CWPB PB VSS 50f
+CWNB NB VSS 50f
+CWGR VGR VSS 10f
+CWSU SU VSS 10f
+* R carries the n-well of the eight XB units, about 1500 um2 at 0.12 fF/um2
+CWR R VSS 190f
+.ends bgr_current_source
