@@ -8,11 +8,20 @@ import pathlib
 import sys
 
 STUCK_NA = 10.0
+RESOLUTION = 1e-7
 VREF1_RANGE = (1.12, 1.30)
 
 
 class MeasureError(Exception):
     pass
+
+
+class NeverSettled(MeasureError):
+    """A stuck start-up, whose settle time is at least the length of the run."""
+
+    def __init__(self, message, run_ms):
+        super().__init__(message)
+        self.run_ms = run_ms
 
 
 def read_wrdata(path, names):
@@ -81,14 +90,19 @@ def window_mean(time, values, start, stop):
 
 
 def settle_time(time, values, final, tolerance=0.01):
-    """Last time the trace lies outside final +- tolerance * final."""
+    """Time of the last entry into final +- tolerance * final."""
     band = abs(final) * tolerance
-    outside = [t for t, v in zip(time, values) if abs(v - final) > band]
+    outside = [i for i, v in enumerate(values) if abs(v - final) > band]
     if not outside:
         raise MeasureError("the trace never leaves the band, so it has no start to settle from")
-    if abs(values[-1] - final) > band:
+    last = outside[-1]
+    if last == len(values) - 1:
         raise MeasureError("the trace ends outside the band")
-    return outside[-1]
+
+    # the crossing lies between the last sample outside and the first one inside
+    edge = final + band if values[last] > final else final - band
+    share = (edge - values[last]) / (values[last + 1] - values[last])
+    return time[last] + share * (time[last + 1] - time[last])
 
 
 def box_tc_ppm(temperatures, values):
@@ -124,6 +138,8 @@ def solve(matrix, vector):
 
 def sine_amplitude(time, values, frequency, start, cycles):
     """Amplitude at frequency by a least-squares fit of offset, drift, sine and cosine over whole cycles."""
+    if not frequency > 0:
+        raise MeasureError("the fit needs a frequency above zero")
     if cycles < 1 or cycles != int(cycles):
         raise MeasureError("the fit needs a whole number of cycles")
     stop = start + cycles / frequency
@@ -147,11 +163,9 @@ def supply_current_na(columns, start, stop):
     return -window_mean(columns["time"], columns["i(vsup)"], start, stop) * 1e9
 
 
-def check_running(idd_na):
+def check_running(idd_na, where="the last ms"):
     if not idd_na >= STUCK_NA:
-        raise MeasureError(
-            f"stuck: the mean supply current over the last ms is {idd_na:.4g} nA, below {STUCK_NA:g} nA"
-        )
+        raise MeasureError(f"stuck: the mean supply current over {where} is {idd_na:.4g} nA, below {STUCK_NA:g} nA")
 
 
 def bench_vref(folder):
@@ -172,18 +186,23 @@ def bench_startup(folder):
     time, vref1 = columns["time"], columns["v(vref1)"]
     stop = time[-1]
     start = stop - 1e-3
-    check_running(supply_current_na(columns, start, stop))
+    try:
+        check_running(supply_current_na(columns, start, stop))
+    except MeasureError as error:
+        raise NeverSettled(str(error), stop * 1e3) from None
     final = window_mean(time, vref1, start, stop)
     if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
-        raise MeasureError(f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V")
+        raise NeverSettled(
+            f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V", stop * 1e3
+        )
     return {"settle_ms": settle_time(time, vref1, final) * 1e3, "vref1_final_v": final}
 
 
 def bench_line(folder, low_end, high_end, vdd_low, vdd_high):
     columns = read_wrdata(folder / "line.txt", ["v(vref1)", "i(vsup)"])
     time, vref1 = columns["time"], columns["v(vref1)"]
-    check_running(supply_current_na(columns, low_end - 1e-3, low_end))
-    check_running(supply_current_na(columns, high_end - 1e-3, high_end))
+    check_running(supply_current_na(columns, low_end - 1e-3, low_end), f"the ms before {low_end:g} s")
+    check_running(supply_current_na(columns, high_end - 1e-3, high_end), f"the ms before {high_end:g} s")
     vref_low = window_mean(time, vref1, low_end - 1e-3, low_end)
     vref_high = window_mean(time, vref1, high_end - 1e-3, high_end)
     return {
@@ -196,13 +215,15 @@ def bench_line(folder, low_end, high_end, vdd_low, vdd_high):
 def bench_psrr(folder, frequency, start, cycles):
     columns = read_wrdata(folder / "psrr.txt", ["v(vdd)", "v(vref1)", "i(vsup)"])
     time = columns["time"]
-    check_running(supply_current_na(columns, start, start + 1e-3))
+    check_running(supply_current_na(columns, start, start + 1e-3), f"the ms after {start:g} s")
     supply = sine_amplitude(time, columns["v(vdd)"], frequency, start, cycles)
     output = sine_amplitude(time, columns["v(vref1)"], frequency, start, cycles)
-    if supply <= 0:
-        raise MeasureError("no ripple on the supply")
-    if output <= 0:
-        raise MeasureError("no ripple on VREF1 to compare")
+
+    # a fit of a flat trace returns rounding noise, so each ripple must stand above the trace resolution
+    for name, amplitude in (("VDD", supply), ("VREF1", output)):
+        level = abs(window_mean(time, columns[f"v({name.lower()})"], start, start + cycles / frequency))
+        if not amplitude > RESOLUTION * max(level, 1.0):
+            raise MeasureError(f"the {name} ripple of {amplitude:.3g} V lies below the resolution of the trace")
     return {"psrr_1k_db": 20 * math.log10(supply / output)}
 
 
@@ -242,6 +263,10 @@ def main(argv=None):
             )
         else:
             figures = bench_psrr(folder, arguments.frequency, arguments.start, arguments.cycles)
+    except NeverSettled as error:
+        # the run length is a lower bound of the settle time, and it fails the row as it should
+        print(f"{arguments.bench}: {error}; settle_ms is the length of the run", file=sys.stderr)
+        figures = {"settle_ms": error.run_ms}
     except MeasureError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

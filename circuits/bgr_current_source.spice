@@ -21,7 +21,8 @@ XR7 r7 VGR r6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 p
 XR8 R VGR r7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 
 * degenerated pair side, branch b
-* eight units in a well tied to R, so VDD - R = n VT ln 8 with no body effect
+* eight units in a well tied to R, so VDD - R = n VT ln 8 with no body effect.
+* The step is taken on PMOS because n VT of this kit's 5 V NMOS hardly moves with temperature.
 XB1A b1 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
 XB1B NB PB b1 R sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 XB2A b2 PB R R sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
@@ -59,10 +60,11 @@ XNC2 VGR NB ncm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=4
 * start-up
 * SU follows VDD through the MIM capacitor at power-up and XS0 pushes current into NB.
 * Once NB is up, XS1 empties SU, and XS0 then sits at VGS = -NB with no current.
-* SU also drives the injectors in the core.
+* SU also drives the injectors in the core, which hold its pairs low during the kick.
+* 1 pF keeps SU up for about 1.5 ms at ss and 0 C, which the loop needs to regenerate
 XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* long, so the kick stays in the tens of nA and the tails do not drag the pair wells up
-XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
+XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+* one unit, because a stronger discharge ends the kick before the loop holds itself
 XS1 SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
 
 * wire estimates

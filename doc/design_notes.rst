@@ -1,0 +1,198 @@
+Design notes
+============
+
+The reference adds four PTAT steps to the emitter-base voltage of a pnp_05v5, VREF1 = VEB + 4 VPTAT.
+Each step is the gate-voltage difference of a PMOS pair in weak inversion, and every pair sits in its
+own n-well tied to its common source. The self-biased current source sets the unit current I0, about
+2 nA, and every tail is a self-cascoded copy of its unit source. No resistor is used.
+
+Every figure below comes from the schematic with the estimated wire and well loads, simulated with
+``signoff sim signoff/bgr.toml BENCH --samples 0`` (and the 50-sample mismatch run of ``vref``) on
+the sources of this commit, unless a line says otherwise. Nothing here comes from an extracted
+layout, because the core is not drawn yet.
+
+Operating point
+---------------
+
+Taken from the ``vref`` bench after start-up, averaged over the last ms of the run, at the default code
+100.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt_3v6_27c
+     - ss_2v8_0c
+     - ff_4v5_70c
+   * - I0 of the VEB branch
+     - 2.11 nA
+     - 1.74 nA
+     - 2.67 nA
+   * - V1 = VEB
+     - 0.518 V
+     - 0.582 V
+     - 0.413 V
+   * - V2 - V1 = VPTAT
+     - 193.4 mV
+     - 176.3 mV
+     - 221.2 mV
+   * - Ib of the duplicator
+     - 295 pA
+     - 239 pA
+     - 379 pA
+   * - VREF1
+     - 1.2615 V
+     - 1.2607 V
+     - 1.2622 V
+   * - Source of the top pair (S4)
+     - 1.950 V
+     - 2.054 V
+     - 1.805 V
+   * - VREF2
+     - 0.594 V
+     - 0.533 V
+     - 0.681 V
+   * - Supply current
+     - 25.5 nA
+     - 21.0 nA
+     - 32.3 nA
+
+The later duplicator steps are about 5% smaller than VPTAT (184.4, 183.5 and 182.6 mV at tt). Their
+50 um2 fingers and the higher drain voltage of their sinks make the difference, which is constant
+over temperature and is taken up by the trim. The top tail keeps 0.75 V of headroom at ss_2v8_0c.
+
+Current budget
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Units of I0
+     - Current at tt_3v6_27c
+   * - Current source
+     - 3
+     - 6.3 nA
+   * - VEB branch
+     - 1
+     - 2.1 nA
+   * - PTAT generator
+     - 3 (the second pair has two)
+     - 6.3 nA
+   * - Voltage duplicator
+     - 4
+     - 8.4 nA
+   * - Buffer
+     - 1
+     - 2.1 nA
+   * - Whole reference
+     - 12
+     - 25.5 nA (measured)
+
+Trim
+----
+
+The first pair's ratio mirror has five diode units against one sink unit, and the code adds trim
+fingers of 0.325 units each to the diode side (1, 2 and 4 for TRIM0 to TRIM2). K of the first pair
+then runs from 5.0 to 7.3 and K of the whole generator, with the second pair's ratio of 8, from 40 to
+58. The code spans ln K by 0.38, which is about +-4.8% of VPTAT around code 100. A step moves VREF1's
+drift over 0 to 70 C by 1.7 to 1.9 mV, about 20 ppm/C, and the first step is 1.4 times the last in
+ln K. The
+``trim`` bench picks code 100 at tt_3v6_27c, with VREF1 = 1.2615 V and 8.4 ppm/C. Its drift at the
+code is -0.74 mV with TRIM2 set, +2.87 mV with TRIM1 added and +0.97 mV with TRIM0 added. The spread
+of the untrimmed slope over the corners and the crossings has not been run yet, so the range is not
+yet shown to be enough.
+
+Mismatch
+--------
+
+The 50-sample mismatch run of ``vref`` at tt_3v6_27c gives sigma/mean = 0.84% for VREF1 before trim,
+with samples from 1.237 to 1.282 V, all at the default code. The kit's mismatch model varies only the
+threshold, by 12 mV um for the PMOS and 8.2 mV um for the NMOS.
+
+Leakage
+-------
+
+With gmin = 1e-15 S, VREF1 at ff_4v5_70c moves by 2 uV against a run with 1e-16 S, and by 0.92 mV with
+the default 1e-12 S. The junction leakage of the kit's models is part of every run.
+
+Start-up and settling
+---------------------
+
+The ``startup`` bench gives, counted from the start of the ramp to the last entry of VREF1 into 1% of
+its final value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp
+     - 1 ms ramp
+   * - tt_3v6_27c
+     - 1.51 ms
+     - 3.15 ms
+   * - ss_2v8_0c
+     - 2.93 ms
+     - 4.80 ms
+   * - ff_4v5_70c
+     - 1.39 ms
+     - 2.40 ms
+
+The 1 ms ramp at ss_2v8_0c leaves 0.2 ms of margin against the 5 ms limit. The slowest node is V2,
+which carries the eight weak fingers of the first duplicator stage (1600 um2, about 3.5 pF) and is
+pulled down only by the second pair's sink (1.16 nA at ss_2v8_0c). The outputs V3, V4 and VREF1
+(0.6 to 0.8 pF each) are pulled down only by Ib, so any overshoot of V2 costs Ib-limited time on
+every later node.
+
+Line regulation and PSRR
+------------------------
+
+Line regulation from 2.8 to 4.5 V at 27 C is 0.066 to 0.070 %/V over the three corners (``line``).
+PSRR at 1 kHz is 15.0 to 16.3 dB (``psrr``), far below the 40 dB of the stretch row. The ripple
+reaches the high-impedance nodes through the tails' drain and well capacitances, and nothing in the
+first cut works against it.
+
+Design failures
+---------------
+
+**Current source with an NMOS step.** The first current source took its PTAT step across an NMOS pair
+with a degenerated side. That step stayed at 65 to 67 mV from 0 to 70 C, so the current fell by 42%
+over the range and VREF1 at zero slope would sit above 1.30 V. The kit's 5 V NMOS has n VT nearly
+constant with temperature in weak inversion. The step is now taken across a PMOS pair whose
+degenerated side has its own well at the source, and it is PTAT (99 to 122 mV).
+
+**Triode resistor as wide as its bias diode.** With the triode PMOS and its gate diode of the same
+size, the loop has no solution above the leakage state and settled at 0.3 to 0.4 nA. The resistor
+chain is now 8 devices against 11 in the diode, so the resistor is 1.375 times wider. The current
+moves by about 25% for one device more or less in either chain.
+
+**Duplicator stuck high for 20 ms.** The first whole run gave VREF1 = 2.99 V after 10 ms and settled
+only after 20 ms. The start-up kick drove the tails to tens of nA, the rising pair wells pulled the
+pair outputs up through their gate-to-well capacitance, and only Ib (0.27 nA) could pull them back.
+SU now also drives three injectors in the core, which lift the ratio-mirror gates and the Ib mirror
+gate while the kick lasts, so VM, V2, V3, V4 and VREF1 are held low and rise from below afterwards.
+This adds the port SU to bgr_core.
+
+**Slow settling of V2.** With a second pair of one weak finger and a ratio mirror of 8, only 0.22 nA
+pulled V2 down and the 1 ms ramp at ss_2v8_0c took 6.1 ms. The second pair now has four weak fingers
+against a mirror of 2, which keeps its ratio of 8, and its tail is doubled. That brought the case to
+4.8 ms together with the stronger kick (XS0 of L = 1 um instead of 20 um).
+
+**Start-up that ends too early.** Runs with a stronger SU discharge (XS1 of L = 10 um or 5 um) or a
+smaller start-up capacitor (0.3 or 0.5 pF) left the loop below 1 nA at 20 ms at ss_2v8_0c and tt_3v6_27c.
+The loop only regenerates slowly from a small current, because its gain in weak inversion is about
+the width ratio of 1.375, so the kick has to last until the current is near its final value. The
+capacitor stays at 1 pF and XS1 at one unit.
+
+**Doubled duplicator tails.** Doubling every duplicator tail made the 1 ms ramp at ss_2v8_0c slower
+(10.5 ms), not faster. The current source then takes longer to pull down the heavier PB line, V1 comes
+up late, and the pairs overshoot harder when they start. The tails stay at one unit.
+
+**Sinks of another geometry.** Sinks of 5 um x 10 um under a 10 um x 20 um Ib diode moved VREF1 by
+-36 mV at ff_4v5_70c, because the corner's threshold shift has terms in 1/L and 1/W. The sinks keep
+the diode's geometry.
+
+**Generator ratio after the settling changes.** Doubling the second pair's tail raised its step, and
+the trim search then ended at code 000 at every corner with the reference still rising with
+temperature. The first pair's diode side went from six to five units, which brought the search back
+to code 100 at tt_3v6_27c.

@@ -1,0 +1,472 @@
+import contextlib
+import io
+import math
+import os
+import pathlib
+import shlex
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from unittest import mock
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+MeasureError = measure.MeasureError
+
+
+def write_trace(path, columns):
+    """Write columns in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in rows]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sample(stop, step):
+    return [k * step for k in range(round(stop / step) + 1)]
+
+
+def piecewise(knots, times):
+    """Linear interpolation through (time, value) knots."""
+    values = []
+    for t in times:
+        for (t0, v0), (t1, v1) in zip(knots, knots[1:]):
+            if t0 <= t <= t1:
+                values.append(v0 + (t - t0) / (t1 - t0) * (v1 - v0))
+                break
+    return values
+
+
+def write_vref(folder, current=lambda t: -(20e-9 + 1e-6 * t)):
+    times = sample(10e-3, 10e-6)
+    write_trace(folder / "vref.txt", {
+        "time": times,
+        "v(vref1)": [1.2 + t for t in times],
+        "v(vref2)": [0.6 - 2 * t for t in times],
+        "i(vsup)": [current(t) for t in times],
+    })
+
+
+def write_startup(folder, final=1.25, current=-25e-9, tau=1e-3):
+    times = sample(20e-3, 5e-6)
+    write_trace(folder / "startup.txt", {
+        "time": times,
+        "v(vref1)": [final * (1 - math.exp(-t / tau)) for t in times],
+        "i(vsup)": [current] * len(times),
+    })
+
+
+def write_line(folder, current_low=-25e-9, current_high=-25e-9):
+    times = sample(20e-3, 10e-6)
+
+    # start-up and the overshoot after the step lie outside both windows
+    knots = [(0.0, 0.0), (2e-3, 1.2), (10e-3, 1.2), (10.5e-3, 1.25), (12e-3, 1.2034), (20e-3, 1.2034)]
+    write_trace(folder / "line.txt", {
+        "time": times,
+        "v(vref1)": piecewise(knots, times),
+        "i(vsup)": [current_low if t < 10e-3 else current_high for t in times],
+    })
+
+
+def write_psrr(folder, supply_ripple=50e-3, output_ripple=0.5e-3, current=-25e-9):
+    times = sample(16e-3, 2e-6)
+    omega = 2 * math.pi * 1e3
+    write_trace(folder / "psrr.txt", {
+        "time": times,
+        "v(vdd)": [3.6 + (supply_ripple * math.sin(omega * (t - 10e-3)) if t > 10e-3 else 0) for t in times],
+        "v(vref1)": [1.28 + 0.3 * t + output_ripple * math.sin(omega * t + 1.0) for t in times],
+        "i(vsup)": [current] * len(times),
+    })
+
+
+class TraceFolder(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = pathlib.Path(self.scratch.name)
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+
+class ReadWrdataTest(TraceFolder):
+    def test_reads_ngspice_layout_by_column_name(self):
+        columns = measure.read_wrdata(CASES / "measure_ngspice_startup_tail.txt", ["i(vsup)", "v(vref1)"])
+        self.assertEqual(columns["time"], [1.99852085e-02, 1.99902085e-02, 1.99952085e-02, 2.0e-02])
+        self.assertEqual(columns["v(vref1)"], [1.28166308] * 4)
+        self.assertEqual(columns["i(vsup)"][1], -2.48260832e-08)
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no such trace file"):
+            measure.read_wrdata(self.folder / "vref.txt", ["v(vref1)"])
+
+    def test_missing_column_fails(self):
+        path = self.write("vref.txt", " time v(vref1)\n 0 1.2\n 1 1.2\n")
+        with self.assertRaisesRegex(MeasureError, r"no column for i\(vsup\)"):
+            measure.read_wrdata(path, ["v(vref1)", "i(vsup)"])
+
+    def test_header_not_starting_with_time_fails(self):
+        for header in ["v(vref1) time", "index v(vref1)", "0.0 1.2", ""]:
+            with self.subTest(header=header):
+                path = self.write("vref.txt", f"{header}\n 0 1.2\n 1 1.2\n")
+                with self.assertRaisesRegex(MeasureError, "header"):
+                    measure.read_wrdata(path, ["v(vref1)"])
+
+    def test_non_number_fails(self):
+        path = self.write("vref.txt", " time v(vref1)\n 0 1.2\n 1 1.2x\n")
+        with self.assertRaisesRegex(MeasureError, ":3:"):
+            measure.read_wrdata(path, ["v(vref1)"])
+
+    def test_value_not_finite_fails(self):
+        path = self.write("vref.txt", " time v(vref1)\n 0 1.2\n 1 nan\n")
+        with self.assertRaisesRegex(MeasureError, "not finite"):
+            measure.read_wrdata(path, ["v(vref1)"])
+
+    def test_short_row_fails(self):
+        path = self.write("vref.txt", " time v(vref1) i(vsup)\n 0 1.2 -2e-8\n 1 1.2\n")
+        with self.assertRaisesRegex(MeasureError, "2 fields, 3 expected"):
+            measure.read_wrdata(path, ["v(vref1)"])
+
+    def test_time_not_increasing_fails(self):
+        for times in [(0, 1, 1), (0, 2, 1)]:
+            with self.subTest(times=times):
+                rows = "".join(f" {t} 1.2\n" for t in times)
+                path = self.write("vref.txt", " time v(vref1)\n" + rows)
+                with self.assertRaisesRegex(MeasureError, "time does not increase"):
+                    measure.read_wrdata(path, ["v(vref1)"])
+
+    def test_single_sample_fails(self):
+        path = self.write("vref.txt", " time v(vref1)\n 0 1.2\n")
+        with self.assertRaisesRegex(MeasureError, "fewer than two"):
+            measure.read_wrdata(path, ["v(vref1)"])
+
+
+class WindowMeanTest(unittest.TestCase):
+    def test_mean_of_ramp_is_value_at_window_centre(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
+        values = [1 + 2 * t for t in times]
+        self.assertAlmostEqual(measure.window_mean(times, values, 2.5, 7.25), 1 + 2 * 4.875, places=12)
+
+    def test_mean_weights_samples_by_time(self):
+        times = [0.0, 1.0, 2.0, 10.0]
+        values = [0.0, 0.0, 1.0, 1.0]
+        self.assertAlmostEqual(measure.window_mean(times, values, 0.0, 10.0), 0.85, places=12)
+
+    def test_window_outside_trace_fails(self):
+        times, values = [0.0, 1.0, 2.0], [1.0, 1.0, 1.0]
+        for start, stop in [(-0.5, 1.0), (1.0, 2.5)]:
+            with self.subTest(start=start, stop=stop):
+                with self.assertRaisesRegex(MeasureError, "outside the trace"):
+                    measure.window_mean(times, values, start, stop)
+
+    def test_empty_window_fails(self):
+        times, values = [0.0, 1.0, 2.0], [1.0, 1.0, 1.0]
+        for start, stop in [(1.0, 1.0), (1.5, 0.5)]:
+            with self.subTest(start=start, stop=stop):
+                with self.assertRaisesRegex(MeasureError, "empty window"):
+                    measure.window_mean(times, values, start, stop)
+
+
+class SettleTimeTest(unittest.TestCase):
+    step = 10e-6
+    tau = 1e-3
+
+    def test_decay_from_above(self):
+        times = sample(10e-3, self.step)
+        values = [1.2 * (1 + 0.5 * math.exp(-t / self.tau)) for t in times]
+        expected = self.tau * math.log(0.5 / 0.01)
+        self.assertAlmostEqual(measure.settle_time(times, values, 1.2), expected, delta=self.step / 10)
+
+    def test_rise_from_below(self):
+        times = sample(10e-3, self.step)
+        values = [1.2 * (1 - 0.8 * math.exp(-t / self.tau)) for t in times]
+        expected = self.tau * math.log(0.8 / 0.01)
+        self.assertAlmostEqual(measure.settle_time(times, values, 1.2), expected, delta=self.step / 10)
+
+    def test_last_exit_on_high_side(self):
+        times = [k * 1e-3 for k in range(9)]
+        values = [0.0, 1.005, 0.97, 1.0, 1.02, 1.0, 1.004, 0.996, 1.0]
+        # leaves at 1.02 (4 ms), back at 1.0 (5 ms): the edge 1.01 lies half-way
+        self.assertAlmostEqual(measure.settle_time(times, values, 1.0), 4.5e-3, delta=1e-12)
+
+    def test_last_exit_on_low_side(self):
+        times = [k * 1e-3 for k in range(9)]
+        values = [0.0, 1.005, 1.02, 1.0, 0.97, 1.0, 1.004, 0.996, 1.0]
+        # leaves at 0.97 (4 ms), back at 1.0 (5 ms): the edge 0.99 lies two thirds of the way
+        self.assertAlmostEqual(measure.settle_time(times, values, 1.0), 4e-3 + 2e-3 / 3, delta=1e-12)
+
+    def test_trace_that_never_leaves_band_fails(self):
+        with self.assertRaisesRegex(MeasureError, "never leaves"):
+            measure.settle_time([0.0, 1.0, 2.0], [1.0, 1.005, 1.0], 1.0)
+
+    def test_trace_ending_outside_band_fails(self):
+        with self.assertRaisesRegex(MeasureError, "ends outside"):
+            measure.settle_time([0.0, 1.0, 2.0], [0.0, 1.0, 1.02], 1.0)
+
+
+class BoxTcTest(unittest.TestCase):
+    def test_known_coefficient(self):
+        ppm = measure.box_tc_ppm([0.0, 27.0, 70.0], [1.2, 1.203, 1.2015])
+        self.assertAlmostEqual(ppm, 35.6697, places=3)
+
+    def test_maximum_first_or_last_gives_same_coefficient(self):
+        for values in [[1.21, 1.20, 1.205], [1.205, 1.20, 1.21], [1.20, 1.21, 1.205], [1.205, 1.21, 1.20]]:
+            with self.subTest(values=values):
+                self.assertAlmostEqual(measure.box_tc_ppm([0.0, 35.0, 70.0], values), 118.5536, places=3)
+
+    def test_unsorted_temperatures_span_full_range(self):
+        self.assertAlmostEqual(measure.box_tc_ppm([70.0, 0.0, 35.0], [1.21, 1.20, 1.205]), 118.5536, places=3)
+
+    def test_single_temperature_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.box_tc_ppm([27.0], [1.2])
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(MeasureError):
+            measure.box_tc_ppm([0.0, 70.0], [1.2, 1.21, 1.22])
+
+    def test_no_temperature_span_fails(self):
+        with self.assertRaisesRegex(MeasureError, "span"):
+            measure.box_tc_ppm([27.0, 27.0], [1.2, 1.21])
+
+
+class LineRegulationTest(unittest.TestCase):
+    def test_known_step(self):
+        self.assertAlmostEqual(measure.line_regulation_pct_per_v(1.2, 1.2017, 2.8, 4.5), 0.083274, places=6)
+
+    def test_falling_output_gives_same_positive_figure(self):
+        self.assertAlmostEqual(measure.line_regulation_pct_per_v(1.2017, 1.2, 2.8, 4.5), 0.083274, places=6)
+
+    def test_supply_not_rising_fails(self):
+        for vdd_low, vdd_high in [(4.5, 2.8), (2.8, 2.8)]:
+            with self.subTest(vdd_low=vdd_low, vdd_high=vdd_high):
+                with self.assertRaises(MeasureError):
+                    measure.line_regulation_pct_per_v(1.2, 1.2017, vdd_low, vdd_high)
+
+
+class SineAmplitudeTest(unittest.TestCase):
+    frequency = 1e3
+
+    def trace(self, step, amplitude=1e-3):
+        times = sample(16e-3, step)
+        omega = 2 * math.pi * self.frequency
+        values = [1.28 + 2.0 * t + amplitude * math.sin(omega * t + 0.7) for t in times]
+        return times, values
+
+    def test_amplitude_with_offset_and_drift(self):
+        times, values = self.trace(2e-6)
+        amplitude = measure.sine_amplitude(times, values, self.frequency, 12e-3, 4)
+        self.assertAlmostEqual(amplitude, 1e-3, delta=1e-9)
+
+    def test_fraction_of_cycle_fails(self):
+        times, values = self.trace(2e-6)
+        for cycles in [0.5, 1.5, 0]:
+            with self.subTest(cycles=cycles):
+                with self.assertRaisesRegex(MeasureError, "whole number"):
+                    measure.sine_amplitude(times, values, self.frequency, 12e-3, cycles)
+
+    def test_too_few_samples_fails(self):
+        times, values = self.trace(100e-6)
+        with self.assertRaisesRegex(MeasureError, "too few"):
+            measure.sine_amplitude(times, values, self.frequency, 12e-3, 4)
+
+    def test_fit_past_trace_end_fails(self):
+        times, values = self.trace(2e-6)
+        with self.assertRaisesRegex(MeasureError, "outside the trace"):
+            measure.sine_amplitude(times, values, self.frequency, 13e-3, 4)
+
+
+class CheckRunningTest(unittest.TestCase):
+    def test_current_at_limit_passes(self):
+        measure.check_running(10.0)
+
+    def test_current_below_limit_is_stuck(self):
+        with self.assertRaisesRegex(MeasureError, "stuck"):
+            measure.check_running(9.99)
+
+    def test_current_not_a_number_is_stuck(self):
+        with self.assertRaisesRegex(MeasureError, "stuck"):
+            measure.check_running(float("nan"))
+
+
+class BenchVrefTest(TraceFolder):
+    def test_figures_are_means_over_last_ms(self):
+        write_vref(self.folder)
+        figures = measure.bench_vref(self.folder)
+        self.assertAlmostEqual(figures["idd_na"], 29.5, places=6)
+        self.assertAlmostEqual(figures["vref1_v"], 1.2095, places=9)
+        self.assertAlmostEqual(figures["vref2_v"], 0.581, places=9)
+
+    def test_low_supply_current_is_stuck(self):
+        write_vref(self.folder, lambda t: -9e-9)
+        with self.assertRaisesRegex(MeasureError, "stuck"):
+            measure.bench_vref(self.folder)
+
+    def test_current_of_wrong_sign_is_stuck(self):
+        write_vref(self.folder, lambda t: 25e-9)
+        with self.assertRaisesRegex(MeasureError, "stuck"):
+            measure.bench_vref(self.folder)
+
+
+class BenchStartupTest(TraceFolder):
+    def test_settle_time_and_final_value(self):
+        write_startup(self.folder, 1.25)
+        figures = measure.bench_startup(self.folder)
+        self.assertAlmostEqual(figures["settle_ms"], math.log(100), delta=0.005)
+        self.assertAlmostEqual(figures["vref1_final_v"], 1.25, places=6)
+
+    def test_final_vref1_outside_range_is_stuck(self):
+        for final in [1.10, 1.32]:
+            with self.subTest(final=final):
+                write_startup(self.folder, final)
+                with self.assertRaisesRegex(MeasureError, "stuck: VREF1 ends"):
+                    measure.bench_startup(self.folder)
+
+    def test_low_supply_current_is_stuck(self):
+        write_startup(self.folder, 1.25, current=-2e-9)
+        with self.assertRaisesRegex(MeasureError, "stuck"):
+            measure.bench_startup(self.folder)
+
+
+class BenchLineTest(TraceFolder):
+    def test_known_line_step(self):
+        write_line(self.folder)
+        figures = measure.bench_line(self.folder, 10e-3, 20e-3, 2.8, 4.5)
+        self.assertAlmostEqual(figures["vref1_low_v"], 1.2, places=9)
+        self.assertAlmostEqual(figures["vref1_high_v"], 1.2034, places=9)
+        self.assertAlmostEqual(figures["line_reg_pct_per_v"], 0.166431, places=6)
+
+    def test_low_supply_current_at_either_supply_is_stuck(self):
+        for currents in [(-5e-9, -25e-9), (-25e-9, -5e-9)]:
+            with self.subTest(currents=currents):
+                write_line(self.folder, *currents)
+                with self.assertRaisesRegex(MeasureError, "stuck"):
+                    measure.bench_line(self.folder, 10e-3, 20e-3, 2.8, 4.5)
+
+    def test_window_past_trace_end_fails(self):
+        write_line(self.folder)
+        with self.assertRaisesRegex(MeasureError, "outside the trace"):
+            measure.bench_line(self.folder, 10e-3, 21e-3, 2.8, 4.5)
+
+
+class BenchPsrrTest(TraceFolder):
+    def test_known_ripple_ratio(self):
+        write_psrr(self.folder)
+        figures = measure.bench_psrr(self.folder, 1e3, 12e-3, 4)
+        self.assertAlmostEqual(figures["psrr_1k_db"], 40.0, delta=1e-3)
+
+    def test_low_supply_current_is_stuck(self):
+        write_psrr(self.folder, current=-1e-9)
+        with self.assertRaisesRegex(MeasureError, "stuck"):
+            measure.bench_psrr(self.folder, 1e3, 12e-3, 4)
+
+    def test_flat_supply_fails(self):
+        write_psrr(self.folder, supply_ripple=0.0)
+        with self.assertRaisesRegex(MeasureError, "VDD ripple .* below the resolution"):
+            measure.bench_psrr(self.folder, 1e3, 12e-3, 4)
+
+    def test_flat_vref1_fails(self):
+        write_psrr(self.folder, output_ripple=0.0)
+        with self.assertRaisesRegex(MeasureError, "VREF1 ripple .* below the resolution"):
+            measure.bench_psrr(self.folder, 1e3, 12e-3, 4)
+
+
+class MainTest(TraceFolder):
+    def run_main(self, argv):
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            code = measure.main(argv)
+        return code, stdout.getvalue().splitlines(), stderr.getvalue().splitlines()
+
+    def test_prints_figures_and_exits_zero(self):
+        write_vref(self.folder)
+        code, lines, _ = self.run_main(["--folder", str(self.folder), "vref"])
+        self.assertEqual(code, 0)
+        self.assertEqual(lines, ["idd_na = 29.5", "vref1_v = 1.2095", "vref2_v = 0.581"])
+
+    def test_folder_comes_from_signoff_dir(self):
+        write_vref(self.folder)
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(self.folder)}):
+            code, lines, _ = self.run_main(["vref"])
+        self.assertEqual(code, 0)
+        self.assertEqual(len(lines), 3)
+
+    def test_line_times_take_unit_prefixes(self):
+        write_line(self.folder)
+        argv = ["--folder", str(self.folder), "line", "--low-end", "10m", "--high-end", "20m"]
+        code, lines, _ = self.run_main(argv + ["--vdd-low", "2.8", "--vdd-high", "4.5"])
+        self.assertEqual(code, 0)
+        self.assertIn("line_reg_pct_per_v = 0.1664309", lines)
+
+    def test_measure_error_exits_one_naming_bench(self):
+        code, lines, errors = self.run_main(["--folder", str(self.folder), "startup"])
+        self.assertEqual(code, 1)
+        self.assertEqual(lines, [])
+        self.assertEqual(len(errors), 1)
+        self.assertRegex(errors[0], r"^startup: .*no such trace file")
+
+    def test_stuck_startup_prints_run_length(self):
+        write_startup(self.folder, 1.25, current=-2e-9)
+        code, lines, errors = self.run_main(["--folder", str(self.folder), "startup"])
+        self.assertEqual(code, 0)
+        self.assertEqual(lines, ["settle_ms = 20"])
+        self.assertRegex(errors[0], r"^startup: stuck: .*length of the run")
+
+    def test_fraction_of_cycle_exits_one(self):
+        write_psrr(self.folder)
+        code, _, errors = self.run_main(["--folder", str(self.folder), "psrr", "--start", "12m", "--cycles", "0"])
+        self.assertEqual(code, 1)
+        self.assertRegex(errors[0], "^psrr: ")
+
+    def test_missing_required_argument_exits_nonzero(self):
+        with contextlib.redirect_stderr(io.StringIO()):
+            with self.assertRaises(SystemExit) as raised:
+                measure.main(["--folder", str(self.folder), "psrr"])
+        self.assertNotEqual(raised.exception.code, 0)
+
+
+class SignoffPostTest(TraceFolder):
+    writers = {
+        "vref": write_vref,
+        "startup": write_startup,
+        "line": write_line,
+        "psrr": write_psrr,
+    }
+
+    def test_post_commands_print_every_judged_figure(self):
+        config = tomllib.loads((ROOT / "signoff" / "bgr.toml").read_text())
+        limits = tomllib.loads((ROOT / config["include"]).read_text())
+        benches = [bench for bench in config["bench"] if "benches/measure.py" in bench.get("post", "")]
+        self.assertEqual(sorted(bench["name"] for bench in benches), sorted(self.writers))
+
+        for bench in benches:
+            with self.subTest(bench=bench["name"]):
+                self.writers[bench["name"]](self.folder)
+                command = shlex.split(bench["post"])
+                command[0] = sys.executable
+                environment = dict(os.environ, SIGNOFF_DIR=str(self.folder), PYTHONDONTWRITEBYTECODE="1")
+                result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                printed = {line.split(" = ")[0] for line in result.stdout.splitlines()}
+                judged = {
+                    spec["figure"].split(".", 1)[1]
+                    for spec in limits["spec"]
+                    if spec["figure"].startswith(bench["name"] + ".")
+                }
+                self.assertLessEqual(judged, printed)
+
+
+if __name__ == "__main__":
+    unittest.main()

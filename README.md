@@ -1,0 +1,86 @@
+# docnanoref
+
+docnanoref is an always-on, resistor-less nanoamp bandgap reference in SKY130 (sky130A) that runs
+directly from a Li-ion cell. It gives VREF1 of about 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C,
+and a buffered, level-shifted test copy VREF2. VREF1 is the emitter-base voltage of a pnp_05v5 plus four
+PTAT steps, each the gate-voltage difference of a PMOS pair in weak inversion, so the design needs no
+resistor. Every device on the battery is a g5v0d10v5 transistor, and each pair sits in its own n-well
+tied to its common source.
+
+The design is described in `doc/design_notes.rst`, the review of its plan in `doc/design_review.rst`.
+
+## Ports
+
+The top cell is `.subckt bgr_top VDD VSS TRIM2 TRIM1 TRIM0 VREF1 VREF2` in `circuits/bgr_top.spice`.
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VDD | supply | 2.8 to 4.5 V | Li-ion cell, always on |
+| VSS | ground | 0 V | |
+| TRIM2, TRIM1, TRIM0 | input | 0 or VDD, static | trim code, TRIM2 is the MSB, default code 100; a larger code gives a larger PTAT step |
+| VREF1 | output | about 1.26 V | high impedance, for the gate of an error amplifier |
+| VREF2 | output | about 0.6 V | source-follower copy of VREF1 for test, loaded with 2 pF |
+
+The trim pins drive gates only and must not float.
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| bgr_current_source | `circuits/bgr_current_source.spice` | self-biased loop with a triode PMOS resistor, self-cascoded mirrors and capacitor-coupled start-up; bias lines PB and NB for the unit current I0 of about 2 nA, start-up line SU |
+| bgr_veb_branch | `circuits/bgr_veb_branch.spice` | cascoded copy of I0 into a pnp_05v5, gives V1 |
+| bgr_ptat_generator | `circuits/bgr_ptat_generator.spice` | two series PMOS pairs, V2 - V1 = VPTAT, 3-bit trim on the first ratio mirror |
+| bgr_duplicator | `circuits/bgr_duplicator.spice` | four stacked PMOS pairs on long NMOS mirrors, VREF1 = V1 + 4 VPTAT |
+| bgr_core | `circuits/bgr_core.spice` | the PTAT generator and the duplicator, to be drawn as one cell |
+| bgr_buffer | `circuits/bgr_buffer.spice` | NMOS source follower for VREF2 |
+
+The PTAT generator and the duplicator are regular finger arrays, typed out by
+`circuits/type_core.py`; edit the script, not its output. The other circuit files are written by hand.
+
+## Sign-off
+
+The project needs `signoff` (the project's sign-off command, 1.6c here), ngspice 45 and the sky130A kit
+under `$PDK_ROOT`. `signoff run` judges each configuration in `signoff/`: `bgr.toml` (kind models, the
+whole reference and every row of the specification) and `bgr_core.toml` (kind analog, the core cell with
+its drawn layout). The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
+
+The test command is
+
+    make check
+
+which checks that the typed-out netlists are current, runs the unit tests of the measurement scripts,
+runs `signoff run` on both configurations and prints `signoff/pending`. CI runs it through `.ci/run`.
+While designing, one bench at one corner is run with
+`signoff sim signoff/bgr.toml BENCH --corner tt_3v6_27c`.
+
+## Results
+
+From `make check` on 2026-12-24 (signoff 1.6c), all on the schematic with estimated wire and well
+loads; the core is not drawn yet. Rows are held at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c; the value
+given is the worst of the three.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| VREF1 at 27 C after trim | 1.12 to 1.30 V | 1.2605 to 1.2624 V | met |
+| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 8.4 ppm/C | met |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 8.4 ppm/C | met |
+| Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
+| Supply current at 3.6 V, 27 C, tt | at most 80 nA | 25.5 nA | met |
+| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 4.80 ms (ss_2v8_0c, 1 ms) | met |
+| VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.84% | met |
+| VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2615 V | met |
+| VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2607 to 1.2622 V | met |
+| Model against transistors | at most 3 mV | no model yet | pending |
+| PSRR at 1 kHz, stretch | at least 40 dB | 14.5 dB | unmet |
+| VREF1 with the core extracted | 1.12 to 1.30 V | core not drawn; 1.2615 V on the schematic at tt | pending |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a block, `bgr_top.spice`, the script that types out the core's finger arrays |
+| `benches/` | ngspice decks, the trim command bench and the measurement script |
+| `signoff/` | the configurations, the locked limits and `pending` |
+| `tests/` | tests of the scripts, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
+| `doc/` | design notes and the design review |
