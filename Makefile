@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/bgr.toml signoff/bgr_core.toml
 
-.PHONY: check netlists test signoff pending
+.PHONY: check netlists test signoff pending crossings brownout
 
 check: netlists test signoff pending
 
@@ -21,3 +21,10 @@ pending:
 
 circuits/bgr_ptat_generator.spice circuits/bgr_duplicator.spice: circuits/type_core.py
 	$(PYTHON) circuits/type_core.py
+
+# outside CI: the crossings of the specification's ranges, and recovery after brown-out
+crossings:
+	@for bench in vref startup trim; do $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0; done
+
+brownout:
+	$(SIGNOFF) sim benches/crossings.toml brownout --samples 0

@@ -198,6 +198,29 @@ def bench_startup(folder):
     return {"settle_ms": settle_time(time, vref1, final) * 1e3, "vref1_final_v": final}
 
 
+def bench_brownout(folder, back):
+    columns = read_wrdata(folder / "brownout.txt", ["v(vref1)", "i(vsup)"])
+    time, vref1 = columns["time"], columns["v(vref1)"]
+    stop = time[-1]
+    if not time[0] < back < stop - 1e-3:
+        raise MeasureError(f"the supply returns at {back:g} s, outside the trace or in its last ms")
+    try:
+        check_running(supply_current_na(columns, stop - 1e-3, stop))
+    except MeasureError as error:
+        raise NeverSettled(str(error), (stop - back) * 1e3) from None
+    final = window_mean(time, vref1, stop - 1e-3, stop)
+    if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
+        raise NeverSettled(
+            f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V", (stop - back) * 1e3
+        )
+    after = [(t, v) for t, v in zip(time, vref1) if t >= back]
+    band = abs(final) * 0.01
+    if all(abs(v - final) <= band for _, v in after):
+        return {"recover_ms": 0.0, "vref1_final_v": final}
+    settled = settle_time([t for t, _ in after], [v for _, v in after], final)
+    return {"recover_ms": (settled - back) * 1e3, "vref1_final_v": final}
+
+
 def bench_line(folder, low_end, high_end, vdd_low, vdd_high):
     columns = read_wrdata(folder / "line.txt", ["v(vref1)", "i(vsup)"])
     time, vref1 = columns["time"], columns["v(vref1)"]
@@ -240,6 +263,8 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("vref")
     benches.add_parser("startup")
+    brownout = benches.add_parser("brownout")
+    brownout.add_argument("--back", type=seconds, required=True)
     line = benches.add_parser("line")
     line.add_argument("--low-end", type=seconds, required=True)
     line.add_argument("--high-end", type=seconds, required=True)
@@ -257,6 +282,8 @@ def main(argv=None):
             figures = bench_vref(folder)
         elif arguments.bench == "startup":
             figures = bench_startup(folder)
+        elif arguments.bench == "brownout":
+            figures = bench_brownout(folder, arguments.back)
         elif arguments.bench == "line":
             figures = bench_line(
                 folder, arguments.low_end, arguments.high_end, arguments.vdd_low, arguments.vdd_high
@@ -265,8 +292,9 @@ def main(argv=None):
             figures = bench_psrr(folder, arguments.frequency, arguments.start, arguments.cycles)
     except NeverSettled as error:
         # the run length is a lower bound of the settle time, and it fails the row as it should
-        print(f"{arguments.bench}: {error}; settle_ms is the length of the run", file=sys.stderr)
-        figures = {"settle_ms": error.run_ms}
+        figure = "recover_ms" if arguments.bench == "brownout" else "settle_ms"
+        print(f"{arguments.bench}: {error}; {figure} is the length of the run", file=sys.stderr)
+        figures = {figure: error.run_ms}
     except MeasureError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

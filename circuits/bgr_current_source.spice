@@ -1,5 +1,5 @@
 * bgr_current_source: self-biased nanoamp current source
-.subckt bgr_current_source VDD VSS PB NB SU
+.subckt bgr_current_source VDD VSS PB NB SU V1
 
 * pb diode, branch a
 * self-cascode unit: 50 um2 top device sets the current, 10 um x 4 um lower device keeps it saturated
@@ -59,13 +59,13 @@ XNC2 VGR NB ncm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=4
 
 * start-up
 * SU follows VDD through the MIM capacitor at power-up and XS0 pushes current into NB.
-* Once NB is up, XS1 empties SU, and XS0 then sits at VGS = -NB with no current.
 * SU also drives the injectors in the core, which hold its pairs low during the kick.
-* 1 pF keeps SU up for about 1.5 ms at ss and 0 C, which the loop needs to regenerate
 XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-* one unit, because a stronger discharge ends the kick before the loop holds itself
-XS1 SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
+* XS1 empties SU only once V1 is up, that is once the PMOS side carries current and the core has
+* its input. Gated by the kicked NB it ended the kick before the loop held itself.
+* Afterwards XS0 sits at VGS = -NB and XS1 at VDS = 0, so neither carries current.
+XS1 SU V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 
 * wire estimates
 CWPB PB VSS 50f

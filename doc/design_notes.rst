@@ -77,7 +77,7 @@ Current budget
      - 1
      - 2.1 nA
    * - PTAT generator
-     - 3 (the second pair has two)
+     - 3 (the second pair has two, for the settling of V2)
      - 6.3 nA
    * - Voltage duplicator
      - 4
@@ -95,13 +95,17 @@ Trim
 The first pair's ratio mirror has five diode units against one sink unit, and the code adds trim
 fingers of 0.325 units each to the diode side (1, 2 and 4 for TRIM0 to TRIM2). K of the first pair
 then runs from 5.0 to 7.3 and K of the whole generator, with the second pair's ratio of 8, from 40 to
-58. The code spans ln K by 0.38, which is about +-4.8% of VPTAT around code 100. A step moves VREF1's
-drift over 0 to 70 C by 1.7 to 1.9 mV, about 20 ppm/C, and the first step is 1.4 times the last in
-ln K. The
+58. The code spans ln K by 0.38, which is +3.7% and -5.9% of VPTAT around code 100, because code 100
+lies above the middle of the count. A step moves VREF1's drift over 0 to 70 C by 1.7 to 1.9 mV,
+about 20 ppm/C, and the first step is 1.4 times the last in ln K. VREF1 at 27 C runs from 1.217 V
+(code 000) to 1.288 V (code 111) at tt_3v6_27c, and reaches 1.2905 V at code 111 at ff_4v5_70c. The
 ``trim`` bench picks code 100 at tt_3v6_27c, with VREF1 = 1.2615 V and 8.4 ppm/C. Its drift at the
 code is -0.74 mV with TRIM2 set, +2.87 mV with TRIM1 added and +0.97 mV with TRIM0 added. The spread
-of the untrimmed slope over the corners and the crossings has not been run yet, so the range is not
-yet shown to be enough.
+of the slope at code 100 over the corners and the crossings is small: the search keeps TRIM2 at every
+one of them, and its drift with TRIM2 alone lies between -2.52 mV (ss_2v8_0c_low_rc) and -0.53 mV
+(ss_4v5_0c) over 0 to 70 C, less than two steps. The range of four steps either side therefore covers
+the corners and the crossings with two steps to spare. The spread that mismatch adds to the slope
+has not been run.
 
 Mismatch
 --------
@@ -119,6 +123,12 @@ the default 1e-12 S. The junction leakage of the kit's models is part of every r
 Start-up and settling
 ---------------------
 
+The start-up capacitor couples SU up with the supply, and XS0 pushes current into NB until the loop
+holds itself. SU also drives three injectors in the core, which lift the mirror gates NA, NBD and NG,
+so the sinks hold VM, V2, V3, V4 and VREF1 low while the kick lasts. XS1 empties SU once V1 is up,
+which means the PMOS side carries current and the core has its input, and the pair outputs then rise
+from below. Once SU is at 0 V, XS0 and the injectors sit at negative VGS and XS1 at zero VDS.
+
 The ``startup`` bench gives, counted from the start of the ramp to the last entry of VREF1 into 1% of
 its final value:
 
@@ -129,28 +139,82 @@ its final value:
      - 10 us ramp
      - 1 ms ramp
    * - tt_3v6_27c
-     - 1.51 ms
-     - 3.15 ms
+     - 1.67 ms
+     - 2.15 ms
    * - ss_2v8_0c
-     - 2.93 ms
-     - 4.80 ms
+     - 1.88 ms
+     - 2.60 ms
    * - ff_4v5_70c
-     - 1.39 ms
-     - 2.40 ms
+     - 1.50 ms
+     - 1.80 ms
 
-The 1 ms ramp at ss_2v8_0c leaves 0.2 ms of margin against the 5 ms limit. The slowest node is V2,
-which carries the eight weak fingers of the first duplicator stage (1600 um2, about 3.5 pF) and is
-pulled down only by the second pair's sink (1.16 nA at ss_2v8_0c). The outputs V3, V4 and VREF1
-(0.6 to 0.8 pF each) are pulled down only by Ib, so any overshoot of V2 costs Ib-limited time on
-every later node.
+The code hardly matters: at code 000 and code 111 the worst case is 2.63 ms (ss_2v8_0c, 1 ms ramp,
+code 111), although Ib is 12% lower at the top code. After the kick V1 stands about 45 mV high and
+then comes down over some 3 ms with the current source, and VREF1 follows it from below.
+
+The slowest node of the core is V2, which carries the eight weak fingers of the first duplicator stage (1600 um2,
+about 3.5 pF) and is pulled down only by the second pair's sink (1.16 nA at ss_2v8_0c). The outputs
+V3, V4 and VREF1 (0.6 to 0.8 pF each) are pulled down only by Ib, so any overshoot of V2 costs
+Ib-limited time on every later node.
+
+Crossings and brown-out
+-----------------------
+
+``make crossings`` runs the ``vref``, ``startup`` and ``trim`` benches of ``benches/crossings.toml``
+at three crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
+2.8 V (ff_2v8_70c), and ss transistors with low-resistance, low-capacitance passives at 2.8 V and 0 C
+(ss_2v8_0c_low_rc). The startup bench runs there at codes 000, 100 and 111 (2.63 ms at most), and
+every row held. The table gives code 100:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF1, code 100
+     - Settle, 10 us / 1 ms
+     - Trim code
+     - VREF1 trimmed
+     - TC trimmed
+   * - ss_4v5_0c
+     - 1.2620 V
+     - 1.88 / 2.60 ms
+     - 100
+     - 1.2619 V
+     - 5.9 ppm/C
+   * - ff_2v8_70c
+     - 1.2605 V
+     - 1.50 / 1.80 ms
+     - 100
+     - 1.2609 V
+     - 8.9 ppm/C
+   * - ss_2v8_0c_low_rc
+     - 1.2539 V
+     - 1.88 / 2.55 ms
+     - 101
+     - 1.2623 V
+     - 7.8 ppm/C
+
+The low-capacitance passives lower VREF1 at code 100 by 7 mV against ss_2v8_0c, and the trim then
+picks code 101. The cause has not been traced yet.
+
+``make brownout`` dips the supply for 1 ms to 0, 0.5, 1.0 and 1.5 V, with 10 us edges, after the
+reference has settled, at the three corners and the three crossings. VREF1 is back within 1% of its
+final value 1.41 to 3.09 ms after the supply returns in all 24 cases, and the reference never stays
+off. The slowest case is a dip to 1.0 V at ss_2v8_0c_low_rc. Which of the dips refire SU and which
+recover through the loop alone has not been traced.
 
 Line regulation and PSRR
 ------------------------
 
 Line regulation from 2.8 to 4.5 V at 27 C is 0.066 to 0.070 %/V over the three corners (``line``).
-PSRR at 1 kHz is 15.0 to 16.3 dB (``psrr``), far below the 40 dB of the stretch row. The ripple
-reaches the high-impedance nodes through the tails' drain and well capacitances, and nothing in the
-first cut works against it.
+PSRR at 1 kHz is 14.5 to 16.0 dB (``psrr``), far below the 40 dB of the stretch row. With 50 mV of
+ripple at tt_3v6_27c, the ripple grows along the chain: 0.66 mV on V1, 2.4 mV on V2, then about 2 mV
+more on each duplicator stage, to 8.3 mV on VREF1. PB follows VDD with 0.9 mV too much and NB moves
+by 1 mV, so the tails and Ib each move by about 2%, and at 1 kHz the Ib mirror gate (about 150 Mohm
+and 1.2 pF) no longer follows the tails, so every stage's current ratio moves. The ripple on PB and NB
+comes from the current source's loop, whose gain near the operating point is close to one. MIM
+capacitors of 1 pF from PB to VDD, 0.5 pF from VGR to VDD and 1 pF from NB to VSS raised PSRR only from
+15.6 to 17.6 dB in a scratch run at tt_3v6_27c and were not adopted.
 
 Design failures
 ---------------
@@ -176,7 +240,8 @@ This adds the port SU to bgr_core.
 **Slow settling of V2.** With a second pair of one weak finger and a ratio mirror of 8, only 0.22 nA
 pulled V2 down and the 1 ms ramp at ss_2v8_0c took 6.1 ms. The second pair now has four weak fingers
 against a mirror of 2, which keeps its ratio of 8, and its tail is doubled. That brought the case to
-4.8 ms together with the stronger kick (XS0 of L = 1 um instead of 20 um).
+4.8 ms together with the stronger kick (XS0 of L = 1 um instead of 20 um), before the change of XS1
+described below.
 
 **Start-up that ends too early.** Runs with a stronger SU discharge (XS1 of L = 10 um or 5 um) or a
 smaller start-up capacitor (0.3 or 0.5 pF) left the loop below 1 nA at 20 ms at ss_2v8_0c and tt_3v6_27c.
@@ -187,6 +252,12 @@ capacitor stays at 1 pF and XS1 at one unit.
 **Doubled duplicator tails.** Doubling every duplicator tail made the 1 ms ramp at ss_2v8_0c slower
 (10.5 ms), not faster. The current source then takes longer to pull down the heavier PB line, V1 comes
 up late, and the pairs overshoot harder when they start. The tails stay at one unit.
+
+**Kick ended by the node it kicks.** XS1 first emptied SU with its gate on NB, the node that XS0 kicks.
+The kick then limited itself, so the loop had to regenerate slowly from a small current, and the
+core's injectors let go before V1 was up. The 1 ms ramp took 4.8 ms at ss_2v8_0c and 8.3 ms at
+ss_2v8_0c_low_rc, where the smaller start-up capacitor shortens the kick. XS1 now has its gate on V1
+(10 um x 4 um), so SU stays up until the PMOS side runs, and both cases take 2.6 ms.
 
 **Sinks of another geometry.** Sinks of 5 um x 10 um under a 10 um x 20 um Ib diode moved VREF1 by
 -36 mV at ff_4v5_70c, because the corner's threshold shift has terms in 1/L and 1/W. The sinks keep

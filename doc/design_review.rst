@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. Each finding below was shown with a failing case and changed the plan as
-stated. No limit of the specification was eased. The last column names the row or run that covers
-the finding and whether it has been run on the circuit yet.
+requirements and the plan (R1 to R10). The start-up line into the core, which changed the plan during
+the first cut, was reviewed the same way, with the change described in writing (R11 to R13). Each
+finding below was shown with a failing case and changed the plan or the circuit as stated. No limit
+of the specification was eased. The last column names the row or run that covers the finding and
+whether it has been run on the circuit yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,8 @@ the finding and whether it has been run on the circuit yet.
      - Figures are printed only when the mean supply current over the last ms is at least 10 nA, the
        startup bench also needs a final VREF1 of 1.12 to 1.30 V, and the trim bench checks the current
        at every temperature.
-     - startup at every corner (run), the planted start-up fault (listed, run in CI), the tests of
-       the measurement script.
+     - startup at every corner (run), the planted start-up fault (run in CI, caught by the startup
+       row), the tests of the measurement script.
    * - R3
      - Settling was budgeted with 0.2 pF on VREF1 and Ib of 100 pA, leaving out the weak-side fingers
        (0.25 to 0.36 pF), the error-amplifier gate and the 1 to 1.5 pF on V2, which gives 6 ms on VREF1
@@ -40,7 +42,8 @@ the finding and whether it has been run on the circuit yet.
      - serious
      - Weak sides of eight fingers give Ib = I0 / (1 + K/8), above 200 pA at ss_2v8_0c. The nodes are
        budgeted at ss_2v8_0c on the 1 ms ramp, and tails are doubled where the sum is too large.
-     - startup at ss_2v8_0c on both ramps (run, unmet on the 1 ms ramp).
+     - startup at ss_2v8_0c on both ramps (run: 2.60 ms on the 1 ms ramp) and at the crossing with
+       low-capacitance passives (run: 2.55 ms), with the node budget in the design notes.
    * - R4
      - The model took its parameters at each corner's own supply and then added kline (VDD - 3.6 V),
        counting the supply effect twice: 3.8 mV at ss and 4.3 mV at ff against a 3 mV limit.
@@ -61,14 +64,15 @@ the finding and whether it has been run on the circuit yet.
      - minor
      - The range covers the corner spread of the slope with a step to spare, and the steps are kept
        close in ln K.
-     - tc_trimmed and tc_trimmed_stretch at every corner, the tests of the trim script.
+     - tc_trimmed and tc_trimmed_stretch at every corner and crossing (run: 5.9 to 8.9 ppm/C), the
+       tests of the trim script.
    * - R7
      - The default gmin of 1e-12 S puts about 19 pA into VREF1 through the weak-side junctions, a tenth
        of Ib.
      - minor
      - gmin=1e-15 in the configuration's spice options, with the leakage that remains in the design
        notes.
-     - vref at ff_4v5_70c (run).
+     - vref at ff_4v5_70c (run: VREF1 moves by 2 uV between gmin of 1e-15 and 1e-16 S).
    * - R8
      - The ratio mirror and the trim fingers of the PTAT generator, which enter VREF1 four times, had
        50 um2, leaving sigma/mean at 1.1 to 1.35%.
@@ -87,4 +91,30 @@ the finding and whether it has been run on the circuit yet.
      - minor
      - Recovery after dips to 0, 0.5, 1.0 and 1.5 V is run outside CI as a make target and recorded in
        the design notes.
-     - brown-out target (not built yet).
+     - ``make brownout`` (run: VREF1 back within 1% 1.41 to 3.09 ms after the supply returns, at
+       the three corners and three crossings).
+   * - R11
+     - With the start-up discharge gated by NB, the 1 ms ramp at ss_2v8_0c settled in 4.8 ms at code 100
+       with 4% margin, and the higher codes lower Ib by 12%, which scales the Ib-limited part of the
+       settling to about 5.3 ms at code 111.
+     - serious
+     - The start-up discharge is now gated by V1 (design notes, start-up and settling), which brings
+       the case to 2.6 ms. The startup bench takes the code as a parameter, and a row of the
+       configuration holds codes 000 and 111 to the same limit on both ramps.
+     - startup_trim_codes at every corner (run: 2.63 ms at most) and the startup row of
+       ``make crossings`` at codes 000, 100 and 111 (run).
+   * - R12
+     - The NBD injector let go of V2 before XS0 stopped kicking at every corner (SU of 1.32, 1.48 and
+       1.08 V against 1.23, 1.41 and 0.97 V at tt, ss and ff), so V2 was left to its sink while the
+       tails were still raised.
+     - minor
+     - The NBD injector is 4 um x 1 um, which moves its release below that of XS0.
+     - startup at every corner (run), traces in the design notes.
+   * - R13
+     - The plan's budget and range no longer matched the circuit: the PTAT generator draws 6 nA
+       against 4 nA, and the trim spans +3.7% and -5.9% of VPTAT around code 100, not +-6%.
+     - minor
+     - The design notes state the generator's current and the range as built, and the corner and
+       crossing runs show that code 100 sits one step or less from the chosen code.
+     - supply_current (run: 25.5 nA against 80 nA), trim at every corner and crossing (run: codes 100
+       and 101).

@@ -64,6 +64,20 @@ def write_startup(folder, final=1.25, current=-25e-9, tau=1e-3):
     })
 
 
+def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3):
+    """Settled until the dip, down by dip volts at 8 ms, back from 9.01 ms with time constant tau."""
+    times = sample(20e-3, 5e-6)
+    values = []
+    for t in times:
+        if t < 8e-3:
+            values.append(final)
+        elif t < 9.01e-3:
+            values.append(final - dip)
+        else:
+            values.append(final - dip * math.exp(-(t - 9.01e-3) / tau))
+    write_trace(folder / "brownout.txt", {"time": times, "v(vref1)": values, "i(vsup)": [current] * len(times)})
+
+
 def write_line(folder, current_low=-25e-9, current_high=-25e-9):
     times = sample(20e-3, 10e-6)
 
@@ -340,6 +354,39 @@ class BenchStartupTest(TraceFolder):
             measure.bench_startup(self.folder)
 
 
+class BenchBrownoutTest(TraceFolder):
+    def test_known_recovery(self):
+        write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
+        figures = measure.bench_brownout(self.folder, 9.01e-3)
+        # back within 1% when 0.3 exp(-t / tau) falls to 12.5 mV
+        self.assertAlmostEqual(figures["recover_ms"], 0.5 * math.log(0.3 / 0.0125), delta=0.005)
+
+    def test_recovery_counts_from_the_return(self):
+        write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
+        early = measure.bench_brownout(self.folder, 9.01e-3)["recover_ms"]
+        late = measure.bench_brownout(self.folder, 10.01e-3)["recover_ms"]
+        self.assertAlmostEqual(early - late, 1.0, delta=1e-6)
+
+    def test_shallow_dip_needs_no_recovery(self):
+        write_brownout(self.folder, 1.25, dip=0.005)
+        self.assertEqual(measure.bench_brownout(self.folder, 9.01e-3)["recover_ms"], 0.0)
+
+    def test_stuck_after_dip_never_settles(self):
+        for kwargs in ({"current": -2e-9}, {"final": 1.05}):
+            with self.subTest(**kwargs):
+                write_brownout(self.folder, **kwargs)
+                with self.assertRaises(measure.NeverSettled) as raised:
+                    measure.bench_brownout(self.folder, 9.01e-3)
+                self.assertAlmostEqual(raised.exception.run_ms, 10.99, delta=1e-6)
+
+    def test_return_outside_trace_fails(self):
+        write_brownout(self.folder)
+        for back in (-1e-3, 19.5e-3, 25e-3):
+            with self.subTest(back=back):
+                with self.assertRaisesRegex(MeasureError, "returns at"):
+                    measure.bench_brownout(self.folder, back)
+
+
 class BenchLineTest(TraceFolder):
     def test_known_line_step(self):
         write_line(self.folder)
@@ -423,6 +470,13 @@ class MainTest(TraceFolder):
         self.assertEqual(code, 0)
         self.assertEqual(lines, ["settle_ms = 20"])
         self.assertRegex(errors[0], r"^startup: stuck: .*length of the run")
+
+    def test_stuck_brownout_prints_run_length(self):
+        write_brownout(self.folder, current=-2e-9)
+        code, lines, errors = self.run_main(["--folder", str(self.folder), "brownout", "--back", "9.01m"])
+        self.assertEqual(code, 0)
+        self.assertEqual(lines, ["recover_ms = 10.99"])
+        self.assertRegex(errors[0], r"^brownout: stuck: .*recover_ms is the length of the run")
 
     def test_fraction_of_cycle_exits_one(self):
         write_psrr(self.folder)
