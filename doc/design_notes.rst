@@ -207,7 +207,7 @@ Line regulation and PSRR
 ------------------------
 
 Line regulation from 2.8 to 4.5 V at 27 C is 0.066 to 0.070 %/V over the three corners (``line``).
-PSRR at 1 kHz is 14.5 to 16.0 dB (``psrr``), far below the 40 dB of the stretch row. With 50 mV of
+PSRR at 1 kHz is 15.4 to 16.5 dB (``psrr``), far below the 40 dB of the stretch row. With 50 mV of
 ripple at tt_3v6_27c, the ripple grows along the chain: 0.66 mV on V1, 2.4 mV on V2, then about 2 mV
 more on each duplicator stage, to 8.3 mV on VREF1. PB follows VDD with 0.9 mV too much and NB moves
 by 1 mV, so the tails and Ib each move by about 2%, and at 1 kHz the Ib mirror gate (about 150 Mohm

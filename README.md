@@ -58,21 +58,23 @@ While designing, one bench at one corner is run with
 
 From `make check` on 2026-12-24 (signoff 1.6c), all on the schematic with estimated wire and well
 loads; the core is not drawn yet. Rows are held at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c; the value
-given is the worst of the three.
+given is the worst of the three. `make crossings` and `make brownout` (outside CI) held their rows at
+three crossings of the ranges, as the design notes record.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | VREF1 at 27 C after trim | 1.12 to 1.30 V | 1.2605 to 1.2624 V | met |
-| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 8.4 ppm/C | met |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 8.4 ppm/C | met |
+| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 8.3 ppm/C | met |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 8.3 ppm/C | met |
 | Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
 | Supply current at 3.6 V, 27 C, tt | at most 80 nA | 25.5 nA | met |
-| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 4.80 ms (ss_2v8_0c, 1 ms) | met |
+| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.61 ms (ss_2v8_0c, 1 ms) | met |
+| The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.63 ms (ss_2v8_0c, 1 ms, 111) | met |
 | VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.84% | met |
 | VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2615 V | met |
 | VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2607 to 1.2622 V | met |
 | Model against transistors | at most 3 mV | no model yet | pending |
-| PSRR at 1 kHz, stretch | at least 40 dB | 14.5 dB | unmet |
+| PSRR at 1 kHz, stretch | at least 40 dB | 15.4 dB | unmet |
 | VREF1 with the core extracted | 1.12 to 1.30 V | core not drawn; 1.2615 V on the schematic at tt | pending |
 
 ## Files
