@@ -1,9 +1,10 @@
-brownout: VREF1 recovery after a supply dip to {dip}
+brownout: VREF1 recovery after a supply dip to {dip} with a return edge of {edge}
 .include ../circuits/bgr_top.spice
 .include loads.spice
 
-* up at 100 us, dip with 10 us edges from 8 ms to 9 ms, back at 9.01 ms, 10 ohm source
-VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} 9m {dip} 9.01m {vdd})
+* up at 100 us, down in 10 us at 8 ms, back from 9 ms over {edge}, 10 ohm source
+.param edge=10u
+VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} 9m {dip} {9m + edge} {vdd})
 RSUP sup vdd 10
 
 * default code 100, pins tied through 10 kohm

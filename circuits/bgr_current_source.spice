@@ -1,5 +1,5 @@
 * bgr_current_source: self-biased nanoamp current source
-.subckt bgr_current_source VDD VSS PB NB SU V1
+.subckt bgr_current_source VDD VSS PB NB SU
 
 * pb diode, branch a
 * self-cascode unit: 50 um2 top device sets the current, 10 um x 4 um lower device keeps it saturated
@@ -62,16 +62,22 @@ XNC2 VGR NB ncm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=4
 * SU also drives the injectors in the core, which hold its pairs low during the kick.
 XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-* XS1 empties SU only once V1 is up, that is once the PMOS side carries current and the core has
-* its input. Gated by the kicked NB it ended the kick before the loop held itself.
+* XS1 empties SU with half the loop's own current, copied from the PMOS side through SD, so the
+* kick ends at the same share of the operating current at every corner. Gated by the kicked NB it
+* ended the kick before the loop held itself, and gated by V1 it ended early on slow supply returns.
 * Afterwards XS0 sits at VGS = -NB and XS1 at VDS = 0, so neither carries current.
-XS1 SU V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XSP1 sp1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XSP2 spm PB sp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XSP3 SD PB spm VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XSD SD SD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+XS1 SU SD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 
 * wire estimates
 CWPB PB VSS 50f
 CWNB NB VSS 50f
 CWGR VGR VSS 10f
 CWSU SU VSS 10f
+CWSD SD VSS 5f
 * R carries the n-well of the eight XB units, about 1500 um2 at 0.12 fF/um2
 CWR R VSS 190f
 .ends bgr_current_source

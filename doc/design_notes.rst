@@ -53,9 +53,9 @@ Taken from the ``vref`` bench after start-up, averaged over the last ms of the r
      - 0.533 V
      - 0.681 V
    * - Supply current
-     - 25.5 nA
-     - 21.0 nA
-     - 32.3 nA
+     - 26.7 nA
+     - 22.0 nA
+     - 33.8 nA
 
 The later duplicator steps are about 5% smaller than VPTAT (184.4, 183.5 and 182.6 mV at tt). Their
 50 um2 fingers and the higher drain voltage of their sinks make the difference, which is constant
@@ -70,9 +70,9 @@ Current budget
    * - Block
      - Units of I0
      - Current at tt_3v6_27c
-   * - Current source
-     - 3
-     - 6.3 nA
+   * - Current source and start-up
+     - 3.5
+     - 7.4 nA
    * - VEB branch
      - 1
      - 2.1 nA
@@ -86,8 +86,8 @@ Current budget
      - 1
      - 2.1 nA
    * - Whole reference
-     - 12
-     - 25.5 nA (measured)
+     - 12.5
+     - 26.7 nA (measured)
 
 Trim
 ----
@@ -125,9 +125,10 @@ Start-up and settling
 
 The start-up capacitor couples SU up with the supply, and XS0 pushes current into NB until the loop
 holds itself. SU also drives three injectors in the core, which lift the mirror gates NA, NBD and NG,
-so the sinks hold VM, V2, V3, V4 and VREF1 low while the kick lasts. XS1 empties SU once V1 is up,
-which means the PMOS side carries current and the core has its input, and the pair outputs then rise
-from below. Once SU is at 0 V, XS0 and the injectors sit at negative VGS and XS1 at zero VDS.
+so the sinks hold VM, V2, V3, V4 and VREF1 low while the kick lasts. XS1 empties SU with a mirror of
+half the loop current, copied from the PMOS side through SD, so the kick ends at the same share of
+the operating current at every corner, and the pair outputs then rise from below. Once SU is at 0 V,
+XS0 and the injectors sit at negative VGS and XS1 at zero VDS.
 
 The ``startup`` bench gives, counted from the start of the ramp to the last entry of VREF1 into 1% of
 its final value:
@@ -139,16 +140,16 @@ its final value:
      - 10 us ramp
      - 1 ms ramp
    * - tt_3v6_27c
-     - 1.67 ms
+     - 1.58 ms
      - 2.15 ms
    * - ss_2v8_0c
-     - 1.88 ms
-     - 2.60 ms
+     - 1.74 ms
+     - 2.49 ms
    * - ff_4v5_70c
-     - 1.50 ms
+     - 1.44 ms
      - 1.80 ms
 
-The code hardly matters: at code 000 and code 111 the worst case is 2.63 ms (ss_2v8_0c, 1 ms ramp,
+The code hardly matters: at code 000 and code 111 the worst case is 2.51 ms (ss_2v8_0c, 1 ms ramp,
 code 111), although Ib is 12% lower at the top code. After the kick V1 stands about 45 mV high and
 then comes down over some 3 ms with the current source, and VREF1 follows it from below.
 
@@ -161,10 +162,10 @@ Crossings and brown-out
 -----------------------
 
 ``make crossings`` runs the ``vref``, ``startup`` and ``trim`` benches of ``benches/crossings.toml``
-at three crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
-2.8 V (ff_2v8_70c), and ss transistors with low-resistance, low-capacitance passives at 2.8 V and 0 C
-(ss_2v8_0c_low_rc). The startup bench runs there at codes 000, 100 and 111 (2.63 ms at most), and
-every row held. The table gives code 100:
+at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
+2.8 V (ff_2v8_70c), and ff, tt and ss at 0 C and 2.8 V with low-resistance, low-capacitance passives
+(ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). The startup bench runs there at codes 000,
+100 and 111 (2.51 ms at most), and every row held. The table gives code 100:
 
 .. list-table::
    :header-rows: 1
@@ -177,31 +178,49 @@ every row held. The table gives code 100:
      - TC trimmed
    * - ss_4v5_0c
      - 1.2620 V
-     - 1.88 / 2.60 ms
+     - 1.74 / 2.49 ms
      - 100
      - 1.2619 V
      - 5.9 ppm/C
    * - ff_2v8_70c
      - 1.2605 V
-     - 1.50 / 1.80 ms
+     - 1.44 / 1.83 ms
      - 100
      - 1.2609 V
      - 8.9 ppm/C
+   * - ff_2v8_0c_low_rc
+     - 1.2613 V
+     - 1.47 / 2.05 ms
+     - 100
+     - 1.2609 V
+     - 8.9 ppm/C
+   * - tt_2v8_0c_low_rc
+     - 1.2578 V
+     - 1.59 / 2.26 ms
+     - 100
+     - 1.2572 V
+     - 19.0 ppm/C
    * - ss_2v8_0c_low_rc
      - 1.2539 V
-     - 1.88 / 2.55 ms
+     - 1.75 / 2.49 ms
      - 101
      - 1.2623 V
      - 7.8 ppm/C
 
-The low-capacitance passives lower VREF1 at code 100 by 7 mV against ss_2v8_0c, and the trim then
-picks code 101. The cause has not been traced yet.
+The trim bench sweeps its own temperatures, so its figures at ff_2v8_0c_low_rc equal those at
+ff_2v8_70c. The low-capacitance passives lower VREF1 at code 100 by 7 mV at ss against ss_2v8_0c,
+and the trim then picks code 101. The cause has not been traced yet.
 
-``make brownout`` dips the supply for 1 ms to 0, 0.5, 1.0 and 1.5 V, with 10 us edges, after the
-reference has settled, at the three corners and the three crossings. VREF1 is back within 1% of its
-final value 1.41 to 3.09 ms after the supply returns in all 24 cases, and the reference never stays
-off. The slowest case is a dip to 1.0 V at ss_2v8_0c_low_rc. Which of the dips refire SU and which
-recover through the loop alone has not been traced.
+``make brownout`` dips the supply for 1 ms to 0, 0.5, 1.0 and 1.5 V, down in 10 us and back over
+10 us or 1 ms, after the reference has settled, at the three corners and the five crossings. Counted
+from the start of the return, VREF1 is back within 1% of its final value after 0.72 to 4.90 ms in all
+64 cases, and the reference never stays off. The slowest cases are the dips to 1.0 V with a 1 ms
+return: 4.90 ms at ss_2v8_0c_low_rc and 3.59 ms at tt_2v8_0c_low_rc.
+
+Steps of the supply after start-up, 0.9, 1.2 and 1.7 V up in 1 us from 2.8 V, were run in scratch
+decks at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c. VREF1 leaves the 1% band on every step and is back
+after 1.38 to 2.48 ms, the slowest being the 1.2 V step at ss_2v8_0c. The 1.7 V step couples SU up
+far enough to fire the kick again.
 
 Line regulation and PSRR
 ------------------------
@@ -257,7 +276,11 @@ up late, and the pairs overshoot harder when they start. The tails stay at one u
 The kick then limited itself, so the loop had to regenerate slowly from a small current, and the
 core's injectors let go before V1 was up. The 1 ms ramp took 4.8 ms at ss_2v8_0c and 8.3 ms at
 ss_2v8_0c_low_rc, where the smaller start-up capacitor shortens the kick. XS1 now has its gate on V1
-(10 um x 4 um), so SU stays up until the PMOS side runs, and both cases take 2.6 ms.
+(10 um x 4 um), so SU stays up until the PMOS side runs, and both cases took 2.6 ms. That in turn
+made the end of the kick depend on V1 against the NMOS threshold, so that at ff and 0 C the kick
+ended early, and a dip to 1.0 V with a 1 ms return took 11.8 ms to recover at ss_2v8_0c. XS1 now
+mirrors half the loop current, copied from PB through a diode of its own size, and the worst return
+takes 4.9 ms.
 
 **Sinks of another geometry.** Sinks of 5 um x 10 um under a 10 um x 20 um Ib diode moved VREF1 by
 -36 mV at ff_4v5_70c, because the corner's threshold shift has terms in 1/L and 1/W. The sinks keep

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan (R1 to R10). The start-up line into the core, which changed the plan during
-the first cut, was reviewed the same way, with the change described in writing (R11 to R13). Each
+the first cut, was reviewed the same way, with the change described in writing (R11 to R13), and so
+was the start-up discharge that followed from R11 (R14 to R16). Each
 finding below was shown with a failing case and changed the plan or the circuit as stated. No limit
 of the specification was eased. The last column names the row or run that covers the finding and
 whether it has been run on the circuit yet.
@@ -98,9 +99,9 @@ whether it has been run on the circuit yet.
        with 4% margin, and the higher codes lower Ib by 12%, which scales the Ib-limited part of the
        settling to about 5.3 ms at code 111.
      - serious
-     - The start-up discharge is now gated by V1 (design notes, start-up and settling), which brings
-       the case to 2.6 ms. The startup bench takes the code as a parameter, and a row of the
-       configuration holds codes 000 and 111 to the same limit on both ramps.
+     - The start-up discharge was first gated by V1, which brought the case to 2.6 ms, and then by a
+       PMOS copy of half the loop current (R14). The startup bench takes the code as a parameter, and
+       a row of the configuration holds codes 000 and 111 to the same limit on both ramps.
      - startup_trim_codes at every corner (run: 2.63 ms at most) and the startup row of
        ``make crossings`` at codes 000, 100 and 111 (run).
    * - R12
@@ -118,3 +119,28 @@ whether it has been run on the circuit yet.
        crossing runs show that code 100 sits one step or less from the chosen code.
      - supply_current (run: 25.5 nA against 80 nA), trim at every corner and crossing (run: codes 100
        and 101).
+   * - R14
+     - With the discharge gated by V1, its current at the operating V1 runs from 1.75 nA (ss, 70 C)
+       to 4.78 nA (ff, 0 C) against 2.5 to 3.1 nA of displacement current on the 1 ms ramp. At ff and
+       0 C with low-capacitance passives SU is pinned near 0 V before the loop reaches 15% of its
+       current, and a supply that returns from a dip over 1 ms gives only 1.16 nA of displacement.
+       Simulated, a dip to 1.0 V with a 1 ms return took 11.8 ms to recover at ss_2v8_0c.
+     - serious
+     - XS1 mirrors a PMOS copy of half the loop current through a diode of its own size (SD), so the
+       kick ends at the same share of the operating current at every corner, for 1 nA more supply
+       current. The crossings now include ff and tt at 0 C and 2.8 V with low-capacitance passives,
+       and the brown-out runs include returns over 1 ms.
+     - startup at every corner (run: 2.49 ms at most), ``make crossings`` (run: 2.51 ms at most, at
+       five crossings and codes 000, 100 and 111), ``make brownout`` (run: 4.90 ms at most from the
+       start of a 1 ms return).
+   * - R15
+     - The 10 us ramp had no result after the change of the discharge.
+     - minor
+     - The 10 us ramp is run at every corner and crossing.
+     - startup at every corner and crossing (run: 1.44 to 1.75 ms).
+   * - R16
+     - A fast supply step after start-up (1.7 V in 1 us, 2.8 to 4.5 V) couples SU up to 1.66 V and
+       fires the kick again for 0.33 to 0.57 ms; no row covers it.
+     - minor
+     - Recovery after steps of 0.9, 1.2 and 1.7 V in 1 us is run and recorded in the design notes.
+     - scratch runs at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c (run: 1.38 to 2.48 ms).

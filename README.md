@@ -27,7 +27,7 @@ The trim pins drive gates only and must not float.
 
 | Cell | File | Function |
 |---|---|---|
-| bgr_current_source | `circuits/bgr_current_source.spice` | self-biased loop with a triode PMOS resistor, self-cascoded mirrors and capacitor-coupled start-up; bias lines PB and NB for the unit current I0 of about 2 nA, start-up line SU, released once V1 is up |
+| bgr_current_source | `circuits/bgr_current_source.spice` | self-biased loop with a triode PMOS resistor, self-cascoded mirrors and capacitor-coupled start-up; bias lines PB and NB for the unit current I0 of about 2 nA, start-up line SU |
 | bgr_veb_branch | `circuits/bgr_veb_branch.spice` | cascoded copy of I0 into a pnp_05v5, gives V1 |
 | bgr_ptat_generator | `circuits/bgr_ptat_generator.spice` | two series PMOS pairs, V2 - V1 = VPTAT, 3-bit trim on the first ratio mirror |
 | bgr_duplicator | `circuits/bgr_duplicator.spice` | four stacked PMOS pairs on long NMOS mirrors, VREF1 = V1 + 4 VPTAT |
