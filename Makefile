@@ -2,9 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/bgr.toml signoff/bgr_core.toml
 
-.PHONY: check netlists test signoff pending crossings brownout
+PYTHON_LAYOUT ?= $(PYTHON)
 
-check: netlists test signoff pending
+.PHONY: check netlists test model-test layout signoff pending crossings brownout
+
+check: netlists test model-test layout signoff pending
 
 netlists:
 	$(PYTHON) circuits/type_core.py --check
@@ -12,8 +14,11 @@ netlists:
 test:
 	$(PYTHON) -m unittest discover -s tests
 
+layout:
+	$(PYTHON_LAYOUT) layout/bgr_core.py build/gds/bgr_core.gds
+
 # every configuration runs, and a failure of any of them fails the target
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
@@ -23,8 +28,15 @@ circuits/bgr_ptat_generator.spice circuits/bgr_duplicator.spice: circuits/type_c
 	$(PYTHON) circuits/type_core.py
 
 # outside CI: the crossings of the specification's ranges, and recovery after brown-out
-crossings:
+crossings: layout
 	@for bench in vref startup trim; do $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0; done
 
-brownout:
+brownout: layout
 	$(SIGNOFF) sim benches/crossings.toml brownout --samples 0
+
+# the model's testbench in Icarus, with the committed parameters of tt_3v6_27c
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -DBGR_PARAMS='"model/bgr_params_tt.svh"' -o build/model/tb_bgr_model.vvp model/bgr_model.sv model/tb_bgr_model.sv
+	vvp -n build/model/tb_bgr_model.vvp > build/model/tb_bgr_model.log; status=$$?; cat build/model/tb_bgr_model.log; \
+	[ $$status -eq 0 ] && [ "$$(tail -n 1 build/model/tb_bgr_model.log)" = "BENCH PASS" ]

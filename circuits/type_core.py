@@ -84,15 +84,6 @@ def generator(diode_units=5, sink_units=1, second_weak_fingers=4, second_diode_u
         device("XIA", "VDD", "SU", "NA", "VSS", NFET, 1, 4),
         "* the NBD injector is the strongest, so that V2 is let go after the kick has ended",
         device("XIB", "VDD", "SU", "NBD", "VSS", NFET, 4, 1),
-        "",
-        "* wire and well estimates",
-        "* the pair wells are about 700 and 1300 um2, at 0.12 fF/um2",
-        "CWSA SA VSS 85f",
-        "CWSB SB VSS 160f",
-        "CWNA NA VSS 20f",
-        "CWVM VM VSS 15f",
-        "CWNBD NBD VSS 20f",
-        "CWV2 V2 VSS 20f",
         ".ends bgr_ptat_generator",
     ]
     return lines
@@ -146,17 +137,6 @@ def duplicator(weak_fingers=8, tail_units=1):
         "* start-up injector",
         "* lifts the Ib mirror gate while SU is high, so V3, V4 and VREF1 settle from below",
         device("XIG", "VDD", "SU", "NG", "VSS", NFET, 1, 4),
-        "",
-        "* wire and well estimates",
-        "* the first stage well is about 3000 um2 and the others about 900 um2, at 0.12 fF/um2",
-        "CWS1 S1 VSS 360f",
-        "CWS2 S2 VSS 110f",
-        "CWS3 S3 VSS 110f",
-        "CWS4 S4 VSS 110f",
-        "CWNG NG VSS 30f",
-        "CWV3 V3 VSS 10f",
-        "CWV4 V4 VSS 10f",
-        "CWVR VREF1 VSS 20f",
         ".ends bgr_duplicator",
     ]
     return lines

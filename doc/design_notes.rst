@@ -6,10 +6,12 @@ Each step is the gate-voltage difference of a PMOS pair in weak inversion, and e
 own n-well tied to its common source. The self-biased current source sets the unit current I0, about
 2 nA, and every tail is a self-cascoded copy of its unit source. No resistor is used.
 
-Every figure below comes from the schematic with the estimated wire and well loads, simulated with
-``signoff sim signoff/bgr.toml BENCH --samples 0`` (and the 50-sample mismatch run of ``vref``) on
-the sources of this commit, unless a line says otherwise. Nothing here comes from an extracted
-layout, because the core is not drawn yet.
+The figures below come from simulations of the sources of this commit with
+``signoff sim signoff/bgr.toml BENCH --samples 0`` and the 50-sample mismatch run of ``vref``, unless
+a line says otherwise. The sections up to the crossings were run before the core was drawn, on the
+schematic with estimated wire and well loads. Since the core is drawn, ``signoff/bgr.toml`` simulates
+it from its extracted layout (capacitance only) and the other blocks from their schematics with
+estimated loads. The section on the layout says which figures come from that netlist.
 
 Operating point
 ---------------
@@ -221,6 +223,106 @@ Steps of the supply after start-up, 0.9, 1.2 and 1.7 V up in 1 us from 2.8 V, we
 decks at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c. VREF1 leaves the 1% band on every step and is back
 after 1.38 to 2.48 ms, the slowest being the 1.2 V step at ss_2v8_0c. The 1.7 V step couples SU up
 far enough to fire the kick again.
+
+Layout
+------
+
+The core is drawn by ``layout/bgr_core.py`` with klayout.db (``make layout`` writes
+``build/gds/bgr_core.gds``). The script draws every device as unit fingers in loops and plans the
+wiring itself: each net gets a met2 track in its channel, vertical met3 lines join the blocks, and
+met4 straps join blocks that do not overlap in x. It uses no router and no generator library.
+
+The first pair of the PTAT generator is split into 5 um fingers in the order A B B A, the second pair
+and the first duplicator stage are rows with the strong finger in the middle of the weak ones, and
+each of these rows has a dummy at both ends. Stages 2 to 4 sit in three wells drawn alike. Each pair
+has its own n-well whose n-tap ring is its common source, the tails share one n-well at VDD, and the
+NMOS mirror is one interdigitated row of 13 fingers with two dummies. The trim strings, switches and
+injectors sit in a second NMOS row, and a p-tap bar between the two rows keeps the latch-up
+distances. One thick-oxide marker covers the cell, and the ports are labelled on met3 at its edge.
+Two details differ from the plan: the tails' cascodes are a second row in the tail well rather than
+part of the common-centroid row, and the trim strings are not in the mirror row.
+
+The cell is 145.2 um x 138.8 um, 0.0202 mm2 by signoff's area figure, against the 0.015 mm2 that the
+plan aims at. The gate area alone is about 9750 um2, and the 2 um spacing between the seven
+high-voltage wells takes much of the rest.
+
+``signoff run signoff/bgr_core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules),
+LVS (93 devices and 9 ports) and extraction, with 2.0 pF of wiring in all. With the core extracted,
+VREF1 at code 100 is 1.2617 V at tt_3v6_27c, 1.2609 V at ss_2v8_0c and 1.2624 V at ff_4v5_70c. The
+extracted loads exceed the estimates on several nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimate
+   * - NA
+     - 160 fF
+     - 20 fF
+   * - V2
+     - 123 fF
+     - 20 fF
+   * - NG
+     - 90 fF
+     - 30 fF
+   * - V3
+     - 80 fF
+     - 10 fF
+   * - SB
+     - 225 fF
+     - 160 fF
+   * - S1
+     - 384 fF
+     - 360 fF
+   * - S2 to S4
+     - about 140 fF
+     - 110 fF
+
+The start-up row at ss_2v8_0c settles in 2.48 ms on the 1 ms ramp with the core extracted, as on
+the schematic.
+
+Model
+-----
+
+``model/bgr_model.sv`` computes VREF1 = VEB(T) + 4 VPTAT(T, code) (1 + e) + kline (VDD - Vc), with
+VPTAT = n(T) (kT/q) ln K(code) and K(code) = 8 (5 + u code), and VREF2 = VREF1 + shift(T). VEB, n, e
+and the shift are quadratic or linear in temperature around 35 C, e also has a term in ln K, and u is
+fitted (0.31 against the drawn 0.325). Vc is the supply at which the corner was characterised. The
+outputs stay at 0 until the start-up time after VDD has passed the start supply, and go back to 0
+below the lower stop supply.
+
+The ``model`` bench (``model/characterise.py``) runs once a corner in one ngspice process. It takes
+V1, V2 - V1, VREF1 and VREF2 from the blocks at 0, 35 and 70 C and at other codes, VREF1 at a second
+supply for kline, and the start and stop supplies and the start-up time from ramps, writes the
+parameter file, runs the model in Icarus at 0, 10, ..., 70 C and compares it with the whole
+reference, simulated at the same eight temperatures, of which only three were used for the fit.
+With the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model against transistors
+     - Start / stop supply
+     - Start-up time
+   * - tt_3v6_27c
+     - 0.045 mV
+     - 1.334 / 1.196 V
+     - 1.58 ms
+   * - ss_2v8_0c
+     - 0.039 mV
+     - 1.528 / 1.410 V
+     - 1.74 ms
+   * - ff_4v5_70c
+     - 0.058 mV
+     - 1.069 / 1.035 V
+     - 1.45 ms
+
+At codes 000 and 111 at 35 C the model lies within 0.67 mV of the transistors, a figure that no row
+holds. ``make model-test`` runs the model's own testbench with the parameters of tt_3v6_27c, which
+ramps the supply to exactly 2.8 V, and prints BENCH PASS. The model does not follow VREF1's fall with
+the supply below about 2 V.
 
 Line regulation and PSRR
 ------------------------

@@ -50,14 +50,16 @@ whether it has been run on the circuit yet.
        counting the supply effect twice: 3.8 mV at ss and 4.3 mV at ff against a 3 mV limit.
      - serious
      - The line term is referred to the supply at which the corner was characterised.
-     - model_agreement at ss_2v8_0c and ff_4v5_70c (not built yet).
+     - model_agreement at ss_2v8_0c and ff_4v5_70c (run: 0.039 and 0.058 mV with the core
+       extracted).
    * - R5
      - The model held VREF1 at 0 V until VDD rose above 2.8 V, and the ss corner and both startup ramps
        end at exactly 2.8 V, so it never started there.
      - serious
      - The start voltage is a parameter from the startup bench at each corner, well below 2.8 V, with
        hysteresis.
-     - the model's own testbench and model_agreement at ss_2v8_0c (not built yet).
+     - the model's own testbench, which ramps to exactly 2.8 V (``make model-test``, run), and
+       model_agreement at ss_2v8_0c (run, start supply 1.528 V).
    * - R6
      - The sign search stops at the largest code whose slope is still negative, so the residual is a
        whole step, and a binary count of fingers on one device over a range of 10% gives a largest step
