@@ -31,7 +31,7 @@ The trim pins drive gates only and must not float.
 | bgr_veb_branch | `circuits/bgr_veb_branch.spice` | cascoded copy of I0 into a pnp_05v5, gives V1 |
 | bgr_ptat_generator | `circuits/bgr_ptat_generator.spice` | two series PMOS pairs, V2 - V1 = VPTAT, 3-bit trim on the first ratio mirror |
 | bgr_duplicator | `circuits/bgr_duplicator.spice` | four stacked PMOS pairs on long NMOS mirrors, VREF1 = V1 + 4 VPTAT |
-| bgr_core | `circuits/bgr_core.spice` | the PTAT generator and the duplicator, to be drawn as one cell |
+| bgr_core | `circuits/bgr_core.spice` | the PTAT generator and the duplicator, drawn as one cell by `layout/bgr_core.py` |
 | bgr_buffer | `circuits/bgr_buffer.spice` | NMOS source follower for VREF2 |
 
 The PTAT generator and the duplicator are regular finger arrays, typed out by
@@ -42,46 +42,55 @@ The PTAT generator and the duplicator are regular finger arrays, typed out by
 The project needs `signoff` (the project's sign-off command, 1.6c here), ngspice 45 and the sky130A kit
 under `$PDK_ROOT`. `signoff run` judges each configuration in `signoff/`: `bgr.toml` (kind models, the
 whole reference and every row of the specification) and `bgr_core.toml` (kind analog, the core cell with
-its drawn layout). The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off.
+its drawn layout). Besides ngspice and the kit, the runs use Magic, Netgen and KLayout (the layout
+script needs the `klayout` Python module) and Icarus Verilog for the model. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
 
 The test command is
 
     make check
 
-which checks that the typed-out netlists are current, runs the unit tests of the measurement scripts,
-runs `signoff run` on both configurations and prints `signoff/pending`. CI runs it through `.ci/run`.
+which checks that the typed-out netlists are current, runs the unit tests of the scripts and the
+model's testbench in Icarus, draws the core, runs `signoff run` on both configurations and prints
+`signoff/pending`. CI runs it through `.ci/run`.
 While designing, one bench at one corner is run with
 `signoff sim signoff/bgr.toml BENCH --corner tt_3v6_27c`.
 
 ## Results
 
-From `make check` on 2026-12-24 (signoff 1.6c), all on the schematic with estimated wire and well
-loads; the core is not drawn yet. Rows are held at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c; the value
-given is the worst of the three. `make crossings` and `make brownout` (outside CI) held their rows at
-three crossings of the ranges, as the design notes record.
+From `make check` on 2026-12-24 (signoff 1.6c), the run of the commit that drew the core. Both
+configurations end in `SIGNOFF PASS`. In `signoff/bgr.toml` the core is simulated from its extracted
+layout (capacitance only) and the other blocks from their schematics with estimated wire loads; rows
+are held at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c, and the value given is the worst of the three.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| VREF1 at 27 C after trim | 1.12 to 1.30 V | 1.2605 to 1.2624 V | met |
-| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 8.3 ppm/C | met |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 8.3 ppm/C | met |
+| VREF1 at 27 C after trim | 1.12 to 1.30 V | 1.2608 to 1.2627 V | met |
+| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 7.9 ppm/C | met |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 7.9 ppm/C | met |
 | Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
-| Supply current at 3.6 V, 27 C, tt | at most 80 nA | 25.5 nA | met |
-| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.61 ms (ss_2v8_0c, 1 ms) | met |
-| The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.63 ms (ss_2v8_0c, 1 ms, 111) | met |
-| VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.84% | met |
-| VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2615 V | met |
-| VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2607 to 1.2622 V | met |
-| Model against transistors | at most 3 mV | no model yet | pending |
+| Supply current at 3.6 V, 27 C, tt | at most 80 nA | 26.7 nA | met |
+| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.48 ms (ss_2v8_0c, 1 ms) | met |
+| The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.50 ms (ss_2v8_0c, 1 ms, 111) | met |
+| VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.94% | met |
+| VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2617 V | met |
+| VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
+| Model against transistors, 0 to 70 C | at most 3 mV | 0.058 mV | met |
 | PSRR at 1 kHz, stretch | at least 40 dB | 15.4 dB | unmet |
-| VREF1 with the core extracted | 1.12 to 1.30 V | core not drawn; 1.2615 V on the schematic at tt | pending |
+| VREF1 with the core extracted (`bgr_core.toml`) | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
+
+`bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0202 mm2.
+Both planted circuit faults and the planted layout fault are caught. `make crossings` and
+`make brownout` (outside CI) held their rows at five crossings of the ranges, as the design notes
+record.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, `bgr_top.spice`, the script that types out the core's finger arrays |
+| `layout/` | `bgr_core.py`, which draws the core with klayout.db (`make layout` writes `build/gds/bgr_core.gds`) |
+| `model/` | the real-number SystemVerilog model, its testbench and driver, the bench that fits its parameters, and the parameters of tt_3v6_27c that it wrote |
 | `benches/` | ngspice decks, the trim command bench and the measurement script |
 | `signoff/` | the configurations, the locked limits and `pending` |
 | `tests/` | tests of the scripts, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
