@@ -4,7 +4,7 @@ CONFIGS := signoff/bgr.toml signoff/bgr_core.toml
 
 PYTHON_LAYOUT ?= $(PYTHON)
 
-.PHONY: check netlists test model-test layout signoff pending crossings brownout
+.PHONY: check netlists test model-test layout signoff pending crossings brownout plots
 
 check: netlists test model-test layout signoff pending
 
@@ -40,3 +40,7 @@ model-test:
 	iverilog -g2012 -DBGR_PARAMS='"model/bgr_params_tt.svh"' -o build/model/tb_bgr_model.vvp model/bgr_model.sv model/tb_bgr_model.sv
 	vvp -n build/model/tb_bgr_model.vvp > build/model/tb_bgr_model.log; status=$$?; cat build/model/tb_bgr_model.log; \
 	[ $$status -eq 0 ] && [ "$$(tail -n 1 build/model/tb_bgr_model.log)" = "BENCH PASS" ]
+
+# the datasheet's plots, from the last make check and from the model
+plots:
+	$(PYTHON) doc/plots.py

@@ -166,8 +166,9 @@ Crossings and brown-out
 ``make crossings`` runs the ``vref``, ``startup`` and ``trim`` benches of ``benches/crossings.toml``
 at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
 2.8 V (ff_2v8_70c), and ff, tt and ss at 0 C and 2.8 V with low-resistance, low-capacitance passives
-(ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). The startup bench runs there at codes 000,
-100 and 111 (2.51 ms at most), and every row held. The table gives code 100:
+(ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). It simulates the core from its extracted
+layout, as ``signoff/bgr.toml`` does. The startup bench runs there at codes 000, 100 and 111
+(2.57 ms at most), and every row held. The table gives code 100:
 
 .. list-table::
    :header-rows: 1
@@ -179,50 +180,53 @@ at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c)
      - VREF1 trimmed
      - TC trimmed
    * - ss_4v5_0c
-     - 1.2620 V
-     - 1.74 / 2.49 ms
-     - 100
-     - 1.2619 V
-     - 5.9 ppm/C
-   * - ff_2v8_70c
-     - 1.2605 V
-     - 1.44 / 1.83 ms
-     - 100
-     - 1.2609 V
-     - 8.9 ppm/C
-   * - ff_2v8_0c_low_rc
-     - 1.2613 V
-     - 1.47 / 2.05 ms
-     - 100
-     - 1.2609 V
-     - 8.9 ppm/C
-   * - tt_2v8_0c_low_rc
-     - 1.2578 V
-     - 1.59 / 2.26 ms
-     - 100
-     - 1.2572 V
-     - 19.0 ppm/C
-   * - ss_2v8_0c_low_rc
-     - 1.2539 V
-     - 1.75 / 2.49 ms
-     - 101
      - 1.2623 V
-     - 7.8 ppm/C
+     - 1.79 / 2.48 ms
+     - 100
+     - 1.2622 V
+     - 5.5 ppm/C
+   * - ff_2v8_70c
+     - 1.2608 V
+     - 1.48 / 1.88 ms
+     - 100
+     - 1.2611 V
+     - 8.6 ppm/C
+   * - ff_2v8_0c_low_rc
+     - 1.2615 V
+     - 1.51 / 2.10 ms
+     - 100
+     - 1.2611 V
+     - 8.6 ppm/C
+   * - tt_2v8_0c_low_rc
+     - 1.2580 V
+     - 1.65 / 2.31 ms
+     - 100
+     - 1.2574 V
+     - 18.6 ppm/C
+   * - ss_2v8_0c_low_rc
+     - 1.2542 V
+     - 1.80 / 2.55 ms
+     - 101
+     - 1.2626 V
+     - 7.3 ppm/C
 
 The trim bench sweeps its own temperatures, so its figures at ff_2v8_0c_low_rc equal those at
 ff_2v8_70c. The low-capacitance passives lower VREF1 at code 100 by 7 mV at ss against ss_2v8_0c,
 and the trim then picks code 101. The cause has not been traced yet.
 
 ``make brownout`` dips the supply for 1 ms to 0, 0.5, 1.0 and 1.5 V, down in 10 us and back over
-10 us or 1 ms, after the reference has settled, at the three corners and the five crossings. Counted
-from the start of the return, VREF1 is back within 1% of its final value after 0.72 to 4.90 ms in all
-64 cases, and the reference never stays off. The slowest cases are the dips to 1.0 V with a 1 ms
-return: 4.90 ms at ss_2v8_0c_low_rc and 3.59 ms at tt_2v8_0c_low_rc.
+10 us or 1 ms, after the reference has settled, at the three corners and the five crossings, with the
+core extracted. Counted from the start of the return, VREF1 is back within 1% of its final value
+after 0.73 to 5.48 ms in the 64 cases, and the reference never stays off. The dips to 1.0 V with a
+1 ms return are the slowest: 5.48 ms at ss_2v8_0c_low_rc, which misses the 5 ms that the crossing
+row holds, 4.07 ms at tt_2v8_0c_low_rc and 3.48 ms at ff_2v8_0c_low_rc. On the schematic with
+estimated loads the first of these took 4.90 ms. The specification has no row for recovery after a
+dip, and the case stays listed in ``signoff/pending``.
 
 Steps of the supply after start-up, 0.9, 1.2 and 1.7 V up in 1 us from 2.8 V, were run in scratch
-decks at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c. VREF1 leaves the 1% band on every step and is back
-after 1.38 to 2.48 ms, the slowest being the 1.2 V step at ss_2v8_0c. The 1.7 V step couples SU up
-far enough to fire the kick again.
+decks on the schematic at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c. VREF1 leaves the 1% band on every step
+and is back after 1.38 to 2.48 ms, the slowest being the 1.2 V step at ss_2v8_0c. The 1.7 V step
+couples SU up far enough to fire the kick again.
 
 Layout
 ------

@@ -94,8 +94,8 @@ whether it has been run on the circuit yet.
      - minor
      - Recovery after dips to 0, 0.5, 1.0 and 1.5 V is run outside CI as a make target and recorded in
        the design notes.
-     - ``make brownout`` (run: VREF1 back within 1% 1.41 to 3.09 ms after the supply returns, at
-       the three corners and three crossings).
+     - ``make brownout`` (run: VREF1 back within 1% 0.73 to 5.48 ms after the start of the return, at
+       the three corners and five crossings; the one case over 5 ms is listed).
    * - R11
      - With the start-up discharge gated by NB, the 1 ms ramp at ss_2v8_0c settled in 4.8 ms at code 100
        with 4% margin, and the higher codes lower Ib by 12%, which scales the Ib-limited part of the
@@ -132,9 +132,10 @@ whether it has been run on the circuit yet.
        kick ends at the same share of the operating current at every corner, for 1 nA more supply
        current. The crossings now include ff and tt at 0 C and 2.8 V with low-capacitance passives,
        and the brown-out runs include returns over 1 ms.
-     - startup at every corner (run: 2.49 ms at most), ``make crossings`` (run: 2.51 ms at most, at
-       five crossings and codes 000, 100 and 111), ``make brownout`` (run: 4.90 ms at most from the
-       start of a 1 ms return).
+     - startup at every corner (run: 2.49 ms at most), ``make crossings`` (run: 2.57 ms at most, at
+       five crossings and codes 000, 100 and 111), ``make brownout`` (run with the core extracted:
+       5.48 ms at most from the start of a 1 ms return, one case over the crossing row's 5 ms and
+       listed).
    * - R15
      - The 10 us ramp had no result after the change of the discharge.
      - minor

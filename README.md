@@ -7,7 +7,8 @@ PTAT steps, each the gate-voltage difference of a PMOS pair in weak inversion, s
 resistor. Every device on the battery is a g5v0d10v5 transistor, and each pair sits in its own n-well
 tied to its common source.
 
-The design is described in `doc/design_notes.rst`, the review of its plan in `doc/design_review.rst`.
+The datasheet is `doc/datasheet.rst`. The design is described in `doc/design_notes.rst`, the review of
+its plan in `doc/design_review.rst`.
 
 ## Ports
 
@@ -94,4 +95,4 @@ record.
 | `benches/` | ngspice decks, the trim command bench and the measurement script |
 | `signoff/` | the configurations, the locked limits and `pending` |
 | `tests/` | tests of the scripts, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
-| `doc/` | design notes and the design review |
+| `doc/` | the datasheet, design notes, the design review, and the datasheet's plots with `plots.py`, which draws them from the last `make check` and the model (`make plots`, needs matplotlib) |
