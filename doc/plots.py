@@ -29,9 +29,9 @@ def figure():
 
 
 def save(name, note):
-    plt.figtext(0.99, 0.01, note, ha="right", va="bottom", fontsize=6, color="0.4")
+    plt.figtext(0.99, 0.01, f"drawn by doc/plots.py: {note}", ha="right", va="bottom", fontsize=6, color="0.4")
     plt.tight_layout(rect=(0, 0.03, 1, 1))
-    plt.savefig(ROOT / "doc" / name)
+    plt.savefig(ROOT / "doc" / name, metadata={"Software": "doc/plots.py"})
     plt.close()
 
 
