@@ -140,22 +140,15 @@ def top_block(text):
     return found[0]
 
 
-def build_deck(header, netlist, loads, top):
+def corner_deck(title, header, netlist, loads, top, control):
+    """A deck of the whole reference in the bench fixture, with the corner's header and cells."""
     return "\n".join(
-        [
-            "trim code search and VREF1 over temperature at one corner",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {loads}",
-            "",
-            top,
-            "",
-            FIXTURE,
-            CONTROL,
-            ".end",
-            "",
-        ]
+        [title, f".include {header}", f".include {netlist}", f".include {loads}", "", top, "", FIXTURE, control, ".end", ""]
     )
+
+
+def build_deck(header, netlist, loads, top):
+    return corner_deck("trim code search and VREF1 over temperature at one corner", header, netlist, loads, top, CONTROL)
 
 
 def ngspice_errors(text):

@@ -202,21 +202,8 @@ def build_deck(header, netlist, loads, top, steps):
     for step in steps:
         control += ramp_lines(step) if isinstance(step, Ramp) else point_lines(step)
     control += ['echo "model: done"', ".endc"]
-    return "\n".join(
-        [
-            "model: block figures, start-up and VREF1 over temperature at one corner",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {loads}",
-            "",
-            top,
-            "",
-            trim.FIXTURE,
-            *control,
-            ".end",
-            "",
-        ]
-    )
+    title = "model: block figures, start-up and VREF1 over temperature at one corner"
+    return trim.corner_deck(title, header, netlist, loads, top, "\n".join(control))
 
 
 def parse_log(text):
