@@ -120,7 +120,9 @@ Leakage
 -------
 
 With gmin = 1e-15 S, VREF1 at ff_4v5_70c moves by 2 uV against a run with 1e-16 S, and by 0.92 mV with
-the default 1e-12 S. The junction leakage of the kit's models is part of every run.
+the default 1e-12 S. The junction leakage of the kit's models is part of every run. The drain-junction
+leakage of the Ib mirror at 70 C has not been simulated on its own, so the margin of Ib over it is
+not stated.
 
 Start-up and settling
 ---------------------

@@ -43,8 +43,9 @@ whether it has been run on the circuit yet.
      - serious
      - Weak sides of eight fingers give Ib = I0 / (1 + K/8), above 200 pA at ss_2v8_0c. The nodes are
        budgeted at ss_2v8_0c on the 1 ms ramp, and tails are doubled where the sum is too large.
-     - startup at ss_2v8_0c on both ramps (run: 2.60 ms on the 1 ms ramp) and at the crossing with
-       low-capacitance passives (run: 2.55 ms), with the node budget in the design notes.
+     - startup at ss_2v8_0c on both ramps (run: 2.48 ms on the 1 ms ramp with the core extracted)
+       and at the crossings with low-capacitance passives (run: 2.57 ms at most). The design notes
+       name the slowest nodes; a node-by-node budget of C times swing over current was not written.
    * - R4
      - The model took its parameters at each corner's own supply and then added kline (VDD - 3.6 V),
        counting the supply effect twice: 3.8 mV at ss and 4.3 mV at ff against a 3 mV limit.
