@@ -25,8 +25,8 @@ whether it has been run on the circuit yet.
      - serious
      - Every pair of the PTAT generator and the duplicator sits in its own n-well tied to its common
        source. Only tails, mirrors and the current source share the VDD well.
-     - line_regulation at every corner (run: 0.066 to 0.070 %/V on the schematic), function at
-       ss_2v8_0c (run), psrr_1k_stretch (run, unmet).
+     - line_regulation at every corner (run: 0.067 to 0.072 %/V with the core extracted), function
+       at ss_2v8_0c (run), psrr_1k_stretch (run, unmet).
    * - R2
      - A starved loop (VEB 0.44 V at 100 pA) or one held by leakage (VEB 0.32 V at 1 pA) still gives
        about 1.12 V or 1.0 V and passed a rule of a final VREF1 above 1.0 V.
@@ -76,13 +76,14 @@ whether it has been run on the circuit yet.
      - minor
      - gmin=1e-15 in the configuration's spice options, with the leakage that remains in the design
        notes.
-     - vref at ff_4v5_70c (run: VREF1 moves by 2 uV between gmin of 1e-15 and 1e-16 S).
+     - vref at ff_4v5_70c (run on the schematic: VREF1 moves by 2 uV between gmin of 1e-15 and
+       1e-16 S).
    * - R8
      - The ratio mirror and the trim fingers of the PTAT generator, which enter VREF1 four times, had
        50 um2, leaving sigma/mean at 1.1 to 1.35%.
      - minor
      - Every device of the PTAT generator has at least 200 um2.
-     - mismatch (run: 0.97% over 50 samples).
+     - mismatch (run: 0.94% over 50 samples with the core extracted).
    * - R9
      - A single long PMOS source of the VEB branch moves its current by about 9 %/V through DIBL, which
        moves VEB by 2.3 mV/V, half the line budget.
