@@ -113,8 +113,9 @@ Mismatch
 --------
 
 The 50-sample mismatch run of ``vref`` at tt_3v6_27c gives sigma/mean = 0.84% for VREF1 before trim,
-with samples from 1.237 to 1.282 V, all at the default code. The kit's mismatch model varies only the
-threshold, by 12 mV um for the PMOS and 8.2 mV um for the NMOS.
+with samples from 1.237 to 1.282 V, all at the default code. With the core extracted the same run
+gives 0.94%. The kit's mismatch model varies only the threshold, by 12 mV um for the PMOS and
+8.2 mV um for the NMOS.
 
 Leakage
 -------
@@ -333,8 +334,8 @@ the supply below about 2 V.
 Line regulation and PSRR
 ------------------------
 
-Line regulation from 2.8 to 4.5 V at 27 C is 0.066 to 0.070 %/V over the three corners (``line``).
-PSRR at 1 kHz is 15.4 to 16.5 dB (``psrr``), far below the 40 dB of the stretch row. With 50 mV of
+With the core extracted, line regulation from 2.8 to 4.5 V at 27 C is 0.067 to 0.072 %/V over the
+three corners (``line``), and PSRR at 1 kHz is 15.4 to 16.6 dB (``psrr``), far below the 40 dB of the stretch row. With 50 mV of
 ripple at tt_3v6_27c, the ripple grows along the chain: 0.66 mV on V1, 2.4 mV on V2, then about 2 mV
 more on each duplicator stage, to 8.3 mV on VREF1. PB follows VDD with 0.9 mV too much and NB moves
 by 1 mV, so the tails and Ib each move by about 2%, and at 1 kHz the Ib mirror gate (about 150 Mohm
