@@ -181,20 +181,24 @@ def bench_vref(folder):
     }
 
 
+def final_vref1(columns, run_ms):
+    """VREF1 over the last ms of a run that must end running; a stuck one never settles within run_ms."""
+    time = columns["time"]
+    stop = time[-1]
+    try:
+        check_running(supply_current_na(columns, stop - 1e-3, stop))
+    except MeasureError as error:
+        raise NeverSettled(str(error), run_ms) from None
+    final = window_mean(time, columns["v(vref1)"], stop - 1e-3, stop)
+    if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
+        raise NeverSettled(f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V", run_ms)
+    return final
+
+
 def bench_startup(folder):
     columns = read_wrdata(folder / "startup.txt", ["v(vref1)", "i(vsup)"])
     time, vref1 = columns["time"], columns["v(vref1)"]
-    stop = time[-1]
-    start = stop - 1e-3
-    try:
-        check_running(supply_current_na(columns, start, stop))
-    except MeasureError as error:
-        raise NeverSettled(str(error), stop * 1e3) from None
-    final = window_mean(time, vref1, start, stop)
-    if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
-        raise NeverSettled(
-            f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V", stop * 1e3
-        )
+    final = final_vref1(columns, time[-1] * 1e3)
     return {"settle_ms": settle_time(time, vref1, final) * 1e3, "vref1_final_v": final}
 
 
@@ -204,15 +208,7 @@ def bench_brownout(folder, back):
     stop = time[-1]
     if not time[0] < back < stop - 1e-3:
         raise MeasureError(f"the supply returns at {back:g} s, outside the trace or in its last ms")
-    try:
-        check_running(supply_current_na(columns, stop - 1e-3, stop))
-    except MeasureError as error:
-        raise NeverSettled(str(error), (stop - back) * 1e3) from None
-    final = window_mean(time, vref1, stop - 1e-3, stop)
-    if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
-        raise NeverSettled(
-            f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V", (stop - back) * 1e3
-        )
+    final = final_vref1(columns, (stop - back) * 1e3)
     after = [(t, v) for t, v in zip(time, vref1) if t >= back]
     band = abs(final) * 0.01
     if all(abs(v - final) <= band for _, v in after):

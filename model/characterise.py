@@ -49,7 +49,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 
-RUN_END = 10e-3
+RUN_END = trim.RUN_END
 
 # the start-up time is the settle time after the startup bench's 10 us ramp to 2.8 V, which passes the
 # start supply within its first 10 us; the start and stop supply are where the supply current passes
@@ -60,8 +60,8 @@ START_END = 10e-3
 SLOW_RISE = 10e-3
 SLOW_HOLD = 15e-3
 SLOW_END = 25e-3
-SUPPLY_TOLERANCE = 1e-3
-SENTINEL = 1e29
+SUPPLY_TOLERANCE = trim.SUPPLY_TOLERANCE
+SENTINEL = trim.SENTINEL
 ICARUS_TIMEOUT_S = 120
 
 Point = collections.namedtuple("Point", "name code celsius vdd")
