@@ -12,8 +12,8 @@ RT2 vdd trim2 10k
 RT1 0 trim1 10k
 RT0 0 trim0 10k
 
-XDUT vdd 0 trim2 trim1 trim0 vref1 vref2 bgr_top
-XLOADS vref1 vref2 0 bgr_loads
+XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
+XLOADS vref1 vref2 vref2r 0 bgr_loads
 
 .control
 save v(vref1) i(vsup)

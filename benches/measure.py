@@ -10,6 +10,9 @@ import sys
 STUCK_NA = 10.0
 RESOLUTION = 1e-7
 VREF1_RANGE = (1.12, 1.30)
+VREF2_RANGE = (0.45, 0.80)
+VREF2R_IDLE_MAX = 0.05
+SINK_SHARE_MIN = 0.5
 
 
 class MeasureError(Exception):
@@ -169,16 +172,35 @@ def check_running(idd_na, where="the last ms"):
 
 
 def bench_vref(folder):
-    columns = read_wrdata(folder / "vref.txt", ["v(vref1)", "v(vref2)", "i(vsup)"])
-    stop = columns["time"][-1]
+    columns = read_wrdata(folder / "vref.txt", ["v(vref1)", "v(vref2)", "v(vref2r)", "i(vsup)", "sink", "unit"])
+    time = columns["time"]
+    stop = time[-1]
     start = stop - 1e-3
     idd_na = supply_current_na(columns, start, stop)
     check_running(idd_na)
-    return {
+    figures = {
         "idd_na": idd_na,
-        "vref1_v": window_mean(columns["time"], columns["v(vref1)"], start, stop),
-        "vref2_v": window_mean(columns["time"], columns["v(vref2)"], start, stop),
+        "vref1_v": window_mean(time, columns["v(vref1)"], start, stop),
+        "vref2_v": window_mean(time, columns["v(vref2)"], start, stop),
+        "vref2r_v": window_mean(time, columns["v(vref2r)"], start, stop),
+        "sink_na": window_mean(time, columns["sink"], start, stop) * 1e9,
+        "unit_na": window_mean(time, columns["unit"], start, stop) * 1e9,
     }
+
+    # a dead buffer leaves VREF1 and the supply current almost as they were
+    low, high = VREF2_RANGE
+    if not low <= figures["vref2_v"] <= high:
+        raise MeasureError(f"VREF2 is {figures['vref2_v']:.4g} V, outside {low} to {high} V")
+    if not figures["unit_na"] > 0:
+        raise MeasureError(f"the unit current of the VEB branch is {figures['unit_na']:.4g} nA")
+    if not figures["sink_na"] >= SINK_SHARE_MIN * figures["unit_na"]:
+        raise MeasureError(
+            f"the buffer's sink carries {figures['sink_na']:.4g} nA, less than {SINK_SHARE_MIN:g} of the"
+            f" {figures['unit_na']:.4g} nA unit current"
+        )
+    if not abs(figures["vref2r_v"]) <= VREF2R_IDLE_MAX:
+        raise MeasureError(f"VREF2R is {figures['vref2r_v']:.4g} V with VTEST at VSS, above {VREF2R_IDLE_MAX:g} V")
+    return figures
 
 
 def final_vref1(columns, run_ms):

@@ -16,8 +16,8 @@ RL1 0 trim1 {bit1 > 0.5 ? 1e15 : 10k}
 RH0 vdd trim0 {bit0 > 0.5 ? 10k : 1e15}
 RL0 0 trim0 {bit0 > 0.5 ? 1e15 : 10k}
 
-XDUT vdd 0 trim2 trim1 trim0 vref1 vref2 bgr_top
-XLOADS vref1 vref2 0 bgr_loads
+XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
+XLOADS vref1 vref2 vref2r 0 bgr_loads
 
 .control
 save v(vref1) i(vsup)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Production trim of the reference at one corner, and VREF1 over temperature with the code it finds."""
+"""Production trim of the reference at one corner, through its test pins, and VREF1 over temperature
+with the code that it finds."""
 
+import argparse
 import collections
 import math
 import os
@@ -23,11 +25,34 @@ ROOM = 27
 RUN_END = 10e-3
 SENTINEL = 1e29
 SUPPLY_TOLERANCE = 1e-3
-TIMEOUT_S = 900
+TIMEOUT_S = 1800
+
+# the tester's null: VTEST is held at the first level from power-up, because switching the test sinks
+# on later kicks NB and upsets VREF1 for milliseconds; each level is read over the last part of its hold
+FIRST_LEVEL = 1.2
+FOLLOWER_GAIN = 0.7
+NULL_TOLERANCE = 0.1e-3
+LEVEL_RESOLUTION = 1e-5
+NULL_START = 10e-3
+LEVEL_HOLD = 1e-3
+READ_WINDOW = 0.2e-3
+MAX_LEVELS = 6
+NULL_END = NULL_START + (MAX_LEVELS - 1) * LEVEL_HOLD
+
+# pad and probe leakage at 70 C, from each pin to VSS, in amperes on VREF2 and VREF2R
+LEAKAGE = 1e-9
+CASES = {
+    "none": (0.0, 0.0),
+    "equal": (LEAKAGE, LEAKAGE),
+    "vref2_high": (1.25 * LEAKAGE, LEAKAGE),
+    "vref2r_high": (LEAKAGE, 1.25 * LEAKAGE),
+}
 
 Run = collections.namedtuple("Run", "code celsius plot vref1 idd_na vdd end")
-Step = collections.namedtuple("Step", "bit kept code")
-Log = collections.namedtuple("Log", "runs steps chosen done stop")
+Level = collections.namedtuple("Level", "case code celsius step plot vtest vref2 vref2r vref1 idd_na vdd time")
+Null = collections.namedtuple("Null", "case code celsius reading vref1 levels")
+Step = collections.namedtuple("Step", "case bit kept code")
+Log = collections.namedtuple("Log", "levels runs steps chosen done stop")
 
 FIXTURE = """\
 * supply, 10 ohm source
@@ -44,93 +69,198 @@ RTL1 0 trim1 10k
 RTH0 vdd trim0 1e15
 RTL0 0 trim0 10k
 
-XDUT vdd 0 trim2 trim1 trim0 vref1 vref2 bgr_top
-XLOADS vref1 vref2 0 bgr_loads
+* VTEST from the tester through 1 kohm, at VSS in the application
+VT vtsrc 0 dc 0
+RVT vtsrc vtest 1k
+CVT vtest 0 20p
+
+XDUT vdd 0 trim2 trim1 trim0 vtest vref1 vref2 vref2r bgr_top
+XLOADS vref1 vref2 vref2r 0 bgr_loads
 """
 
-# a measure that finds nothing leaves its vector as it was, so each one is
-# primed with a sentinel that the checks below reject
-RUN = f"""\
-  option temp=$celsius
-  tran 5u 10m
-  let run_vref1 = -1e30
-  let run_idd = 1e30
-  let run_vdd = -1e30
-  let run_end = time[length(time) - 1]
-  meas tran run_vref1 avg v(vref1) from=9m to=10m
-  meas tran run_idd avg i(vsup) from=9m to=10m
-  meas tran run_vdd avg v(vdd) from=9m to=10m
-  echo "trim: run code=$&code celsius=$celsius plot=$curplot"
-  print run_vref1 run_idd run_vdd run_end
-  if run_vref1 < -1e29 | run_idd > 1e29 | run_vdd < -1e29
-    echo "trim: stop, a measure found nothing at code $&code, $celsius C"
-    quit 1
-  end
-  if run_end < 9.999m
-    echo "trim: stop, the run at code $&code, $celsius C ended early"
-    quit 1
-  end
-  if run_idd > -{STUCK_NA:g}e-9
-    echo "trim: stop, the reference is stuck at code $&code, $celsius C"
-    quit 1
-  end
+TESTER = """\
+* tester inputs on VREF2 and VREF2R, with the pads' leakage to VSS
+RIN2 vref2 0 1G
+CIN2 vref2 0 20p
+RIN2R vref2r 0 1G
+CIN2R vref2r 0 20p
+ILK2 vref2 0 dc 0
+ILK2R vref2r 0 dc 0
 """
 
-# every tran opens a plot of its own, so the vectors that outlive a run are
-# made before the first one: they stay in the const plot, and let updates them there
-CONTROL = f"""\
-.control
-save v(vref1) v(vdd) i(vsup)
-set numdgt=10
-let code = 0
-let weight = 0
-let cold = 0
-let hot = 0
-let run_vref1 = 0
-let run_idd = 0
-let run_vdd = 0
-let run_end = 0
-
-* search, MSB first
-foreach bit {" ".join(map(str, BITS))}
-  let weight = 2^$bit
-  let code = code + weight
-  alter rth$bit = 10e3
-  alter rtl$bit = 1e15
-  set celsius = {COLD}
-{RUN}  let cold = run_vref1
-  set celsius = {HOT}
-{RUN}  let hot = run_vref1
-  if hot < cold
-    echo "trim: step bit=$bit kept=1 code=$&code"
-  else
-    let code = code - weight
-    alter rth$bit = 1e15
-    alter rtl$bit = 10e3
-    echo "trim: step bit=$bit kept=0 code=$&code"
-  end
-end
-echo "trim: chosen code=$&code"
-
-* sweep with the chosen code
-foreach celsius {" ".join(map(str, (*SWEEP, ROOM)))}
-{RUN}end
-echo "trim: done"
-.endc
-"""
+LEVEL_VALUES = ("run_level", "run_vref2", "run_vref2r", "run_vref1", "run_idd", "run_vdd", "run_time")
+RUN_VALUES = ("run_vref1", "run_idd", "run_vdd", "run_end")
+VECTORS = ("code", "pin", "cold", "hot", "level", "previous", "gap", "previous_gap", "step", "stop_at", "from_at",
+           "next", *LEVEL_VALUES, "run_end")
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|failed!|^Too (few|many) parameters for subcircuit"
+    r"Unable to open input file|failed!|^Too (few|many) parameters for subcircuit|breakpoint in the past"
 )
+LEVEL_LINE = re.compile(r"trim: level case=(\S+) code=(\S+) celsius=(\S+) step=(\S+) plot=(\S+)")
 RUN_LINE = re.compile(r"trim: run code=(\S+) celsius=(\S+) plot=(\S+)")
-STEP_LINE = re.compile(r"trim: step bit=(\S+) kept=(\S+) code=(\S+)")
-CHOSEN_LINE = re.compile(r"trim: chosen code=(\S+)")
+STEP_LINE = re.compile(r"trim: step case=(\S+) bit=(\S+) kept=(\S+) code=(\S+)")
+CHOSEN_LINE = re.compile(r"trim: chosen case=(\S+) code=(\S+)")
 STOP_LINE = re.compile(r"trim: stop, (.*)")
 VALUE_LINE = re.compile(r"(\w+) = (\S+)")
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
-RUN_VALUES = ("run_vref1", "run_idd", "run_vdd", "run_end")
+
+
+def measured(name, signal, start, stop):
+    # a measure that finds nothing leaves its vector as it was, so each one is primed with a sentinel
+    sentinel = "1e30" if name == "run_idd" else "-1e30"
+    return [f"let {name} = {sentinel}", f"meas tran {name} avg {signal} from={start} to={stop}"]
+
+
+def found_nothing(names):
+    return " | ".join(f"{name} > 1e29" if name == "run_idd" else f"{name} < -1e29" for name in names)
+
+
+def restart_lines(celsius, vtest, leak2, leak2r):
+    """A reset, which also undoes every alter, and the pins, the tester and the temperature of the next tran.
+    The reset keeps a paused tran from leaving a breakpoint in the past for the next one."""
+    lines = ["reset", f"option temp={celsius}"]
+    for bit in BITS:
+        lines += [
+            f"let pin = floor(code / {1 << bit}) - 2 * floor(code / {2 << bit})",
+            "if pin = 1",
+            f"  alter rth{bit} = 10e3",
+            f"  alter rtl{bit} = 1e15",
+            "else",
+            f"  alter rth{bit} = 1e15",
+            f"  alter rtl{bit} = 10e3",
+            "end",
+        ]
+    return lines + [f"alter vt dc = {vtest}", f"alter ilk2 dc = {leak2:g}", f"alter ilk2r dc = {leak2r:g}"]
+
+
+def null_lines(case, celsius):
+    """One power-up in test mode at the code in the vector code, and the tester's null of VTEST."""
+    leak2, leak2r = CASES[case] if celsius == HOT else (0.0, 0.0)
+    where = f"case {case}, code $&code, {celsius} C"
+    read = [
+        *measured("run_vref2", "v(vref2)", "$&from_at", "$&stop_at"),
+        *measured("run_vref2r", "v(vref2r)", "$&from_at", "$&stop_at"),
+        *measured("run_vref1", "v(vref1)", "$&from_at", "$&stop_at"),
+        *measured("run_idd", "i(vsup)", "$&from_at", "$&stop_at"),
+        *measured("run_vdd", "v(vdd)", "$&from_at", "$&stop_at"),
+    ]
+    return [
+        f"* null, case {case}, {celsius} C",
+        f"let level = {FIRST_LEVEL:g}",
+        *restart_lines(celsius, "$&level", leak2, leak2r),
+        "let step = 0",
+        "let gap = 0",
+        f"let stop_at = {NULL_START:g}",
+        "delete all",
+        "stop when time = $&stop_at",
+        f"tran 5u {NULL_END:g}",
+        f"while step < {MAX_LEVELS}",
+        f"  let from_at = stop_at - {READ_WINDOW:g}",
+        *(f"  {line}" for line in read),
+        "  let run_level = level",
+        "  let run_time = time[length(time) - 1]",
+        f'  echo "trim: level case={case} code=$&code celsius={celsius} step=$&step plot=$curplot"',
+        f"  print {' '.join(LEVEL_VALUES)}",
+        f"  if {found_nothing(['run_vref2', 'run_vref2r', 'run_vref1', 'run_idd', 'run_vdd'])}",
+        f'    echo "trim: stop, a measure found nothing at {where}"',
+        "    quit 1",
+        "  end",
+        f"  if run_idd > -{STUCK_NA:g}e-9",
+        f'    echo "trim: stop, the reference is stuck at {where}"',
+        "    quit 1",
+        "  end",
+        "  let previous_gap = gap",
+        "  let gap = run_vref2 - run_vref2r",
+        f"  if abs(gap) <= {NULL_TOLERANCE:g}",
+        "    break",
+        "  end",
+        f"  if step = {MAX_LEVELS - 1}",
+        f'    echo "trim: stop, no null within {MAX_LEVELS} levels at {where}"',
+        "    quit 1",
+        "  end",
+        # the first step assumes the follower's gain, the later ones are secants
+        "  if step = 0",
+        f"    let next = level + gap / {FOLLOWER_GAIN:g}",
+        "  else",
+        "    if gap = previous_gap",
+        f'      echo "trim: stop, two levels read alike at {where}"',
+        "      quit 1",
+        "    end",
+        "    let next = level - gap * (level - previous) / (gap - previous_gap)",
+        "  end",
+        "  let previous = level",
+        f"  let level = floor(next / {LEVEL_RESOLUTION:g} + 0.5) * {LEVEL_RESOLUTION:g}",
+        "  alter vt dc = $&level",
+        "  let step = step + 1",
+        f"  let stop_at = stop_at + {LEVEL_HOLD:g}",
+        "  delete all",
+        "  stop when time = $&stop_at",
+        "  resume",
+        "end",
+    ]
+
+
+def search_lines(case):
+    lines = [f"* search, case {case}, MSB first", "let code = 0"]
+    for bit in BITS:
+        lines += [
+            f"let code = code + {1 << bit}",
+            *null_lines(case, COLD),
+            "let cold = level",
+            *null_lines(case, HOT),
+            "let hot = level",
+            "if hot < cold",
+            f'  echo "trim: step case={case} bit={bit} kept=1 code=$&code"',
+            "else",
+            f"  let code = code - {1 << bit}",
+            f'  echo "trim: step case={case} bit={bit} kept=0 code=$&code"',
+            "end",
+        ]
+    return lines + [f'echo "trim: chosen case={case} code=$&code"', ""]
+
+
+def sweep_lines():
+    """VREF1 in the application, VTEST at VSS, over temperature with the code that the search left."""
+    lines = ["* sweep with the chosen code"]
+    for celsius in (*SWEEP, ROOM):
+        lines += [
+            *restart_lines(celsius, 0, 0.0, 0.0),
+            f"tran 5u {RUN_END:g}",
+            *measured("run_vref1", "v(vref1)", f"{RUN_END - 1e-3:g}", f"{RUN_END:g}"),
+            *measured("run_idd", "i(vsup)", f"{RUN_END - 1e-3:g}", f"{RUN_END:g}"),
+            *measured("run_vdd", "v(vdd)", f"{RUN_END - 1e-3:g}", f"{RUN_END:g}"),
+            "let run_end = time[length(time) - 1]",
+            f'echo "trim: run code=$&code celsius={celsius} plot=$curplot"',
+            f"print {' '.join(RUN_VALUES)}",
+            f"if {found_nothing(['run_vref1', 'run_idd', 'run_vdd'])}",
+            f'  echo "trim: stop, a measure found nothing at code $&code, {celsius} C"',
+            "  quit 1",
+            "end",
+            f"if run_idd > -{STUCK_NA:g}e-9",
+            f'  echo "trim: stop, the reference is stuck at code $&code, {celsius} C"',
+            "  quit 1",
+            "end",
+        ]
+    return lines
+
+
+def plan(leakage):
+    return list(CASES) if leakage else ["none"]
+
+
+def control(leakage):
+    # every tran opens a plot of its own, so the vectors that outlive a run are made before the first
+    # one: they stay in the const plot, and let updates them there
+    lines = [".control", "save v(vref1) v(vref2) v(vref2r) v(vdd) i(vsup)", "set numdgt=10"]
+    lines += [f"let {name} = 0" for name in VECTORS]
+    lines.append("")
+    for case in plan(leakage):
+        lines += search_lines(case)
+    if not leakage:
+        lines += sweep_lines()
+    return "\n".join([*lines, 'echo "trim: done"', ".endc"])
 
 
 def top_block(text):
@@ -140,15 +270,17 @@ def top_block(text):
     return found[0]
 
 
-def corner_deck(title, header, netlist, loads, top, control):
-    """A deck of the whole reference in the bench fixture, with the corner's header and cells."""
+def corner_deck(title, header, netlist, loads, top, fixture, control_text):
+    """A deck of the whole reference in a bench fixture, with the corner's header and cells."""
     return "\n".join(
-        [title, f".include {header}", f".include {netlist}", f".include {loads}", "", top, "", FIXTURE, control, ".end", ""]
+        [title, f".include {header}", f".include {netlist}", f".include {loads}", "", top, "", fixture, control_text,
+         ".end", ""]
     )
 
 
-def build_deck(header, netlist, loads, top):
-    return corner_deck("trim code search and VREF1 over temperature at one corner", header, netlist, loads, top, CONTROL)
+def build_deck(header, netlist, loads, top, leakage=False):
+    title = "trim: code search through the test pins" + (" with pad leakage" if leakage else " and VREF1 over temperature")
+    return corner_deck(title, header, netlist, loads, top, FIXTURE + "\n" + TESTER, control(leakage))
 
 
 def ngspice_errors(text):
@@ -172,93 +304,158 @@ def integer(text, what):
     return int(value)
 
 
+def read_values(lines, index, names, where):
+    values = {}
+    for name in names:
+        while index < len(lines) and not lines[index]:
+            index += 1
+        value = VALUE_LINE.fullmatch(lines[index]) if index < len(lines) else None
+        if not value or value[1] != name:
+            raise MeasureError(f"{where} has no line '{name} = ...'")
+        values[name] = number(value[2], f"{name} of {where}")
+        index += 1
+    return values, index
+
+
 def parse_log(text):
     lines = [line.strip() for line in text.split("\n")]
-    runs, steps, chosen, done, stop = [], [], None, False, None
+    levels, runs, steps, chosen, done, stop = [], [], [], {}, False, None
     index = 0
     while index < len(lines):
         line = lines[index]
         index += 1
         if not line.startswith("trim: "):
             continue
-        if match := RUN_LINE.fullmatch(line):
+        if done:
+            raise MeasureError(f"a line after the end: '{line}'")
+        if match := LEVEL_LINE.fullmatch(line):
+            case = match[1]
+            code = integer(match[2], "level code")
+            celsius = number(match[3], "level temperature")
+            step = integer(match[4], "level step")
+            where = f"level {step} of case {case} at code {code}, {celsius:g} C"
+            values, index = read_values(lines, index, LEVEL_VALUES, where)
+            levels.append(
+                Level(case, code, celsius, step, match[5], values["run_level"], values["run_vref2"],
+                      values["run_vref2r"], values["run_vref1"], -values["run_idd"] * 1e9, values["run_vdd"],
+                      values["run_time"])
+            )
+        elif match := RUN_LINE.fullmatch(line):
             code = integer(match[1], "run code")
             celsius = number(match[2], "run temperature")
-            values = {}
-            for name in RUN_VALUES:
-                while index < len(lines) and not lines[index]:
-                    index += 1
-                value = VALUE_LINE.fullmatch(lines[index]) if index < len(lines) else None
-                if not value or value[1] != name:
-                    raise MeasureError(f"the run at code {code}, {celsius:g} C has no line '{name} = ...'")
-                values[name] = number(value[2], f"{name} at code {code}, {celsius:g} C")
-                index += 1
+            values, index = read_values(lines, index, RUN_VALUES, f"the run at code {code}, {celsius:g} C")
             runs.append(
-                Run(
-                    code,
-                    celsius,
-                    match[3],
-                    values["run_vref1"],
-                    -values["run_idd"] * 1e9,
-                    values["run_vdd"],
-                    values["run_end"],
-                )
+                Run(code, celsius, match[3], values["run_vref1"], -values["run_idd"] * 1e9, values["run_vdd"],
+                    values["run_end"])
             )
         elif match := STEP_LINE.fullmatch(line):
-            kept = integer(match[2], "step decision")
+            kept = integer(match[3], "step decision")
             if kept not in (0, 1):
-                raise MeasureError(f"step of bit {match[1]}: decision '{match[2]}' is neither 0 nor 1")
-            steps.append(Step(integer(match[1], "step bit"), bool(kept), integer(match[3], "step code")))
+                raise MeasureError(f"step of bit {match[2]}: decision '{match[3]}' is neither 0 nor 1")
+            steps.append(Step(match[1], integer(match[2], "step bit"), bool(kept), integer(match[4], "step code")))
         elif match := CHOSEN_LINE.fullmatch(line):
-            if chosen is not None:
-                raise MeasureError("the log chooses a code twice")
-            chosen = integer(match[1], "chosen code")
+            if match[1] in chosen:
+                raise MeasureError(f"the log chooses a code twice in case {match[1]}")
+            chosen[match[1]] = integer(match[2], "chosen code")
         elif match := STOP_LINE.fullmatch(line):
             stop = match[1]
         elif line == "trim: done":
             done = True
         else:
             raise MeasureError(f"unparsed line '{line}'")
-    return Log(runs, steps, chosen, done, stop)
+    return Log(levels, runs, steps, chosen, done, stop)
 
 
-def check_run(run, vdd):
-    where = f"the run at code {run.code}, {run.celsius:g} C"
-    if not 0 <= run.code <= 7:
-        raise MeasureError(f"{where}: code outside 0 to 7")
-    if abs(run.vref1) >= SENTINEL or abs(run.idd_na) >= SENTINEL * 1e9 or abs(run.vdd) >= SENTINEL:
+def check_supply(where, idd_na, vdd, corner_vdd):
+    if not idd_na >= STUCK_NA:
+        raise MeasureError(f"stuck: {where} draws {idd_na:.4g} nA, below {STUCK_NA:g} nA")
+    if not abs(vdd - corner_vdd) <= SUPPLY_TOLERANCE:
+        raise MeasureError(f"{where}: the supply is {vdd:.4g} V, not the corner's {corner_vdd:g} V")
+
+
+def sentinel_free(where, values):
+    if any(abs(value) >= SENTINEL for value in values):
         raise MeasureError(f"{where}: a measure found nothing")
-    if not run.end >= RUN_END * (1 - 1e-4):
-        raise MeasureError(f"{where}: ends at {run.end:g} s, before {RUN_END:g} s")
-    if not run.idd_na >= STUCK_NA:
-        raise MeasureError(
-            f"stuck: {where} draws {run.idd_na:.4g} nA over the last ms, below {STUCK_NA:g} nA"
-        )
-    if not abs(run.vdd - vdd) <= SUPPLY_TOLERANCE:
-        raise MeasureError(f"{where}: the supply is {run.vdd:.4g} V, not the corner's {vdd:g} V")
 
 
-def derive_code(runs):
-    """The code, each step and its drift from 0 to 70 C, from the search runs alone."""
-    if len(runs) != 2 * len(BITS):
-        raise MeasureError(f"{len(runs)} search runs, {2 * len(BITS)} expected")
+def rounded(level):
+    return math.floor(level / LEVEL_RESOLUTION + 0.5) * LEVEL_RESOLUTION
+
+
+def group_nulls(levels, vdd):
+    """The nulls of the log, each the levels of one power-up, checked against the tester's rule."""
+    nulls, index = [], 0
+    while index < len(levels):
+        first = levels[index]
+        where = f"the null of case {first.case} at code {first.code}, {first.celsius:g} C"
+        group = [first]
+        index += 1
+        while index < len(levels) and levels[index].step > 0:
+            group.append(levels[index])
+            index += 1
+        for step, level in enumerate(group):
+            at = f"level {step} of {where}"
+            if (level.case, level.code, level.celsius, level.plot) != (first.case, first.code, first.celsius, first.plot):
+                raise MeasureError(f"{at} belongs to another power-up")
+            if level.step != step:
+                raise MeasureError(f"{where}: level {level.step} where level {step} is due")
+            if not 0 <= level.code <= 7:
+                raise MeasureError(f"{at}: code outside 0 to 7")
+            sentinel_free(at, (level.vref2, level.vref2r, level.vref1, level.idd_na * 1e-9, level.vdd))
+            check_supply(at, level.idd_na, level.vdd, vdd)
+            due = NULL_START + step * LEVEL_HOLD
+            if not abs(level.time - due) <= 1e-4 * due:
+                raise MeasureError(f"{at}: read at {level.time:g} s, not at {due:g} s")
+
+        # the levels that the tester applies, from the readings before them
+        gaps = [level.vref2 - level.vref2r for level in group]
+        for step, level in enumerate(group):
+            if step == 0:
+                expected = FIRST_LEVEL
+            elif step == 1:
+                expected = rounded(group[0].vtest + gaps[0] / FOLLOWER_GAIN)
+            else:
+                before, now = group[step - 2], group[step - 1]
+                if gaps[step - 1] == gaps[step - 2]:
+                    raise MeasureError(f"level {step} of {where}: the two levels before it read alike, so no secant")
+                expected = rounded(now.vtest - gaps[step - 1] * (now.vtest - before.vtest) / (gaps[step - 1] - gaps[step - 2]))
+            # ngspice and this script may round a level apart by one step of the resolution
+            if not abs(level.vtest - expected) <= LEVEL_RESOLUTION * 1.01:
+                raise MeasureError(f"level {step} of {where}: VTEST is {level.vtest:.7g} V, the rule gives {expected:.7g} V")
+        if any(abs(gap) <= NULL_TOLERANCE for gap in gaps[:-1]):
+            raise MeasureError(f"{where}: the tester went on after a null")
+        if not abs(gaps[-1]) <= NULL_TOLERANCE:
+            raise MeasureError(f"{where}: no null within {len(group)} levels, VREF2 - VREF2R ends at {gaps[-1] * 1e3:.3g} mV")
+        if len(group) > MAX_LEVELS:
+            raise MeasureError(f"{where}: {len(group)} levels, more than {MAX_LEVELS}")
+        last = group[-1]
+        nulls.append(Null(first.case, first.code, first.celsius, last.vtest, last.vref1, group))
+    plots = [null.levels[0].plot for null in nulls]
+    if len(set(plots)) != len(plots):
+        raise MeasureError("two nulls share a plot, so a tran made no new one")
+    return nulls
+
+
+def derive_code(case, nulls):
+    """The code, each step and the drift of the reading from 0 to 70 C, from one case's nulls alone."""
+    if len(nulls) != 2 * len(BITS):
+        raise MeasureError(f"case {case}: {len(nulls)} nulls, {2 * len(BITS)} expected")
     code, steps, drifts = 0, [], {}
     for index, bit in enumerate(BITS):
         trial = code | 1 << bit
-        cold, hot = runs[2 * index], runs[2 * index + 1]
-        for run, celsius in ((cold, COLD), (hot, HOT)):
-            if run.code != trial or run.celsius != celsius:
+        cold, hot = nulls[2 * index], nulls[2 * index + 1]
+        for null, celsius in ((cold, COLD), (hot, HOT)):
+            if null.code != trial or null.celsius != celsius:
                 raise MeasureError(
-                    f"search step of bit {bit}: a run at code {run.code}, {run.celsius:g} C,"
+                    f"case {case}, step of bit {bit}: a null at code {null.code}, {null.celsius:g} C,"
                     f" where code {trial} at {celsius} C is due"
                 )
-        drifts[bit] = hot.vref1 - cold.vref1
-        if drifts[bit] == 0:
-            raise MeasureError(f"search step of bit {bit}: VREF1 neither rises nor falls from {COLD} to {HOT} C")
+        # the readings are levels of the tester's source, so two can be equal; the bit is kept only on a fall
+        drifts[bit] = hot.reading - cold.reading
         kept = drifts[bit] < 0
         if kept:
             code = trial
-        steps.append(Step(bit, kept, code))
+        steps.append(Step(case, bit, kept, code))
     return code, steps, drifts
 
 
@@ -267,50 +464,109 @@ def describe(steps):
     return ", ".join(words) or "no steps"
 
 
-def check_log(log, vdd):
+def check_searches(log, vdd, cases):
+    """Each case's code, steps and drifts, from its nulls, against what the log says."""
+    nulls = group_nulls(log.levels, vdd)
+    found = [null.case for null in nulls]
+    if sorted(set(found)) != sorted(cases) or found != sorted(found, key=cases.index):
+        raise MeasureError(f"the log nulls cases {sorted(set(found))}, {list(cases)} expected in that order")
+    searches = {}
+    for case in cases:
+        own = [null for null in nulls if null.case == case]
+        code, steps, drifts = derive_code(case, own)
+        said = [step for step in log.steps if step.case == case]
+        if said != steps:
+            raise MeasureError(f"case {case}: the log says {describe(said)}; its values give {describe(steps)}")
+        if case not in log.chosen:
+            raise MeasureError(f"case {case}: the log names no chosen code")
+        if log.chosen[case] != code:
+            raise MeasureError(f"case {case}: the log chose code {log.chosen[case]}, its values give {code}")
+        searches[case] = (code, own, drifts)
+    if sorted(log.chosen) != sorted(cases):
+        raise MeasureError(f"the log chooses codes for cases {sorted(log.chosen)}, not {sorted(cases)}")
+    return searches
+
+
+def check_run(run, vdd):
+    where = f"the run at code {run.code}, {run.celsius:g} C"
+    if not 0 <= run.code <= 7:
+        raise MeasureError(f"{where}: code outside 0 to 7")
+    sentinel_free(where, (run.vref1, run.idd_na * 1e-9, run.vdd))
+    if not run.end >= RUN_END * (1 - 1e-4):
+        raise MeasureError(f"{where}: ends at {run.end:g} s, before {RUN_END:g} s")
+    check_supply(where, run.idd_na, run.vdd, vdd)
+
+
+def check_start(log):
     if log.stop is not None:
         raise MeasureError(f"ngspice stopped: {log.stop}")
     if not log.done:
-        raise MeasureError("the log ends before the sweep is done")
+        raise MeasureError("the log ends before the last run is done")
+
+
+def check_log(log, vdd):
+    """Figures of the trim: the code, and VREF1 in the application at that code."""
+    check_start(log)
+    code, nulls, drifts = check_searches(log, vdd, ["none"])["none"]
     for run in log.runs:
         check_run(run, vdd)
-    plots = [run.plot for run in log.runs]
+    plots = [run.plot for run in log.runs] + [null.levels[0].plot for null in nulls]
     if len(set(plots)) != len(plots):
         raise MeasureError("two runs share a plot, so a tran made no new one")
 
-    searched = 2 * len(BITS)
-    code, steps, drifts = derive_code(log.runs[:searched])
-    if log.steps != steps:
-        raise MeasureError(f"the log says {describe(log.steps)}; its values give {describe(steps)}")
-    if log.chosen is None:
-        raise MeasureError("the log names no chosen code")
-    if log.chosen != code:
-        raise MeasureError(f"the log chose code {log.chosen}, its values give {code}")
-
-    sweep = log.runs[searched:]
-    temperatures = [run.celsius for run in sweep]
+    temperatures = [run.celsius for run in log.runs]
     if temperatures != [*SWEEP, ROOM]:
         raise MeasureError(f"sweep at {temperatures} C, {[*SWEEP, ROOM]} C expected")
-    if any(run.code != code for run in sweep):
-        raise MeasureError(f"the sweep ran at codes {[run.code for run in sweep]}, not at the chosen {code}")
+    if any(run.code != code for run in log.runs):
+        raise MeasureError(f"the sweep ran at codes {[run.code for run in log.runs]}, not at the chosen {code}")
 
-    room = sweep[-1]
+    room = log.runs[-1]
     figures = {
         "code": code,
         "vref1_v": room.vref1,
-        "tc_ppm": box_tc_ppm(list(SWEEP), [run.vref1 for run in sweep[:-1]]),
+        "tc_ppm": box_tc_ppm(list(SWEEP), [run.vref1 for run in log.runs[:-1]]),
         "idd_na": room.idd_na,
+        "null_err_mv": max(abs(null.reading - null.vref1) for null in nulls) * 1e3,
+        "null_levels": max(len(null.levels) for null in nulls),
+        "test_idd_na": max(level.idd_na for null in nulls for level in null.levels),
     }
     for bit, drift in drifts.items():
         figures[f"drift_bit{bit}_mv"] = drift * 1e3
     return figures
 
 
-def check_temperatures(text, runs):
+def check_leakage_log(log, vdd):
+    """The codes that the search chooses with and without pad leakage at 70 C, and how far it moves a reading."""
+    check_start(log)
+    if log.runs:
+        raise MeasureError("the leakage search has sweep runs")
+    searches = check_searches(log, vdd, list(CASES))
+    code = searches["none"][0]
+    clean = {(null.code, null.celsius): null.reading for null in searches["none"][1]}
+    shifts = [
+        abs(null.reading - clean[(null.code, null.celsius)])
+        for case, (_, nulls, _) in searches.items()
+        if case != "none"
+        for null in nulls
+        if (null.code, null.celsius) in clean
+    ]
+    figures = {"code": code}
+    figures.update((f"code_{case}", searches[case][0]) for case in CASES if case != "none")
+    figures["codes_moved"] = sum(searches[case][0] != code for case in CASES if case != "none")
+    figures["leak_shift_mv"] = max(shifts) * 1e3
+    figures["null_err_mv"] = max(abs(null.reading - null.vref1) for _, nulls, _ in searches.values() for null in nulls) * 1e3
+    return figures
+
+
+def check_temperatures(text, analyses):
     used = [float(value) for value in TEMP_LINE.findall(text)]
-    asked = [run.celsius for run in runs]
-    if used != asked:
-        raise MeasureError(f"ngspice ran at {used} C, the log names {asked} C")
+    if used != analyses:
+        raise MeasureError(f"ngspice ran at {used} C, the log names {analyses} C")
+
+
+def analysed(log):
+    """The temperature of each analysis in the log, in order: a tran or a resume for each level, a tran for each run."""
+    return [level.celsius for level in log.levels] + [run.celsius for run in log.runs]
 
 
 def run_ngspice(deck):
@@ -345,7 +601,7 @@ def existing(environ, name):
     return path
 
 
-def bench(environ, simulate=run_ngspice):
+def bench(environ, simulate=run_ngspice, leakage=False):
     folder = pathlib.Path(required(environ, "SIGNOFF_DIR")).resolve()
     header = existing(environ, "SIGNOFF_HEADER")
     netlist = existing(environ, "SIGNOFF_NETLIST")
@@ -356,8 +612,8 @@ def bench(environ, simulate=run_ngspice):
     if not folder.is_dir():
         raise MeasureError(f"$SIGNOFF_DIR: {folder} is no folder")
 
-    deck = folder / "trim.sp"
-    deck.write_text(build_deck(header, netlist, LOADS, top_block(TOP.read_text())))
+    deck = folder / ("trim_leakage.sp" if leakage else "trim.sp")
+    deck.write_text(build_deck(header, netlist, LOADS, top_block(TOP.read_text()), leakage))
     returncode, stdout, stderr = simulate(deck)
 
     stops = [match[1] for match in map(STOP_LINE.fullmatch, stdout.split("\n")) if match]
@@ -369,19 +625,22 @@ def bench(environ, simulate=run_ngspice):
     if returncode != 0:
         raise MeasureError(f"ngspice exited with code {returncode}")
     log = parse_log(stdout)
-    figures = check_log(log, vdd)
-    check_temperatures(stdout, log.runs)
+    figures = check_leakage_log(log, vdd) if leakage else check_log(log, vdd)
+    check_temperatures(stdout, analysed(log))
     return figures
 
 
-def main(environ=None, simulate=run_ngspice, out=sys.stdout, err=sys.stderr):
+def main(argv=None, environ=None, simulate=run_ngspice, out=sys.stdout, err=sys.stderr):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--leakage", action="store_true", help="search with and without pad leakage at 70 C")
+    arguments = parser.parse_args(argv)
     try:
-        figures = bench(os.environ if environ is None else environ, simulate)
+        figures = bench(os.environ if environ is None else environ, simulate, arguments.leakage)
     except MeasureError as error:
         print(f"trim: {error}", file=err)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.7g}", file=out)
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}", file=out)
     return 0
 
 

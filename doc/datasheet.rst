@@ -5,8 +5,9 @@ docnanoref is an always-on bandgap reference for SKY130 that runs directly from 
 gives VREF1 of 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C with 27 nA of supply current, and no
 resistor. VREF1 is the emitter-base voltage of a pnp_05v5 plus four PTAT steps, each the gate-voltage
 difference of a PMOS pair in weak inversion, copied by a voltage duplicator of four stacked pairs. A
-source follower gives a level-shifted copy, VREF2, for test. A 3-bit code on pins trims the PTAT step
-at production test.
+source follower gives a level-shifted copy, VREF2, for test, and a matched replica follower on the
+pin VTEST lets a tester read VREF1 without touching it. A 3-bit code on pins trims the PTAT step at
+production test.
 
 Every device on the supply is a g5v0d10v5 transistor, and the start-up capacitor is a MIM capacitor.
 
@@ -32,9 +33,15 @@ Pins
    * - VREF1
      - output
      - reference, high impedance, for the gate of an error amplifier
+   * - VTEST
+     - input
+     - gate of the replica follower; tied to VSS in the application, forced near VREF1 by a tester
    * - VREF2
      - output
      - source-follower copy of VREF1 for test, for up to 2 pF
+   * - VREF2R
+     - output
+     - source of the replica follower, 0 V with VTEST at VSS, for up to 2 pF
 
 Operating conditions
 --------------------
@@ -50,8 +57,10 @@ Operating conditions
      - 0 to 70 C
    * - Load on VREF1
      - the gate of an nfet_g5v0d10v5 of 10 um x 4 um
-   * - Load on VREF2
+   * - Load on VREF2 and on VREF2R
      - 2 pF
+   * - VTEST in the application
+     - tied to VSS
    * - Supply source resistance
      - 10 ohm
 
@@ -183,12 +192,18 @@ asks for 40 dB of PSRR as a stretch, which the design does not meet.
 Trim
 ----
 
-The code is chosen at production test from two temperatures. Starting from 000, TRIM2, TRIM1 and TRIM0
-are set in turn, and VREF1 is measured at 0 C and 70 C. A bit is kept when VREF1 falls with
-temperature, which asks for a larger PTAT step, and cleared when it rises. A larger code gives a
-larger step. The code spans +3.7% and -5.9% of the PTAT step around code 100, and one code moves the
-drift of VREF1 over 0 to 70 C by 1.7 to 1.9 mV, about 20 ppm/C. In simulation the procedure picks
-code 100 at the three corners and code 100 or 101 at five crossings of the ranges.
+The code is chosen at production test from two temperatures, and the tester decides only on what the
+pins show. VREF1 is never a pad, so the tester reads it by nulling. It forces VTEST through 1 kohm,
+reads VREF2 and VREF2R through inputs of 1 Gohm and 20 pF, and moves VTEST until the two agree within
+0.1 mV. VTEST is then the reading of VREF1. The first level is 1.2 V, the second assumes a follower
+gain of 0.7 and the later ones are secants, each held for 1 ms, and VTEST is held at its first level
+from power-up. While VTEST is high, each follower carries about twenty units of extra current, so that
+pad leakage that differs between the two pins hardly moves the null.
+
+Starting from 000, TRIM2, TRIM1 and TRIM0 are set in turn, and VREF1 is read at 0 C and 70 C. A bit is
+kept when the reading falls with temperature, which asks for a larger PTAT step, and cleared
+otherwise. A larger code gives a larger step. The code spans +3.7% and -5.9% of the PTAT step around
+code 100, and one code moves the drift of VREF1 over 0 to 70 C by 1.7 to 1.9 mV, about 20 ppm/C.
 
 Start-up and supply disturbances
 --------------------------------
@@ -204,10 +219,13 @@ low-capacitance passives. Supply steps of 0.9 to 1.7 V in 1 us disturb VREF1 for
 Model
 -----
 
-``model/bgr_model.sv`` is a real-number SystemVerilog model with the pins VDD and CELSIUS (real),
-TRIM2 to TRIM0 (logic) and VREF1 and VREF2 (real). It includes a parameter file given by the macro
-``BGR_PARAMS``, which the ``model`` bench writes for each corner from simulations of the blocks at that
-corner; ``model/bgr_params_tt.svh`` holds the parameters of tt_3v6_27c. The outputs are 0 until the
-start-up time after VDD has passed the corner's start supply (1.07 to 1.53 V), and go back to 0 below a
-lower stop supply. A floating trim pin holds both outputs at 0. The model does not follow the fall of
-VREF1 with the supply below about 2 V.
+``model/bgr_model.sv`` is a real-number SystemVerilog model with the pins VDD, CELSIUS and VTEST
+(real), TRIM2 to TRIM0 (logic) and VREF1, VREF2 and VREF2R (real). It includes a parameter file given
+by the macro ``BGR_PARAMS``, which the ``model`` bench writes for each corner from simulations of the
+blocks at that corner; ``model/bgr_params_tt.svh`` holds the parameters of tt_3v6_27c. The outputs are
+0 until the start-up time after VDD has passed the corner's start supply, and go back to 0 below a
+lower stop supply. A floating trim pin holds every output at 0. With VTEST above half of VREF1 the
+model is in test mode: VREF2 takes the test shift, and VREF2R follows VTEST with the follower's gain
+and equals VREF2 where VTEST equals VREF1 plus the corner's null offset (below 1 uV). VREF2R is 0
+otherwise and never negative. The model does not follow the fall of VREF1 with the supply below about
+2 V.

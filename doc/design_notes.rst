@@ -85,11 +85,14 @@ Current budget
      - 4
      - 8.4 nA
    * - Buffer
-     - 1
+     - 1 (the replica and the test sinks carry nothing with VTEST at VSS)
      - 2.1 nA
    * - Whole reference
      - 12.5
      - 26.7 nA (measured)
+
+The ``vref`` bench measures the buffer's sink at 2.10 nA against 2.10 nA in the VEB branch at
+tt_3v6_27c, and VREF2R at 9 uV, 0.4 uV and 0.24 mV at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c.
 
 Trim
 ----
@@ -100,14 +103,39 @@ then runs from 5.0 to 7.3 and K of the whole generator, with the second pair's r
 58. The code spans ln K by 0.38, which is +3.7% and -5.9% of VPTAT around code 100, because code 100
 lies above the middle of the count. A step moves VREF1's drift over 0 to 70 C by 1.7 to 1.9 mV,
 about 20 ppm/C, and the first step is 1.4 times the last in ln K. VREF1 at 27 C runs from 1.217 V
-(code 000) to 1.288 V (code 111) at tt_3v6_27c, and reaches 1.2905 V at code 111 at ff_4v5_70c. The
-``trim`` bench picks code 100 at tt_3v6_27c, with VREF1 = 1.2615 V and 8.4 ppm/C. Its drift at the
-code is -0.74 mV with TRIM2 set, +2.87 mV with TRIM1 added and +0.97 mV with TRIM0 added. The spread
-of the slope at code 100 over the corners and the crossings is small: the search keeps TRIM2 at every
-one of them, and its drift with TRIM2 alone lies between -2.52 mV (ss_2v8_0c_low_rc) and -0.53 mV
-(ss_4v5_0c) over 0 to 70 C, less than two steps. The range of four steps either side therefore covers
-the corners and the crossings with two steps to spare. The spread that mismatch adds to the slope
-has not been run.
+(code 000) to 1.288 V (code 111) at tt_3v6_27c, and reaches 1.2905 V at code 111 at ff_4v5_70c.
+
+A tester cannot reach VREF1, so the trim reads it through the buffer. The replica follower copies
+the VREF2 follower and its sink, with VTEST on its gate and VREF2R on its source. The tester forces
+VTEST through 1 kohm, reads VREF2 and VREF2R through inputs of 1 Gohm and 20 pF, and moves VTEST until
+the two agree within 0.1 mV. VTEST is then VREF1 less the offset of the two followers. The first level
+is 1.2 V, the second assumes a follower gain of 0.7, and later levels are secants. Each level is held
+for 1 ms and read over its last 0.2 ms, and levels are set in steps of 10 uV. VTEST is held at its first
+level from power-up, because switching the test sinks on later upsets VREF1 (see the design failures).
+While VTEST is high, switches add about twenty units of sink current to each follower, so the supply
+current rises to 104 to 151 nA in test.
+
+The ``trim`` bench runs this procedure at each corner in one ngspice process, with ``reset`` before
+each power-up and ``stop`` and ``resume`` between the levels of one power-up. It needed at most four
+levels for a null. VTEST at the null lies within 0.07 to 0.13 mV of VREF1 at the three corners,
+and the readings' drifts at code 100 are within 0.02 mV of those read from VREF1 itself before the
+test path existed. The bench picks code 100 at the three corners, with VREF1 = 1.2608 to 1.2627 V and
+6.7 to 7.9 ppm/C. At tt_3v6_27c the drift of the reading is -0.76 mV with TRIM2 set, +2.85 mV with
+TRIM1 added and +0.96 mV with TRIM0 added. These figures come from
+``signoff sim signoff/bgr.toml trim --samples 0`` with the core extracted.
+
+The ``trim_leakage`` bench repeats the search with 1 nA of pad leakage from each pin to VSS at 70 C,
+equal on both pins and 25% larger on either one. Equal leakage leaves the readings unchanged within
+10 uV. The unequal cases move the hot reading by 0.25 to 0.37 mV, against a smallest drift of 0.54 mV
+(TRIM2 at ff_4v5_70c), and the code stays 100 at the three corners in every case. With ten units of
+test current the same shift was 0.57 mV at tt_3v6_27c (see the design failures).
+
+On the 50 mismatch samples at tt_3v6_27c (``signoff sim signoff/bgr.toml trim --corner tt_3v6_27c
+--samples 50``, core extracted) the search picks code 011 eleven times, 100 33 times and 101 six
+times. After trim VREF1 at 27 C lies within 1.2325 to 1.2860 V and the temperature coefficient within
+1.9 to 25.0 ppm/C. The mismatch of the two followers puts VTEST at the null up to 4.5 mV away from
+VREF1, a constant offset that cancels in the decisions. In one sample both readings of bit 0 landed on
+the same 10 uV level, and the rule then clears the bit, because the reading does not fall.
 
 Mismatch
 --------
@@ -170,8 +198,9 @@ Crossings and brown-out
 at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
 2.8 V (ff_2v8_70c), and ff, tt and ss at 0 C and 2.8 V with low-resistance, low-capacitance passives
 (ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). It simulates the core from its extracted
-layout, as ``signoff/bgr.toml`` does. The startup bench runs there at codes 000, 100 and 111
-(2.57 ms at most), and every row held. The table gives code 100:
+layout, as ``signoff/bgr.toml`` does, and was run again after the test path was added, with the
+trim deciding through the test pins. The startup bench runs there at codes 000, 100 and 111
+(2.56 ms at most), and every row held. The table gives code 100:
 
 .. list-table::
    :header-rows: 1
@@ -184,34 +213,34 @@ layout, as ``signoff/bgr.toml`` does. The startup bench runs there at codes 000,
      - TC trimmed
    * - ss_4v5_0c
      - 1.2623 V
-     - 1.79 / 2.48 ms
+     - 1.78 / 2.47 ms
      - 100
      - 1.2622 V
      - 5.5 ppm/C
    * - ff_2v8_70c
      - 1.2608 V
-     - 1.48 / 1.88 ms
+     - 1.48 / 1.87 ms
      - 100
      - 1.2611 V
      - 8.6 ppm/C
    * - ff_2v8_0c_low_rc
      - 1.2615 V
-     - 1.51 / 2.10 ms
+     - 1.50 / 2.09 ms
      - 100
      - 1.2611 V
      - 8.6 ppm/C
    * - tt_2v8_0c_low_rc
      - 1.2580 V
-     - 1.65 / 2.31 ms
+     - 1.64 / 2.30 ms
      - 100
      - 1.2574 V
      - 18.6 ppm/C
    * - ss_2v8_0c_low_rc
      - 1.2542 V
-     - 1.80 / 2.55 ms
+     - 1.79 / 2.53 ms
      - 101
      - 1.2626 V
-     - 7.3 ppm/C
+     - 7.4 ppm/C
 
 The trim bench sweeps its own temperatures, so its figures at ff_2v8_0c_low_rc equal those at
 ff_2v8_70c. The low-capacitance passives lower VREF1 at code 100 by 7 mV at ss against ss_2v8_0c,
@@ -220,11 +249,12 @@ and the trim then picks code 101. The cause has not been traced yet.
 ``make brownout`` dips the supply for 1 ms to 0, 0.5, 1.0 and 1.5 V, down in 10 us and back over
 10 us or 1 ms, after the reference has settled, at the three corners and the five crossings, with the
 core extracted. Counted from the start of the return, VREF1 is back within 1% of its final value
-after 0.73 to 5.48 ms in the 64 cases, and the reference never stays off. The dips to 1.0 V with a
-1 ms return are the slowest: 5.48 ms at ss_2v8_0c_low_rc, which misses the 5 ms that the crossing
-row holds, 4.07 ms at tt_2v8_0c_low_rc and 3.48 ms at ff_2v8_0c_low_rc. On the schematic with
+after 0.73 to 5.47 ms in the 64 cases, and the reference never stays off. The dips to 1.0 V with a
+1 ms return are the slowest: 5.47 ms at ss_2v8_0c_low_rc, which misses the 5 ms that the crossing
+row holds, 4.07 ms at tt_2v8_0c_low_rc and 3.49 ms at ff_2v8_0c_low_rc. On the schematic with
 estimated loads the first of these took 4.90 ms. The specification has no row for recovery after a
-dip, and the case stays listed in ``signoff/pending``.
+dip, and the case stays listed in ``signoff/pending``. The brown-out runs were repeated after the
+test path was added, with the figures above.
 
 Steps of the supply after start-up, 0.9, 1.2 and 1.7 V up in 1 us from 2.8 V, were run in scratch
 decks on the schematic at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c. VREF1 leaves the 1% band on every step
@@ -399,3 +429,26 @@ the diode's geometry.
 the trim search then ended at code 000 at every corner with the reference still rising with
 temperature. The first pair's diode side went from six to five units, which brought the search back
 to code 100 at tt_3v6_27c.
+
+**Test sinks switched on after start-up.** The first trim deck, with test sinks of ten units, powered
+up with VTEST at VSS and raised it to 1.2 V at 6 ms. The switches and test sinks then coupled a step
+into NB, VREF1 rose by 30 mV, fell 5 mV below its value, and was still 0.1 mV off 4 ms later, so the
+null read a moving VREF1. The tester now holds VTEST at its first level from power-up. In the same
+circuit a 60 mV step of the null then moved VREF1 by 0.45 mV for less than 1 ms.
+
+**Ten units of test current.** With test sinks of ten units, 0.25 nA of leakage difference between
+the pins at 70 C moved the hot reading by 0.57 mV at tt_3v6_27c, against a drift of -0.74 mV with TRIM2
+set, which left little margin before a decision would turn. The test sinks now carry about twenty
+units, which brought the shift to 0.31 mV.
+
+**Equal readings.** The trim script first refused a step whose two readings were equal, as an
+undecided result. On one mismatch sample both nulls of bit 0 landed on the same 10 uV level of VTEST.
+A tester's decision is a comparison of two numbers, so the rule now keeps a bit only when the reading
+falls and clears it otherwise, as the deck does.
+
+**Replica sink of full size.** The replica first copied the VREF2 sink at its full size, 240 um2 of
+gate on NB, and with the test sinks NB carried a third more gate than before. The dip to 1.0 V with a
+1 ms return at ss_2v8_0c_low_rc then took 6.21 ms to recover, against 5.48 ms without the replica.
+Removing the replica's sink alone gave 5.67 ms and removing the test sinks too gave 5.48 ms. Both
+VREF2 sinks now use a quarter of that gate area, which leaves NB with less gate than before the test
+path, and the case takes 5.47 ms.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan (R1 to R10). The start-up line into the core, which changed the plan during
 the first cut, was reviewed the same way, with the change described in writing (R11 to R13), and so
-was the start-up discharge that followed from R11 (R14 to R16). Each
-finding below was shown with a failing case and changed the plan or the circuit as stated. No limit
+was the start-up discharge that followed from R11 (R14 to R16). The test path, which lets a tester
+read VREF1 for the trim, and the later sections of the plan on supply rejection and the loop's
+stability were reviewed the same way (R17 to R20), and two cases filed from a second reading of the
+plan are kept as R21 and R22. Each finding below was shown with a failing case and changed the plan or the circuit as stated. No limit
 of the specification was eased. The last column names the row or run that covers the finding and
 whether it has been run on the circuit yet.
 
@@ -149,3 +151,55 @@ whether it has been run on the circuit yet.
      - minor
      - Recovery after steps of 0.9, 1.2 and 1.7 V in 1 us is run and recorded in the design notes.
      - scratch runs at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c (run: 1.38 to 2.48 ms).
+   * - R17
+     - Pad and probe leakage at 70 C that differs between VREF2 and VREF2R offsets the null by
+       n VT dI / I, 11.5 to 13.5 uV a pA with one unit in each follower. A difference of 120 pA moves the
+       hot reading by almost one trim step and can leave about 70 ppm/C after trim.
+     - serious
+     - In test each follower carries about twenty units more through a sink switched by VTEST, which
+       draws nothing with VTEST at VSS. The ``trim_leakage`` bench adds 1 nA from each pin to VSS at
+       70 C, equal and 25% larger on either pin, and the trim_leakage row requires the same code in
+       every case.
+     - trim_leakage at every corner (run: no code moved, the hot reading moved by 0.25 to 0.37 mV),
+       trim_null_error at every corner (run: 0.07 to 0.13 mV), the planted fault
+       ``replica_switch_on_vss`` (run in CI).
+   * - R18
+     - With VTEST at VSS the model gave VREF2R = VTEST + shift = -0.65 V, and it drove VREF2R before
+       start-up, while the transistors hold 0 V because the replica is off.
+     - minor
+     - VREF2R is never below 0 V, and 0 V while the model is not running.
+     - the model's own testbench (``make model-test``), both cases.
+   * - R19
+     - The capacitors first offered for PSRR (1 pF from PB to VDD, 0.5 pF from VGR to VDD, 1 pF from NB to
+       VSS) raised PSRR at 1 kHz only from 15.6 to 17.6 dB, and the 17 pF a line that a single pole
+       would need costs more area than the core and slows the loop's slow mode.
+     - minor
+     - The loop gain near one at the operating point is named as the cause, and any capacitor that is
+       added is rerun on the startup row at ss_2v8_0c on the 1 ms ramp. No capacitor has been added.
+     - psrr_1k_stretch (run, unmet) and startup (run).
+   * - R20
+     - The self-biased loop is positive feedback, so any operating point that a transient holds has a
+       loop gain L below one, and a criterion of L < 1 cannot fail. L = 0.95 passes, yet it multiplies
+       every disturbance of I0 by 20.
+     - minor
+     - A loop bench breaks the loop at the running operating point and prints 1/(1 - L) and the phase
+       at each corner, held to a bound taken from the line and settling budgets.
+     - not built yet, listed in ``signoff/pending``.
+   * - R21
+     - A dead VREF2 buffer passed every row: a copy with the sink's gates at VSS gave SIGNOFF PASS with
+       VREF2 at 0.80 V at tt, because VREF1 and the supply current hardly move.
+     - minor
+     - The ``vref`` bench requires VREF2 within 0.45 to 0.80 V, the buffer's sink current at least half
+       the unit current of the VEB branch, and VREF2R below 50 mV with VTEST at VSS.
+     - function at every corner through the vref bench (run), the planted fault ``dead_vref2_sink``
+       (run in CI), the tests of the measurement script.
+   * - R22
+     - The trim decided on VREF1, which no tester can read. A trim decided on VREF2's slope instead
+       chose code 000 at every corner and left 109 to 133 ppm/C, because the follower's VGS falls with
+       temperature.
+     - serious
+     - The replica follower and the pins VTEST and VREF2R let the tester read VREF1 by nulling, and
+       the trim bench decides only on VTEST at the null, through the tester's loads.
+     - vref1_trimmed, tc_trimmed and tc_trimmed_stretch at every corner (run: code 100, 6.7 to 7.9
+       ppm/C), the same on 50 mismatch samples (run: 1.9 to 25.0 ppm/C), the tests of the trim
+       script.

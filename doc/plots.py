@@ -3,8 +3,6 @@
 
 import os
 import pathlib
-import re
-import subprocess
 import sys
 import tempfile
 
@@ -15,6 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 
@@ -39,16 +39,16 @@ def trimmed_temperature():
     figure()
     for corner in CORNERS:
         log = trim.parse_log((RUN / "trim" / corner / "trim.log").read_text())
-        sweep = [run for run in log.runs if run.code == log.chosen and run.celsius in trim.SWEEP]
-        sweep = sweep[-len(trim.SWEEP):]
-        if [run.celsius for run in sweep] != list(trim.SWEEP):
+        code = log.chosen.get("none")
+        sweep = [run for run in log.runs if run.code == code and run.celsius in trim.SWEEP]
+        if code is None or [run.celsius for run in sweep] != list(trim.SWEEP):
             raise measure.MeasureError(f"{corner}: the trim log has no full sweep at the chosen code")
         plt.plot(
             [run.celsius for run in sweep],
             [run.vref1 * 1e3 for run in sweep],
             marker="o",
             markersize=3,
-            label=f"{corner}, code {log.chosen:03b}",
+            label=f"{corner}, code {code:03b}",
         )
     plt.xlabel("temperature (C)")
     plt.ylabel("VREF1 (mV)")
@@ -77,23 +77,12 @@ def startup():
 
 def model_codes():
     build = pathlib.Path(tempfile.mkdtemp(prefix="bgr_model_"))
-    program = build / "run_bgr_model.vvp"
-    subprocess.run(
-        [
-            "iverilog", "-g2012", f'-DBGR_PARAMS="{ROOT / "model" / "bgr_params_tt.svh"}"', "-o", str(program),
-            str(ROOT / "model" / "bgr_model.sv"), str(ROOT / "model" / "run_bgr_model.sv"),
-        ],
-        check=True,
-    )
+    parameters = ROOT / "model" / "bgr_params_tt.svh"
     figure()
     for code in range(8):
-        arguments = ["+vdd=3.6", f"+code={code}", f"+count={len(MODEL_CELSIUS)}"]
-        arguments += [f"+celsius{index}={celsius}" for index, celsius in enumerate(MODEL_CELSIUS)]
-        output = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True, check=True).stdout
-        values = [float(match) for match in re.findall(r"^model: celsius=\S+ vref1=(\S+)", output, re.M)]
-        if len(values) != len(MODEL_CELSIUS):
-            raise measure.MeasureError(f"the model printed {len(values)} values for code {code:03b}")
-        plt.plot(MODEL_CELSIUS, [value * 1e3 for value in values], label=f"{code:03b}")
+        points = [(3.6, code, celsius, 0.0) for celsius in MODEL_CELSIUS]
+        values = characterise.run_model(build, parameters, points)
+        plt.plot(MODEL_CELSIUS, [vref1 * 1e3 for vref1, _, _ in values], label=f"{code:03b}")
     plt.xlabel("temperature (C)")
     plt.ylabel("VREF1 (mV)")
     plt.title("VREF1 for each trim code, tt_3v6_27c")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Characterises the reference's blocks at one corner, writes the parameters of its real-number model,
-and compares the model with the transistors over 0 to 70 C."""
+and compares the model with the transistors at points that the fit did not use."""
 
 import collections
 import math
@@ -33,10 +33,13 @@ PROBES = {"run_v1": "xdut.v1", "run_v2": "xdut.xcore.v2"}
 
 DEFAULT_CODE = 4
 OTHER_CODES = (0, 7)
+CODES = tuple(range(8))
 FIT_CELSIUS = (0, 35, 70)
 REFERENCE_CELSIUS = 35
-SWEEP = trim.SWEEP
 SUPPLY_RANGE = (2.8, 4.5)
+
+# held-out temperatures between the fit points, taken in pairs of one below and one above 35 C
+CHECK_PAIRS = ((10, 60), (25, 45))
 
 # the generator as circuits/type_core.py types it out: five diode units against one sink unit, trim
 # fingers of 0.325 units a code step on the diode side, and a second pair of ratio 8
@@ -50,6 +53,19 @@ CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 
 RUN_END = trim.RUN_END
+READ_WINDOW = 1e-3
+
+# test mode as the tester runs it: VTEST is held at the first level from power-up, then moved to the
+# second, and each level is read over the last part of its hold
+TEST_START = trim.NULL_START
+TEST_HOLD = trim.LEVEL_HOLD
+TEST_READ = trim.READ_WINDOW
+TEST_END = TEST_START + TEST_HOLD
+TEST_LEVELS = (-2e-3, 2e-3)
+LEVEL_TOLERANCE = 1e-6
+
+# ngspice puts about six digits of a vector into an alter, so each level is rounded to 10 uV first
+LEVEL_RESOLUTION = trim.LEVEL_RESOLUTION
 
 # the start-up time is the settle time after the startup bench's 10 us ramp to 2.8 V, which passes the
 # start supply within its first 10 us; the start and stop supply are where the supply current passes
@@ -64,19 +80,22 @@ SUPPLY_TOLERANCE = trim.SUPPLY_TOLERANCE
 SENTINEL = trim.SENTINEL
 ICARUS_TIMEOUT_S = 120
 
-Point = collections.namedtuple("Point", "name code celsius vdd")
+Point = collections.namedtuple("Point", "name code celsius vdd test")
 Ramp = collections.namedtuple("Ramp", "name celsius pwl end")
-Run = collections.namedtuple("Run", "name code celsius vdd plot values")
+Run = collections.namedtuple("Run", "name code celsius vdd test step plot values")
 Trace = collections.namedtuple("Trace", "name celsius plot")
 
 SIGNALS = {
     **{name: f"v({net})" for name, net in PROBES.items()},
     "run_vref1": "v(vref1)",
     "run_vref2": "v(vref2)",
+    "run_vref2r": "v(vref2r)",
+    "run_vtest": "v(vtest)",
     "run_idd": "i(vsup)",
     "run_vdd": "v(vdd)",
 }
-VALUES = (*SIGNALS, "run_end")
+VALUES = (*SIGNALS, "run_level", "run_end")
+VECTORS = (*VALUES, "application_vref1", "test_level")
 TRACE_SIGNALS = ("v(vdd)", "v(vref1)", "i(vsup)")
 
 PARAMETERS = (
@@ -100,6 +119,15 @@ PARAMETERS = (
     "shift_at_reference",
     "shift_slope",
     "shift_curvature",
+    "follower_gain",
+    "test_threshold",
+    "test_shift_at_reference",
+    "test_shift_slope",
+    "test_shift_curvature",
+    "test_gain_at_reference",
+    "test_gain_slope",
+    "null_offset_at_reference",
+    "null_offset_slope",
     "start_supply",
     "stop_supply",
     "start_time",
@@ -109,10 +137,12 @@ SETTINGS = ("corner_supply", "reference_celsius", "default_code", "diode_units",
 START_UP = ("start_supply", "stop_supply", "start_time")
 FITTED = [name for name in PARAMETERS if name not in SETTINGS + START_UP]
 
-RUN_LINE = re.compile(r"model: run name=(\S+) code=(\S+) celsius=(\S+) vdd=(\S+) plot=(\S+)")
+RUN_LINE = re.compile(r"model: run name=(\S+) code=(\S+) celsius=(\S+) vdd=(\S+) test=(\S+) step=(\S+) plot=(\S+)")
 RAMP_LINE = re.compile(r"model: ramp name=(\S+) celsius=(\S+) plot=(\S+)")
 STOP_LINE = re.compile(r"model: stop, (.*)")
-MODEL_LINE = re.compile(r"model: celsius=(\S+) vref1=(\S+) vref2=(\S+)")
+MODEL_LINE = re.compile(
+    r"model: point=(\S+) vdd=(\S+) code=(\S+) celsius=(\S+) vtest=(\S+) vref1=(\S+) vref2=(\S+) vref2r=(\S+)"
+)
 PARAMETER_LINE = re.compile(r"localparam real ([A-Z_]+) = (\S+);")
 
 
@@ -121,23 +151,47 @@ def second_supply(vdd):
     return low if vdd - low > high - vdd else high
 
 
+def check_points():
+    """Every code at both ends of the supply range, once below and once above 35 C, and in test mode at
+    one of the two."""
+    points = []
+    for side, vdd in enumerate(SUPPLY_RANGE):
+        for code in CODES:
+            pair = CHECK_PAIRS[(code + side) % 2]
+            tested = pair[(code // 2 + side) % 2]
+            for celsius in pair:
+                points.append(Point("check", code, celsius, vdd, False))
+                if celsius == tested:
+                    points.append(Point("check_test", code, celsius, vdd, True))
+    return points
+
+
 def plan(vdd, corner_celsius):
     slow = f"0 0 {SLOW_RISE:g} {START_SUPPLY:g} {SLOW_HOLD:g} {START_SUPPLY:g} {SLOW_END:g} 0"
     steps = [
         Ramp("slow", corner_celsius, slow, SLOW_END),
         Ramp("start", corner_celsius, f"0 0 {START_RAMP:g} {START_SUPPLY:g}", START_END),
     ]
-    steps += [Point("fit", DEFAULT_CODE, celsius, vdd) for celsius in FIT_CELSIUS]
-    steps += [Point("code", code, REFERENCE_CELSIUS, vdd) for code in OTHER_CODES]
-    steps.append(Point("line", DEFAULT_CODE, REFERENCE_CELSIUS, second_supply(vdd)))
-    steps += [Point("sweep", DEFAULT_CODE, celsius, vdd) for celsius in SWEEP]
-    return steps
+    for celsius in FIT_CELSIUS:
+        steps.append(Point("fit", DEFAULT_CODE, celsius, vdd, False))
+        steps.append(Point("test", DEFAULT_CODE, celsius, vdd, True))
+    steps += [Point("code", code, REFERENCE_CELSIUS, vdd, False) for code in OTHER_CODES]
+    steps.append(Point("line", DEFAULT_CODE, REFERENCE_CELSIUS, second_supply(vdd), False))
+    return steps + check_points()
 
 
-def describe(step):
+def levels(point):
+    """The records that a step leaves in the log: one per ramp or application run, one per test level."""
+    if isinstance(point, Point) and point.test:
+        return [(point, step) for step in range(len(TEST_LEVELS))]
+    return [(point, 0)]
+
+
+def describe(step, level=0):
     if isinstance(step, (Ramp, Trace)):
         return f"{step.name} ramp at {step.celsius:g} C"
-    return f"{step.name} run at code {step.code}, {step.celsius:g} C, {step.vdd:g} V"
+    where = f"{step.name} run at code {step.code}, {step.celsius:g} C, {step.vdd:g} V"
+    return f"{where}, level {level}" if step.test else where
 
 
 def code_lines(code):
@@ -149,39 +203,80 @@ def code_lines(code):
     return lines
 
 
-# a measure that finds nothing leaves its vector as it was, so each one is primed with a sentinel
-def point_lines(point):
-    lines = [
-        f"* {describe(point)}",
-        *code_lines(point.code),
-        f"alter @vsup[pwl] = [ 0 0 100u {point.vdd:g} ]",
-        f"option temp={point.celsius:g}",
-        f"tran 5u {RUN_END:g}",
+def setup_lines(code, celsius, pwl, vtest):
+    """A fresh start for each power-up. The reset keeps a paused tran from leaving a breakpoint in the
+    past, and it undoes every alter, so the pins, the supply and VTEST are set again after it."""
+    return [
+        "reset",
+        f"option temp={celsius:g}",
+        *code_lines(code),
+        f"alter @vsup[pwl] = [ {pwl} ]",
+        f"alter vt dc = {vtest}",
+        "delete all",
     ]
+
+
+# a measure that finds nothing leaves its vector as it was, so each one is primed with a sentinel
+def read_lines(point, level, start, stop):
+    lines = []
     for name, signal in SIGNALS.items():
         lines.append(f"let {name} = {'1e30' if name == 'run_idd' else '-1e30'}")
-        lines.append(f"meas tran {name} avg {signal} from={RUN_END - 1e-3:g} to={RUN_END:g}")
+        lines.append(f"meas tran {name} avg {signal} from={start:g} to={stop:g}")
     found = " | ".join(f"{name} > 1e29" if name == "run_idd" else f"{name} < -1e29" for name in SIGNALS)
-    lines += [
+    return lines + [
         "let run_end = time[length(time) - 1]",
         f'echo "model: run name={point.name} code={point.code} celsius={point.celsius:g} vdd={point.vdd:g}'
-        ' plot=$curplot"',
+        f' test={int(point.test)} step={level} plot=$curplot"',
         f"print {' '.join(VALUES)}",
         f"if {found}",
-        f'  echo "model: stop, a measure found nothing in the {describe(point)}"',
+        f'  echo "model: stop, a measure found nothing in the {describe(point, level)}"',
         "  quit 1",
         "end",
+    ]
+
+
+def level_line(offset):
+    shifted = f"application_vref1 {'-' if offset < 0 else '+'} {abs(offset)!r}"
+    return f"let test_level = floor(({shifted}) / {LEVEL_RESOLUTION:g} + 0.5) * {LEVEL_RESOLUTION:g}"
+
+
+def point_lines(point):
+    pwl = f"0 0 100u {point.vdd:g}"
+    if not point.test:
+        return [
+            f"* {describe(point)}",
+            *setup_lines(point.code, point.celsius, pwl, 0),
+            f"tran 5u {RUN_END:g}",
+            "let run_level = 0",
+            *read_lines(point, 0, RUN_END - READ_WINDOW, RUN_END),
+            "let application_vref1 = run_vref1",
+            "",
+        ]
+
+    # the levels lie about the application's VREF1 at the same point, from the run just before
+    first, second = TEST_LEVELS
+    return [
+        f"* {describe(point)}",
+        level_line(first),
+        *setup_lines(point.code, point.celsius, pwl, "$&test_level"),
+        f"stop when time = {TEST_START:g}",
+        f"tran 5u {TEST_END:g}",
+        "let run_level = test_level",
+        *read_lines(point, 0, TEST_START - TEST_READ, TEST_START),
+        level_line(second),
+        "alter vt dc = $&test_level",
+        "delete all",
+        "resume",
+        "let run_level = test_level",
+        *read_lines(point, 1, TEST_END - TEST_READ, TEST_END),
         "",
     ]
-    return lines
 
 
 def ramp_lines(ramp):
     return [
         f"* {describe(ramp)}",
-        *code_lines(DEFAULT_CODE),
-        f"alter @vsup[pwl] = [ {ramp.pwl} ]",
-        f"option temp={ramp.celsius:g}",
+        *setup_lines(DEFAULT_CODE, ramp.celsius, ramp.pwl, 0),
         f"tran 5u {ramp.end:g}",
         f'echo "model: ramp name={ramp.name} celsius={ramp.celsius:g} plot=$curplot"',
         f"wrdata ramp_{ramp.name}.txt {' '.join(TRACE_SIGNALS)}",
@@ -190,20 +285,29 @@ def ramp_lines(ramp):
 
 
 def build_deck(header, netlist, loads, top, steps):
+    # every tran opens a plot of its own, so the vectors that outlive a run are made before the first
+    # one: they stay in the const plot, and let updates them there
     control = [
         ".control",
         f"save {' '.join(sorted(set(SIGNALS.values()) | set(TRACE_SIGNALS)))}",
         "set numdgt=10",
         "set wr_singlescale",
         "set wr_vecnames",
-        *(f"let {name} = 0" for name in VALUES),
+        *(f"let {name} = 0" for name in VECTORS),
         "",
     ]
     for step in steps:
         control += ramp_lines(step) if isinstance(step, Ramp) else point_lines(step)
     control += ['echo "model: done"', ".endc"]
-    title = "model: block figures, start-up and VREF1 over temperature at one corner"
-    return trim.corner_deck(title, header, netlist, loads, top, "\n".join(control))
+    title = "model: block figures, start-up, and the outputs at held-out points at one corner"
+    return trim.corner_deck(title, header, netlist, loads, top, trim.FIXTURE, "\n".join(control))
+
+
+def flag(text, what):
+    value = trim.integer(text, what)
+    if value not in (0, 1):
+        raise MeasureError(f"{what}: '{text}' is neither 0 nor 1")
+    return bool(value)
 
 
 def parse_log(text):
@@ -221,17 +325,11 @@ def parse_log(text):
             code = trim.integer(match[2], f"code of a {name} run")
             celsius = trim.number(match[3], f"temperature of a {name} run")
             vdd = trim.number(match[4], f"supply of a {name} run")
-            where = describe(Point(name, code, celsius, vdd))
-            values = {}
-            for value_name in VALUES:
-                while index < len(lines) and not lines[index]:
-                    index += 1
-                value = trim.VALUE_LINE.fullmatch(lines[index]) if index < len(lines) else None
-                if not value or value[1] != value_name:
-                    raise MeasureError(f"the {where} has no line '{value_name} = ...'")
-                values[value_name] = trim.number(value[2], f"{value_name} of the {where}")
-                index += 1
-            steps.append(Run(name, code, celsius, vdd, match[5], values))
+            test = flag(match[5], f"mode of a {name} run")
+            step = trim.integer(match[6], f"level of a {name} run")
+            where = f"the {describe(Point(name, code, celsius, vdd, test), step)}"
+            values, index = trim.read_values(lines, index, VALUES, where)
+            steps.append(Run(name, code, celsius, vdd, test, step, match[7], values))
         elif match := RAMP_LINE.fullmatch(line):
             steps.append(Trace(match[1], trim.number(match[2], f"temperature of the {match[1]} ramp"), match[3]))
         elif match := STOP_LINE.fullmatch(line):
@@ -245,35 +343,62 @@ def parse_log(text):
     return steps
 
 
-def check_run(run):
-    where = f"the {describe(run)}"
+def check_run(run, application):
+    """Each record against the sentinels, the end of its run, the supply and VTEST. A test level must
+    follow the application run at the same point, whose VREF1 sets the level."""
+    where = f"the {describe(run, run.step)}"
     values = run.values
     if any(abs(value) >= SENTINEL for value in values.values()):
         raise MeasureError(f"{where}: a measure found nothing")
-    if not values["run_end"] >= RUN_END * (1 - 1e-4):
+    if run.test:
+        due = TEST_START + run.step * TEST_HOLD
+        if not abs(values["run_end"] - due) <= 1e-4 * due:
+            raise MeasureError(f"{where}: read at {values['run_end']:g} s, not at {due:g} s")
+    elif not values["run_end"] >= RUN_END * (1 - 1e-4):
         raise MeasureError(f"{where}: ends at {values['run_end']:g} s, before {RUN_END:g} s")
     idd_na = -values["run_idd"] * 1e9
     if not idd_na >= STUCK_NA:
-        raise MeasureError(f"stuck: {where} draws {idd_na:.4g} nA over the last ms, below {STUCK_NA:g} nA")
+        raise MeasureError(f"stuck: {where} draws {idd_na:.4g} nA over its reading, below {STUCK_NA:g} nA")
     if not abs(values["run_vdd"] - run.vdd) <= SUPPLY_TOLERANCE:
         raise MeasureError(f"{where}: the supply is {values['run_vdd']:.4g} V, not {run.vdd:g} V")
 
+    level = 0.0
+    if run.test:
+        point = (run.code, run.celsius, run.vdd)
+        if application is None or (application.code, application.celsius, application.vdd) != point:
+            raise MeasureError(f"{where}: no application run at the same point just before it")
+        level = application.values["run_vref1"] + TEST_LEVELS[run.step]
+    if not abs(values["run_level"] - level) <= LEVEL_RESOLUTION / 2 + 1e-9:
+        raise MeasureError(f"{where}: the tester's level is {values['run_level']:.7g} V, not {level:.7g} V")
+    if not abs(values["run_vtest"] - values["run_level"]) <= LEVEL_TOLERANCE:
+        raise MeasureError(
+            f"{where}: VTEST is {values['run_vtest']:.7g} V, not the level of {values['run_level']:.7g} V"
+        )
+
 
 def check_steps(steps, expected):
-    found = [describe(step) for step in steps]
-    wanted = [describe(step) for step in expected]
+    found = [describe(step, getattr(step, "step", 0)) for step in steps]
+    wanted = [describe(point, level) for step in expected for point, level in levels(step)]
     if found != wanted:
         missing = [item for item in wanted if item not in found] or ["none"]
         extra = [item for item in found if item not in wanted] or ["none"]
+        if missing == extra == ["none"]:
+            raise MeasureError("the log has the planned runs in another order")
         raise MeasureError(
             f"the log's runs are not the planned ones: missing {'; '.join(missing)}; not planned {'; '.join(extra)}"
         )
-    plots = [step.plot for step in steps]
-    if len(set(plots)) != len(plots):
+    starts = [step.plot for step in steps if getattr(step, "step", 0) == 0]
+    if len(set(starts)) != len(starts):
         raise MeasureError("two runs share a plot, so a tran made no new one")
-    for step in steps:
-        if isinstance(step, Run):
-            check_run(step)
+    application = None
+    for before, step in zip([None, *steps], steps):
+        if not isinstance(step, Run):
+            continue
+        if step.step > 0 and step.plot != before.plot:
+            raise MeasureError(f"the {describe(step, step.step)} lies in another plot than the level before it")
+        check_run(step, application)
+        if not step.test:
+            application = step
 
 
 def crossing(time, values, level, rising, start, stop):
@@ -357,16 +482,36 @@ def gain_error(run):
     return (run.values["run_vref1"] - run.values["run_v1"]) / (4 * vptat(run)) - 1
 
 
-def fit(runs, vdd):
-    """Model parameters from the fit, code and line runs."""
-    found = {(run.name, run.code, run.celsius): run for run in runs}
+def test_figures(first, second):
+    """The followers' gain, the null offset and the test shift from the two levels of one power-up."""
+    where = f"the {describe(first, first.step)}"
+    step = second.values["run_vtest"] - first.values["run_vtest"]
+    if not step > 0:
+        raise MeasureError(f"{where}: VTEST does not rise from the first level to the second")
+    gain = (second.values["run_vref2r"] - first.values["run_vref2r"]) / step
+    if not gain > 0:
+        raise MeasureError(f"{where}: VREF2R does not rise with VTEST")
+    gaps = [run.values["run_vref2"] - run.values["run_vref2r"] for run in (first, second)]
+    if gaps[0] == gaps[1]:
+        raise MeasureError(f"{where}: VREF2 - VREF2R does not move with VTEST")
+    null = first.values["run_vtest"] + gaps[0] * step / (gaps[0] - gaps[1])
+    vref1 = (first.values["run_vref1"] + second.values["run_vref1"]) / 2
+    shift = sum(run.values["run_vref2"] - run.values["run_vref1"] for run in (first, second)) / 2
+    return gain, null - vref1, shift
 
-    def take(name, code, celsius):
-        if (name, code, celsius) not in found:
-            raise MeasureError(f"the fit has no {name} run at code {code}, {celsius:g} C")
-        return found[(name, code, celsius)]
+
+def fit(runs, vdd):
+    """Model parameters from the fit, test, code and line runs."""
+    found = {(run.name, run.code, run.celsius, run.step): run for run in runs}
+
+    def take(name, code, celsius, step=0):
+        if (name, code, celsius, step) not in found:
+            raise MeasureError(f"the fit has no {name} run at code {code}, {celsius:g} C, level {step}")
+        return found[(name, code, celsius, step)]
 
     fits = [take("fit", DEFAULT_CODE, celsius) for celsius in FIT_CELSIUS]
+    tests = [test_figures(take("test", DEFAULT_CODE, celsius, 0), take("test", DEFAULT_CODE, celsius, 1))
+             for celsius in FIT_CELSIUS]
     middle = take("fit", DEFAULT_CODE, REFERENCE_CELSIUS)
     codes = [take("code", code, REFERENCE_CELSIUS) for code in OTHER_CODES]
     line = take("line", DEFAULT_CODE, REFERENCE_CELSIUS)
@@ -394,7 +539,20 @@ def fit(runs, vdd):
     gain_trim = sum(log * (gain_error(run) - gain[0]) for log, run in zip(logs, codes)) / sum(log**2 for log in logs)
     shift = polynomial(offsets, [run.values["run_vref2"] - run.values["run_vref1"] for run in fits], 2)
     line_gain = (line.values["run_vref1"] - middle.values["run_vref1"]) / (line.vdd - middle.vdd)
-    return {
+
+    # the follower's gain from VREF1 to VREF2 as the code moves VREF1
+    steps = [
+        (run.values["run_vref1"] - middle.values["run_vref1"], run.values["run_vref2"] - middle.values["run_vref2"])
+        for run in codes
+    ]
+    follower = sum(x * y for x, y in steps) / sum(x * x for x, _ in steps)
+    if not 0 < follower < 1.5:
+        raise MeasureError(f"VREF2 follows VREF1 across the codes with a gain of {follower:.4g}")
+
+    test_gain = polynomial(offsets, [figures[0] for figures in tests], 1)
+    null_offset = polynomial(offsets, [figures[1] for figures in tests], 1)
+    test_shift = polynomial(offsets, [figures[2] for figures in tests], 2)
+    parameters = {
         "corner_supply": vdd,
         "reference_celsius": REFERENCE_CELSIUS,
         "default_code": DEFAULT_CODE,
@@ -415,11 +573,24 @@ def fit(runs, vdd):
         "shift_at_reference": shift[0],
         "shift_slope": shift[1],
         "shift_curvature": shift[2],
+        "follower_gain": follower,
+        "test_shift_at_reference": test_shift[0],
+        "test_shift_slope": test_shift[1],
+        "test_shift_curvature": test_shift[2],
+        "test_gain_at_reference": test_gain[0],
+        "test_gain_slope": test_gain[1],
+        "null_offset_at_reference": null_offset[0],
+        "null_offset_slope": null_offset[1],
     }
 
+    # the application ties VTEST to VSS and a tester drives it near VREF1, so half of VREF1 parts them
+    parameters["test_threshold"] = 0.5 * predict({**parameters, "test_threshold": math.inf}, REFERENCE_CELSIUS, vdd,
+                                                 DEFAULT_CODE, 0.0)[0]
+    return parameters
 
-def predict(parameters, celsius, vdd, code):
-    """VREF1 and VREF2 of the running model, by the equations of model/bgr_model.sv."""
+
+def predict(parameters, celsius, vdd, code, vtest):
+    """VREF1, VREF2 and VREF2R of the running model, by the equations of model/bgr_model.sv."""
     p = parameters
     offset = celsius - p["reference_celsius"]
     veb = p["veb_at_reference"] + p["veb_slope"] * offset + p["veb_curvature"] * offset**2
@@ -427,24 +598,41 @@ def predict(parameters, celsius, vdd, code):
     units = p["second_ratio"] / p["sink_units"]
     ratio_now = units * (p["diode_units"] + p["trim_unit"] * code)
     default_ratio = units * (p["diode_units"] + p["trim_unit"] * p["default_code"])
-    step = ideality * thermal_voltage(celsius) * math.log(ratio_now)
-    error = (
-        p["gain_error_at_reference"]
-        + p["gain_error_slope"] * offset
-        + p["gain_error_trim"] * math.log(ratio_now / default_ratio)
-    )
-    vref1 = veb + 4 * step * (1 + error) + p["line_gain"] * (vdd - p["corner_supply"])
-    shift = p["shift_at_reference"] + p["shift_slope"] * offset + p["shift_curvature"] * offset**2
-    return vref1, vref1 + shift
+    line = p["line_gain"] * (vdd - p["corner_supply"])
+
+    def vref1_at(ratio_of_code):
+        step = ideality * thermal_voltage(celsius) * math.log(ratio_of_code)
+        error = (
+            p["gain_error_at_reference"]
+            + p["gain_error_slope"] * offset
+            + p["gain_error_trim"] * math.log(ratio_of_code / default_ratio)
+        )
+        return veb + 4 * step * (1 + error) + line
+
+    vref1 = vref1_at(ratio_now)
+    if vtest >= p["test_threshold"]:
+        follower = p["test_gain_at_reference"] + p["test_gain_slope"] * offset
+        shift = p["test_shift_at_reference"] + p["test_shift_slope"] * offset + p["test_shift_curvature"] * offset**2
+    else:
+        follower = p["follower_gain"]
+        shift = p["shift_at_reference"] + p["shift_slope"] * offset + p["shift_curvature"] * offset**2
+    vref2 = vref1 + shift + (follower - 1) * (vref1 - vref1_at(default_ratio))
+    if vtest < p["test_threshold"]:
+        return vref1, vref2, 0.0
+    null_offset = p["null_offset_at_reference"] + p["null_offset_slope"] * offset
+    return vref1, vref2, max(0.0, vref2 + follower * (vtest - vref1 - null_offset))
 
 
 def largest_error(model, transistors):
-    """Largest |model - transistors| over the temperatures, which must be the same in both."""
+    """Largest |model - transistors| over points given in the same order in both."""
     if not transistors:
         raise MeasureError("no transistor values to compare with")
-    if sorted(model) != sorted(transistors):
-        raise MeasureError(f"the model ran at {sorted(model)} C, the transistors at {sorted(transistors)} C")
-    return max(abs(model[celsius] - transistors[celsius]) for celsius in transistors)
+    if len(model) != len(transistors):
+        raise MeasureError(f"{len(model)} model values against {len(transistors)} transistor values")
+    errors = [abs(ours - theirs) for ours, theirs in zip(model, transistors)]
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasureError("a value that is not finite")
+    return max(errors)
 
 
 def parameter_text(parameters, corner):
@@ -485,8 +673,8 @@ def tool(command, what, folder):
     return done.stdout + done.stderr
 
 
-def run_model(folder, parameters_path, vdd, code, temperatures):
-    """Model VREF1 and VREF2 at each temperature, from Icarus."""
+def run_model(folder, parameters_path, points):
+    """VREF1, VREF2 and VREF2R of the model at each point (supply, code, temperature, VTEST), from Icarus."""
     compiled = folder / "bgr_model.vvp"
     for path in (MODEL, DRIVER):
         if not path.is_file():
@@ -496,15 +684,17 @@ def run_model(folder, parameters_path, vdd, code, temperatures):
         "iverilog",
         folder,
     )
-    plusargs = [f"+vdd={vdd!r}", f"+code={code}", f"+count={len(temperatures)}"]
-    plusargs += [f"+celsius{index}={celsius!r}" for index, celsius in enumerate(temperatures)]
+    plusargs = [f"+count={len(points)}"]
+    for index, (vdd, code, celsius, vtest) in enumerate(points):
+        plusargs += [f"+vdd{index}={vdd!r}", f"+code{index}={code}", f"+celsius{index}={celsius!r}",
+                     f"+vtest{index}={vtest!r}"]
     output = tool(["vvp", "-n", str(compiled), *plusargs], "vvp", folder)
     (folder / "bgr_model.log").write_text(output)
-    return parse_model(output, temperatures)
+    return parse_model(output, points)
 
 
-def parse_model(text, temperatures):
-    values, done = {}, False
+def parse_model(text, points):
+    values, done = [], False
     for line in text.split("\n"):
         line = line.strip()
         if not line:
@@ -512,20 +702,70 @@ def parse_model(text, temperatures):
         if done:
             raise MeasureError(f"vvp: a line after the end: '{line}'")
         if match := MODEL_LINE.fullmatch(line):
-            celsius = trim.number(match[1], "model temperature")
-            values[celsius] = (
-                trim.number(match[2], f"model VREF1 at {celsius:g} C"),
-                trim.number(match[3], f"model VREF2 at {celsius:g} C"),
+            index = trim.integer(match[1], "model point")
+            if index >= len(points):
+                raise MeasureError(f"vvp: point {index}, beyond the {len(points)} points asked for")
+            if index != len(values):
+                raise MeasureError(f"vvp: point {index} where point {len(values)} is due")
+            vdd, code, celsius, vtest = points[index]
+            given = (
+                trim.number(match[2], f"model supply at point {index}"),
+                trim.integer(match[3], f"model code at point {index}"),
+                trim.number(match[4], f"model temperature at point {index}"),
+                trim.number(match[5], f"model VTEST at point {index}"),
             )
+            asked = (vdd, code, celsius, vtest)
+            if not all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12) for a, b in zip(given, asked)):
+                raise MeasureError(f"vvp: point {index} ran at {given}, not at {asked}")
+            values.append(tuple(trim.number(match[group], f"model {name} at point {index}")
+                                for group, name in ((6, "VREF1"), (7, "VREF2"), (8, "VREF2R"))))
         elif line == "model: done":
             done = True
         else:
             raise MeasureError(f"vvp: unparsed line '{line}'")
     if not done:
         raise MeasureError("vvp: the output ends before the model is done")
-    if sorted(values) != sorted(float(celsius) for celsius in temperatures):
-        raise MeasureError(f"vvp: the model ran at {sorted(values)} C, not at {list(temperatures)} C")
+    if len(values) != len(points):
+        raise MeasureError(f"vvp: the model gave {len(values)} points, not {len(points)}")
     return values
+
+
+def point_table(runs, modelled):
+    lines = ["name code celsius vdd vtest vref1 model_vref1 vref2 model_vref2 vref2r model_vref2r"]
+    for run, (vref1, vref2, vref2r) in zip(runs, modelled):
+        values = run.values
+        lines.append(
+            f"{run.name} {run.code} {run.celsius:g} {run.vdd:g} {values['run_vtest']:.7f}"
+            f" {values['run_vref1']:.7f} {vref1:.7f} {values['run_vref2']:.7f} {vref2:.7f}"
+            f" {values['run_vref2r']:.7f} {vref2r:.7f}"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(parameters, runs, modelled):
+    """The model's errors at the held-out points, and the fit's own error at its points."""
+    checks = [run for run in runs if run.name.startswith("check")]
+    if len(checks) != len(modelled):
+        raise MeasureError(f"{len(modelled)} model points against {len(checks)} held-out runs")
+    pairs = list(zip(checks, modelled))
+    application = [(run, values) for run, values in pairs if not run.test]
+    test = [(run, values) for run, values in pairs if run.test]
+    if not application or not test:
+        raise MeasureError("the held-out runs have no application run or no test level")
+
+    def error(group, index, name):
+        return largest_error([values[index] for _, values in group], [run.values[name] for run, _ in group]) * 1e3
+
+    fitted = [run for run in runs if not run.name.startswith("check")]
+    predicted = [predict(parameters, run.celsius, run.vdd, run.code, run.values["run_vtest"])[0] for run in fitted]
+    return {
+        "vref1_err_mv": error(pairs, 0, "run_vref1"),
+        "vref2_err_mv": error(application, 1, "run_vref2"),
+        "vref2r_err_mv": error(test, 2, "run_vref2r"),
+        "test_vref2_err_mv": error(test, 1, "run_vref2"),
+        "vref2r_idle_mv": error(application, 2, "run_vref2r"),
+        "fit_err_mv": largest_error(predicted, [run.values["run_vref1"] for run in fitted]) * 1e3,
+    }
 
 
 def bench(environ, simulate=trim.run_ngspice, model=run_model):
@@ -555,32 +795,28 @@ def bench(environ, simulate=trim.run_ngspice, model=run_model):
         raise MeasureError(f"ngspice exited with code {returncode}")
     steps = parse_log(stdout)
     check_steps(steps, expected)
-    trim.check_temperatures(stdout, steps)
+    trim.check_temperatures(stdout, [step.celsius for step in steps])
 
     ramps = [step for step in steps if isinstance(step, Trace)]
     traces = {ramp.name: read_wrdata(folder / f"ramp_{ramp.name}.txt", TRACE_SIGNALS) for ramp in ramps}
     runs = [step for step in steps if isinstance(step, Run)]
-    parameters = fit(runs, vdd)
+    parameters = fit([run for run in runs if not run.name.startswith("check")], vdd)
     parameters.update(start_figures(traces["slow"], traces["start"]))
     parameters_path = folder / f"bgr_params_{corner}.svh"
     parameters_path.write_text(parameter_text(parameters, corner))
 
-    sweep = {run.celsius: run.values["run_vref1"] for run in runs if run.name == "sweep"}
-    modelled = model(folder, parameters_path, vdd, DEFAULT_CODE, SWEEP)
-    fitted = {celsius: predict(parameters, celsius, vdd, DEFAULT_CODE)[0] for celsius in sweep}
-    others = [
-        abs(predict(parameters, run.celsius, vdd, run.code)[0] - run.values["run_vref1"])
-        for run in runs
-        if run.name == "code"
-    ]
-    figures = {
-        "vref1_err_mv": largest_error({celsius: values[0] for celsius, values in modelled.items()}, sweep) * 1e3,
-        "fit_err_mv": largest_error(fitted, sweep) * 1e3,
-        "code_err_mv": max(others) * 1e3,
-        "start_supply_v": parameters["start_supply"],
-        "stop_supply_v": parameters["stop_supply"],
-        "start_time_ms": parameters["start_time"] * 1e3,
-    }
+    checks = [run for run in runs if run.name.startswith("check")]
+    points = [(run.vdd, run.code, run.celsius, run.values["run_vtest"]) for run in checks]
+    modelled = model(folder, parameters_path, points)
+    (folder / "model_points.txt").write_text(point_table(checks, modelled))
+    figures = figures_of(parameters, runs, modelled)
+    figures.update(
+        {
+            "start_supply_v": parameters["start_supply"],
+            "stop_supply_v": parameters["stop_supply"],
+            "start_time_ms": parameters["start_time"] * 1e3,
+        }
+    )
     figures.update((name, parameters[name]) for name in FITTED)
     return figures
 

@@ -10,12 +10,14 @@ module tb_bgr_model;
   localparam real VREF1_MAX = 1.30;
   localparam real EXACT = 1e-9;
 
-  real vdd = 0, celsius = 27;
-  real vref1, vref2;
+  real vdd = 0, celsius = 27, vtest = 0;
+  real vref1, vref2, vref2r;
   logic [2:0] trim = 3'b100;
   integer checks = 0, failures = 0, code, sample;
   realtime crossed, returned;
   real cold, hot, base1, base2, slope[0:7];
+  real application1, null_level, previous;
+  integer index;
 
   bgr_model dut (
       .VDD(vdd),
@@ -23,8 +25,10 @@ module tb_bgr_model;
       .TRIM2(trim[2]),
       .TRIM1(trim[1]),
       .TRIM0(trim[0]),
+      .VTEST(vtest),
       .VREF1(vref1),
-      .VREF2(vref2)
+      .VREF2(vref2),
+      .VREF2R(vref2r)
   );
 
   function automatic logic finite(input real value);
@@ -35,17 +39,38 @@ module tb_bgr_model;
     return value - expected < EXACT && expected - value < EXACT;
   endfunction
 
+  function automatic real offset(input real at);
+    return at - REFERENCE_CELSIUS;
+  endfunction
+
+  function automatic real application_shift(input real at);
+    return SHIFT_AT_REFERENCE + SHIFT_SLOPE * offset(at) + SHIFT_CURVATURE * offset(at) ** 2;
+  endfunction
+
+  function automatic real test_shift(input real at);
+    return TEST_SHIFT_AT_REFERENCE + TEST_SHIFT_SLOPE * offset(at) + TEST_SHIFT_CURVATURE * offset(at) ** 2;
+  endfunction
+
+  function automatic real test_gain(input real at);
+    return TEST_GAIN_AT_REFERENCE + TEST_GAIN_SLOPE * offset(at);
+  endfunction
+
+  function automatic real null_offset(input real at);
+    return NULL_OFFSET_AT_REFERENCE + NULL_OFFSET_SLOPE * offset(at);
+  endfunction
+
   task automatic check(input logic condition, input string what);
     checks = checks + 1;
     if (condition !== 1'b1) begin
       failures = failures + 1;
-      $display("fail at %.3f us: %s (VDD %.4f V, %.1f C, code %0d, VREF1 %.6f V, VREF2 %.6f V)", $realtime / 1e3,
-               what, vdd, celsius, trim, vref1, vref2);
+      $display({"fail at %.3f us: %s (VDD %.4f V, %.1f C, code %0d, VTEST %.6f V,",
+                " VREF1 %.6f V, VREF2 %.6f V, VREF2R %.6f V)"},
+               $realtime / 1e3, what, vdd, celsius, trim, vtest, vref1, vref2, vref2r);
     end
   endtask
 
   task automatic check_off(input string what);
-    check(vref1 == 0 && vref2 == 0, what);
+    check(vref1 == 0 && vref2 == 0 && vref2r == 0, what);
   endtask
 
   task automatic check_running(input string what);
@@ -72,7 +97,9 @@ module tb_bgr_model;
   endtask
 
   // every change of an output, not only the sample points
-  always @(vref1 or vref2) check(finite(vref1) && finite(vref2), "an output is not finite");
+  always @(vref1 or vref2 or vref2r)
+    check(finite(vref1) && finite(vref2) && finite(vref2r), "an output is not finite");
+  always @(vref2r) check(vref2r >= 0, "VREF2R is negative");
 
   initial begin
     crossed = -1;
@@ -95,6 +122,8 @@ module tb_bgr_model;
     check_off("runs before the start-up time");
     #2ns;
     check_running("does not run after the start-up time");
+    check(vref2r == 0, "VREF2R is not 0 with VTEST at VSS");
+    check(near(vref2 - vref1, application_shift(celsius)), "VREF2 does not take the application's shift");
     celsius = 0;
     #1us check_running("out of range at 0 C");
     celsius = 70;
@@ -153,6 +182,80 @@ module tb_bgr_model;
     trim = 3'b1z0;
     #1us check_off("runs with a floating trim pin");
     trim = 3'b100;
+    #1us check_running("does not run once the trim pin is driven again");
+
+    // test mode, with VTEST about the null at each code and temperature
+    check(TEST_THRESHOLD > 0.4 * VREF1_MIN && TEST_THRESHOLD < 0.6 * VREF1_MAX,
+          $sformatf("test threshold %.4f V is not near half of VREF1", TEST_THRESHOLD));
+    for (code = 0; code < 8; code = code + 1) begin
+      trim = code;
+      for (index = 0; index < 3; index = index + 1) begin
+        celsius = 35 * index;
+        vtest = 0;
+        #1us application1 = vref1;
+        check(vref2r == 0, "VREF2R is not 0 with VTEST at VSS");
+        vtest = TEST_THRESHOLD - 1e-3;
+        #1us check(vref2r == 0 && vref1 == application1, "test mode below the threshold");
+        null_level = vref1 + null_offset(celsius);
+        vtest = null_level;
+        #1us check(vref1 == application1, "VREF1 moves with VTEST");
+        check(near(vref2r, vref2), "VREF2R is not VREF2 at the null");
+        if (code == 4) check(near(vref2 - vref1, test_shift(celsius)), "VREF2 does not take the test shift");
+        base2 = vref2r;
+        vtest = null_level + 1e-3;
+        #1us check(near(vref2r - base2, test_gain(celsius) * 1e-3), "VREF2R does not rise with the fitted gain");
+        vtest = null_level - 1e-3;
+        #1us check(near(base2 - vref2r, test_gain(celsius) * 1e-3), "VREF2R does not fall with the fitted gain");
+
+        // from the threshold upwards VREF2R rises and never goes below VSS
+        previous = -1;
+        for (sample = 0; sample <= 100; sample = sample + 1) begin
+          vtest = TEST_THRESHOLD + (1.5 - TEST_THRESHOLD) * sample / 100;
+          #100ns check(vref2r >= 0 && vref2r >= previous, "VREF2R falls as VTEST rises");
+          previous = vref2r;
+        end
+      end
+    end
+
+    // VREF2 follows a code step of VREF1 with the follower's gain in either mode
+    for (index = 0; index < 3; index = index + 1) begin
+      celsius = 35 * index;
+      for (sample = 0; sample < 2; sample = sample + 1) begin
+        vtest = sample == 0 ? 0 : 1.25;
+        trim = 3'b100;
+        #1us base1 = vref1;
+        base2 = vref2;
+        for (code = 0; code < 8; code = code + 1) begin
+          trim = code;
+          #1us check(near(vref2 - base2, (sample == 0 ? FOLLOWER_GAIN : test_gain(celsius)) * (vref1 - base1)),
+                     "VREF2 does not follow a code step with the follower's gain");
+        end
+      end
+    end
+    vtest = 0;
+    trim = 3'b100;
+    celsius = 27;
+    #1us check(vref2r == 0 && near(vref2 - vref1, application_shift(celsius)), "the application does not return");
+
+    // test mode held from power-up, as the tester does, and through a dip below the stop supply
+    vdd = STOP_SUPPLY - 0.05;
+    #1us check_off("test mode runs below the stop supply");
+    vtest = 1.25;
+    #100us vdd = LOW_SUPPLY;
+    returned = $realtime;
+    wait_until(returned + START_TIME * 1s - 1ns);
+    check_off("test mode runs before the start-up time");
+    #2ns check_running("test mode does not run after the start-up time");
+    check(vref2r > 0, "VREF2R stays at 0 in test mode");
+    vdd = STOP_SUPPLY - 0.05;
+    #1ns check_off("test mode keeps running after a dip below the stop supply");
+    #1us vdd = LOW_SUPPLY;
+    returned = $realtime;
+    wait_until(returned + START_TIME * 1s + 1ns);
+    trim = 3'b1z0;
+    #1us check_off("test mode runs with a floating trim pin");
+    trim = 3'b100;
+    vtest = 0;
     #1us check_running("does not run once the trim pin is driven again");
 
     if (failures == 0) $display("BENCH PASS");

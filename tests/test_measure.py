@@ -45,13 +45,16 @@ def piecewise(knots, times):
     return values
 
 
-def write_vref(folder, current=lambda t: -(20e-9 + 1e-6 * t)):
+def write_vref(folder, current=lambda t: -(20e-9 + 1e-6 * t), vref2=0.6, sink=2e-9, unit=2.1e-9, vref2r=1e-5):
     times = sample(10e-3, 10e-6)
     write_trace(folder / "vref.txt", {
         "time": times,
         "v(vref1)": [1.2 + t for t in times],
-        "v(vref2)": [0.6 - 2 * t for t in times],
+        "v(vref2)": [vref2 - 2 * t for t in times],
+        "v(vref2r)": [vref2r] * len(times),
         "i(vsup)": [current(t) for t in times],
+        "sink": [sink + 1e-8 * t for t in times],
+        "unit": [unit] * len(times),
     })
 
 
@@ -333,6 +336,65 @@ class BenchVrefTest(TraceFolder):
         with self.assertRaisesRegex(MeasureError, "stuck"):
             measure.bench_vref(self.folder)
 
+    def test_buffer_figures(self):
+        write_vref(self.folder)
+        figures = measure.bench_vref(self.folder)
+        # sink 2 nA + 10 nA/s t, mean over 9 to 10 ms
+        self.assertAlmostEqual(figures["sink_na"], 2.095, places=9)
+        self.assertAlmostEqual(figures["unit_na"], 2.1, places=9)
+        self.assertAlmostEqual(figures["vref2r_v"], 1e-5, places=12)
+
+    def test_vref2_range(self):
+        # 0.6 V less 2 V/s t averages 0.019 V below the value at zero over the last ms
+        for vref2, good in [(0.469, True), (0.468, False), (0.819, True), (0.820, False)]:
+            with self.subTest(vref2=vref2):
+                write_vref(self.folder, vref2=vref2)
+                if good:
+                    measure.bench_vref(self.folder)
+                else:
+                    with self.assertRaisesRegex(MeasureError, "VREF2"):
+                        measure.bench_vref(self.folder)
+
+    def test_dead_sink_fails(self):
+        for sink in [0.0, 0.9e-9, 0.9549e-9]:
+            with self.subTest(sink=sink):
+                write_vref(self.folder, sink=sink)
+                with self.assertRaisesRegex(MeasureError, "sink"):
+                    measure.bench_vref(self.folder)
+
+    def test_half_unit_sink_passes(self):
+        # a mean of 1.0501 nA against half of 2.1 nA
+        write_vref(self.folder, sink=0.9551e-9)
+        measure.bench_vref(self.folder)
+
+    def test_sink_against_its_own_unit(self):
+        write_vref(self.folder, sink=1.5e-9, unit=3.2e-9)
+        with self.assertRaisesRegex(MeasureError, "sink"):
+            measure.bench_vref(self.folder)
+        write_vref(self.folder, sink=1.5e-9, unit=2.8e-9)
+        measure.bench_vref(self.folder)
+
+    def test_no_unit_current_fails(self):
+        for unit in [0.0, -2.1e-9]:
+            with self.subTest(unit=unit):
+                write_vref(self.folder, unit=unit)
+                with self.assertRaisesRegex(MeasureError, "unit current"):
+                    measure.bench_vref(self.folder)
+
+    def test_replica_on_in_the_application_fails(self):
+        write_vref(self.folder, vref2r=0.5)
+        with self.assertRaisesRegex(MeasureError, "VREF2R"):
+            measure.bench_vref(self.folder)
+
+    def test_missing_buffer_column_fails(self):
+        times = sample(10e-3, 10e-6)
+        write_trace(self.folder / "vref.txt", {
+            "time": times, "v(vref1)": [1.2] * len(times), "v(vref2)": [0.6] * len(times),
+            "i(vsup)": [-25e-9] * len(times),
+        })
+        with self.assertRaisesRegex(MeasureError, "no column"):
+            measure.bench_vref(self.folder)
+
 
 class BenchStartupTest(TraceFolder):
     def test_settle_time_and_final_value(self):
@@ -441,14 +503,17 @@ class MainTest(TraceFolder):
         write_vref(self.folder)
         code, lines, _ = self.run_main(["--folder", str(self.folder), "vref"])
         self.assertEqual(code, 0)
-        self.assertEqual(lines, ["idd_na = 29.5", "vref1_v = 1.2095", "vref2_v = 0.581"])
+        self.assertEqual(lines, [
+            "idd_na = 29.5", "vref1_v = 1.2095", "vref2_v = 0.581", "vref2r_v = 1e-05", "sink_na = 2.095",
+            "unit_na = 2.1",
+        ])
 
     def test_folder_comes_from_signoff_dir(self):
         write_vref(self.folder)
         with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(self.folder)}):
             code, lines, _ = self.run_main(["vref"])
         self.assertEqual(code, 0)
-        self.assertEqual(len(lines), 3)
+        self.assertEqual(len(lines), 6)
 
     def test_line_times_take_unit_prefixes(self):
         write_line(self.folder)

@@ -12,17 +12,20 @@ its plan in `doc/design_review.rst`.
 
 ## Ports
 
-The top cell is `.subckt bgr_top VDD VSS TRIM2 TRIM1 TRIM0 VREF1 VREF2` in `circuits/bgr_top.spice`.
+The top cell is `.subckt bgr_top VDD VSS TRIM2 TRIM1 TRIM0 VTEST VREF1 VREF2 VREF2R` in `circuits/bgr_top.spice`.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | VDD | supply | 2.8 to 4.5 V | Li-ion cell, always on |
 | VSS | ground | 0 V | |
 | TRIM2, TRIM1, TRIM0 | input | 0 or VDD, static | trim code, TRIM2 is the MSB, default code 100; a larger code gives a larger PTAT step |
-| VREF1 | output | about 1.26 V | high impedance, for the gate of an error amplifier |
+| VTEST | input | VSS in use, near VREF1 in test | gate of the replica follower; tied to VSS in the application |
+| VREF1 | output | about 1.26 V | high impedance, for the gate of an error amplifier, never a pad |
 | VREF2 | output | about 0.6 V | source-follower copy of VREF1 for test, loaded with 2 pF |
+| VREF2R | output | 0 V in use, about 0.5 V in test | source of the replica follower, loaded with 2 pF like VREF2 |
 
-The trim pins drive gates only and must not float.
+The trim pins and VTEST drive gates only and must not float. A tester reads VREF1 by forcing VTEST
+and moving it until VREF2 and VREF2R agree.
 
 ## Blocks
 
@@ -33,7 +36,7 @@ The trim pins drive gates only and must not float.
 | bgr_ptat_generator | `circuits/bgr_ptat_generator.spice` | two series PMOS pairs, V2 - V1 = VPTAT, 3-bit trim on the first ratio mirror |
 | bgr_duplicator | `circuits/bgr_duplicator.spice` | four stacked PMOS pairs on long NMOS mirrors, VREF1 = V1 + 4 VPTAT |
 | bgr_core | `circuits/bgr_core.spice` | the PTAT generator and the duplicator, drawn as one cell by `layout/bgr_core.py` |
-| bgr_buffer | `circuits/bgr_buffer.spice` | NMOS source follower for VREF2 |
+| bgr_buffer | `circuits/bgr_buffer.spice` | NMOS source follower for VREF2, a matched replica follower for VREF2R with VTEST on its gate, and test sinks switched by VTEST |
 
 The PTAT generator and the duplicator are regular finger arrays, typed out by
 `circuits/type_core.py`; edit the script, not its output. The other circuit files are written by hand.
