@@ -10,9 +10,7 @@ import sys
 STUCK_NA = 10.0
 RESOLUTION = 1e-7
 VREF1_RANGE = (1.12, 1.30)
-VREF2_RANGE = (0.45, 0.80)
 VREF2R_IDLE_MAX = 0.05
-SINK_SHARE_MIN = 0.5
 
 
 class MeasureError(Exception):
@@ -187,17 +185,10 @@ def bench_vref(folder):
         "unit_na": window_mean(time, columns["unit"], start, stop) * 1e9,
     }
 
-    # a dead buffer leaves VREF1 and the supply current almost as they were
-    low, high = VREF2_RANGE
-    if not low <= figures["vref2_v"] <= high:
-        raise MeasureError(f"VREF2 is {figures['vref2_v']:.4g} V, outside {low} to {high} V")
+    # a dead buffer leaves VREF1 and the supply current almost as they were, so its own figures are rows
     if not figures["unit_na"] > 0:
         raise MeasureError(f"the unit current of the VEB branch is {figures['unit_na']:.4g} nA")
-    if not figures["sink_na"] >= SINK_SHARE_MIN * figures["unit_na"]:
-        raise MeasureError(
-            f"the buffer's sink carries {figures['sink_na']:.4g} nA, less than {SINK_SHARE_MIN:g} of the"
-            f" {figures['unit_na']:.4g} nA unit current"
-        )
+    figures["sink_share"] = figures["sink_na"] / figures["unit_na"]
     if not abs(figures["vref2r_v"]) <= VREF2R_IDLE_MAX:
         raise MeasureError(f"VREF2R is {figures['vref2r_v']:.4g} V with VTEST at VSS, above {VREF2R_IDLE_MAX:g} V")
     return figures

@@ -50,9 +50,9 @@ CASES = {
 
 Run = collections.namedtuple("Run", "code celsius plot vref1 idd_na vdd end")
 Level = collections.namedtuple("Level", "case code celsius step plot vtest vref2 vref2r vref1 idd_na vdd time")
-Null = collections.namedtuple("Null", "case code celsius reading vref1 levels")
+Null = collections.namedtuple("Null", "case code celsius reading vref1 levels nulled")
 Step = collections.namedtuple("Step", "case bit kept code")
-Log = collections.namedtuple("Log", "levels runs steps chosen done stop")
+Log = collections.namedtuple("Log", "levels runs steps chosen done stop missed")
 
 FIXTURE = """\
 * supply, 10 ohm source
@@ -103,6 +103,7 @@ RUN_LINE = re.compile(r"trim: run code=(\S+) celsius=(\S+) plot=(\S+)")
 STEP_LINE = re.compile(r"trim: step case=(\S+) bit=(\S+) kept=(\S+) code=(\S+)")
 CHOSEN_LINE = re.compile(r"trim: chosen case=(\S+) code=(\S+)")
 STOP_LINE = re.compile(r"trim: stop, (.*)")
+MISSED_LINE = re.compile(r"trim: missed case=(\S+) code=(\S+) celsius=(\S+)")
 VALUE_LINE = re.compile(r"(\w+) = (\S+)")
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
@@ -176,9 +177,10 @@ def null_lines(case, celsius):
         f"  if abs(gap) <= {NULL_TOLERANCE:g}",
         "    break",
         "  end",
+        # a part with no null fails the test, and the run ends with what the tester saw
         f"  if step = {MAX_LEVELS - 1}",
-        f'    echo "trim: stop, no null within {MAX_LEVELS} levels at {where}"',
-        "    quit 1",
+        f'    echo "trim: missed case={case} code=$&code celsius={celsius}"',
+        "    quit 0",
         "  end",
         # the first step assumes the follower's gain, the later ones are secants
         "  if step = 0",
@@ -319,7 +321,7 @@ def read_values(lines, index, names, where):
 
 def parse_log(text):
     lines = [line.strip() for line in text.split("\n")]
-    levels, runs, steps, chosen, done, stop = [], [], [], {}, False, None
+    levels, runs, steps, chosen, done, stop, missed = [], [], [], {}, False, None, None
     index = 0
     while index < len(lines):
         line = lines[index]
@@ -359,11 +361,17 @@ def parse_log(text):
             chosen[match[1]] = integer(match[2], "chosen code")
         elif match := STOP_LINE.fullmatch(line):
             stop = match[1]
+        elif match := MISSED_LINE.fullmatch(line):
+            if missed is not None:
+                raise MeasureError("the log misses a null twice")
+            missed = (match[1], integer(match[2], "missed code"), number(match[3], "missed temperature"))
         elif line == "trim: done":
             done = True
         else:
             raise MeasureError(f"unparsed line '{line}'")
-    return Log(levels, runs, steps, chosen, done, stop)
+    if missed is not None and done:
+        raise MeasureError("the log misses a null and still ends its runs")
+    return Log(levels, runs, steps, chosen, done, stop, missed)
 
 
 def check_supply(where, idd_na, vdd, corner_vdd):
@@ -382,8 +390,9 @@ def rounded(level):
     return math.floor(level / LEVEL_RESOLUTION + 0.5) * LEVEL_RESOLUTION
 
 
-def group_nulls(levels, vdd):
-    """The nulls of the log, each the levels of one power-up, checked against the tester's rule."""
+def group_nulls(levels, vdd, missed=None):
+    """The nulls of the log, each the levels of one power-up, checked against the tester's rule.
+    Only the last may have found no null, and only where the log says so."""
     nulls, index = [], 0
     while index < len(levels):
         first = levels[index]
@@ -424,12 +433,19 @@ def group_nulls(levels, vdd):
                 raise MeasureError(f"level {step} of {where}: VTEST is {level.vtest:.7g} V, the rule gives {expected:.7g} V")
         if any(abs(gap) <= NULL_TOLERANCE for gap in gaps[:-1]):
             raise MeasureError(f"{where}: the tester went on after a null")
-        if not abs(gaps[-1]) <= NULL_TOLERANCE:
-            raise MeasureError(f"{where}: no null within {len(group)} levels, VREF2 - VREF2R ends at {gaps[-1] * 1e3:.3g} mV")
         if len(group) > MAX_LEVELS:
             raise MeasureError(f"{where}: {len(group)} levels, more than {MAX_LEVELS}")
+        nulled = abs(gaps[-1]) <= NULL_TOLERANCE
+        if not nulled:
+            said = index == len(levels) and missed == (first.case, first.code, first.celsius)
+            if not (said and len(group) == MAX_LEVELS):
+                raise MeasureError(
+                    f"{where}: no null within {len(group)} levels, VREF2 - VREF2R ends at {gaps[-1] * 1e3:.3g} mV"
+                )
+        elif index == len(levels) and missed is not None:
+            raise MeasureError(f"{where}: the log says the null was missed, its values give a null")
         last = group[-1]
-        nulls.append(Null(first.case, first.code, first.celsius, last.vtest, last.vref1, group))
+        nulls.append(Null(first.case, first.code, first.celsius, last.vtest, last.vref1, group, nulled))
     plots = [null.levels[0].plot for null in nulls]
     if len(set(plots)) != len(plots):
         raise MeasureError("two nulls share a plot, so a tran made no new one")
@@ -500,13 +516,29 @@ def check_run(run, vdd):
 def check_start(log):
     if log.stop is not None:
         raise MeasureError(f"ngspice stopped: {log.stop}")
-    if not log.done:
+    if not log.done and log.missed is None:
         raise MeasureError("the log ends before the last run is done")
+
+
+def null_error_mv(nulls):
+    return max(abs(null.reading - null.vref1) for null in nulls) * 1e3
+
+
+def missed_figures(log, vdd):
+    """A missed null fails the part: only how far the tester got is a figure, and the trim's own are left out."""
+    nulls = group_nulls(log.levels, vdd, log.missed)
+    if log.missed is None or nulls[-1].nulled:
+        raise MeasureError("the log names no missed null")
+    if log.runs:
+        raise MeasureError("the log has sweep runs after a missed null")
+    return {"nulls_missed": 1, "null_err_mv": null_error_mv(nulls)}
 
 
 def check_log(log, vdd):
     """Figures of the trim: the code, and VREF1 in the application at that code."""
     check_start(log)
+    if log.missed is not None:
+        return missed_figures(log, vdd)
     code, nulls, drifts = check_searches(log, vdd, ["none"])["none"]
     for run in log.runs:
         check_run(run, vdd)
@@ -526,7 +558,8 @@ def check_log(log, vdd):
         "vref1_v": room.vref1,
         "tc_ppm": box_tc_ppm(list(SWEEP), [run.vref1 for run in log.runs[:-1]]),
         "idd_na": room.idd_na,
-        "null_err_mv": max(abs(null.reading - null.vref1) for null in nulls) * 1e3,
+        "null_err_mv": null_error_mv(nulls),
+        "nulls_missed": 0,
         "null_levels": max(len(null.levels) for null in nulls),
         "test_idd_na": max(level.idd_na for null in nulls for level in null.levels),
     }
@@ -538,6 +571,8 @@ def check_log(log, vdd):
 def check_leakage_log(log, vdd):
     """The codes that the search chooses with and without pad leakage at 70 C, and how far it moves a reading."""
     check_start(log)
+    if log.missed is not None:
+        return missed_figures(log, vdd)
     if log.runs:
         raise MeasureError("the leakage search has sweep runs")
     searches = check_searches(log, vdd, list(CASES))
@@ -554,7 +589,8 @@ def check_leakage_log(log, vdd):
     figures.update((f"code_{case}", searches[case][0]) for case in CASES if case != "none")
     figures["codes_moved"] = sum(searches[case][0] != code for case in CASES if case != "none")
     figures["leak_shift_mv"] = max(shifts) * 1e3
-    figures["null_err_mv"] = max(abs(null.reading - null.vref1) for _, nulls, _ in searches.values() for null in nulls) * 1e3
+    figures["null_err_mv"] = null_error_mv([null for _, nulls, _ in searches.values() for null in nulls])
+    figures["nulls_missed"] = 0
     return figures
 
 

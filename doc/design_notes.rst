@@ -113,7 +113,9 @@ is 1.2 V, the second assumes a follower gain of 0.7, and later levels are secant
 for 1 ms and read over its last 0.2 ms, and levels are set in steps of 10 uV. VTEST is held at its first
 level from power-up, because switching the test sinks on later upsets VREF1 (see the design failures).
 While VTEST is high, switches add about twenty units of sink current to each follower, so the supply
-current rises to 104 to 151 nA in test.
+current rises to 104 to 151 nA in test. A part on which the tester finds no null within six levels
+fails the test. The bench then ends there and prints only how far its last level lay from VREF1,
+which fails the trim_null_error row.
 
 The ``trim`` bench runs this procedure at each corner in one ngspice process, with ``reset`` before
 each power-up and ``stop`` and ``resume`` between the levels of one power-up. It needed at most four

@@ -189,10 +189,12 @@ whether it has been run on the circuit yet.
      - A dead VREF2 buffer passed every row: a copy with the sink's gates at VSS gave SIGNOFF PASS with
        VREF2 at 0.80 V at tt, because VREF1 and the supply current hardly move.
      - minor
-     - The ``vref`` bench requires VREF2 within 0.45 to 0.80 V, the buffer's sink current at least half
-       the unit current of the VEB branch, and VREF2R below 50 mV with VTEST at VSS.
-     - function at every corner through the vref bench (run), the planted fault ``dead_vref2_sink``
-       (run in CI), the tests of the measurement script.
+     - The ``vref`` bench prints VREF2 and the sink current as a share of the unit current of the VEB
+       branch, which the rows vref2 (0.45 to 0.80 V) and buffer_sink (at least 0.5) hold, and it prints
+       nothing if VREF2R is above 50 mV with VTEST at VSS.
+     - vref2 and buffer_sink at every corner (run: 0.535 to 0.677 V, 0.95 to 1.07), the planted fault
+       ``dead_vref2_sink`` (run: the share falls to 1e-9 and VREF2 rises to 0.72 to 0.89 V), the tests
+       of the measurement script.
    * - R22
      - The trim decided on VREF1, which no tester can read. A trim decided on VREF2's slope instead
        chose code 000 at every corner and left 109 to 133 ppm/C, because the follower's VGS falls with

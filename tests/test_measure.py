@@ -344,35 +344,24 @@ class BenchVrefTest(TraceFolder):
         self.assertAlmostEqual(figures["unit_na"], 2.1, places=9)
         self.assertAlmostEqual(figures["vref2r_v"], 1e-5, places=12)
 
-    def test_vref2_range(self):
+    def test_vref2_is_printed_in_and_out_of_range(self):
         # 0.6 V less 2 V/s t averages 0.019 V below the value at zero over the last ms
-        for vref2, good in [(0.469, True), (0.468, False), (0.819, True), (0.820, False)]:
+        for vref2 in (0.3, 0.6, 0.9):
             with self.subTest(vref2=vref2):
                 write_vref(self.folder, vref2=vref2)
-                if good:
-                    measure.bench_vref(self.folder)
-                else:
-                    with self.assertRaisesRegex(MeasureError, "VREF2"):
-                        measure.bench_vref(self.folder)
+                self.assertAlmostEqual(measure.bench_vref(self.folder)["vref2_v"], vref2 - 0.019, places=9)
 
-    def test_dead_sink_fails(self):
-        for sink in [0.0, 0.9e-9, 0.9549e-9]:
-            with self.subTest(sink=sink):
-                write_vref(self.folder, sink=sink)
-                with self.assertRaisesRegex(MeasureError, "sink"):
-                    measure.bench_vref(self.folder)
+    def test_sink_share_against_its_own_unit(self):
+        # the sink's mean is 0.095 nA above its value at zero
+        for sink, unit, share in [(1.905e-9, 2.0e-9, 1.0), (0.905e-9, 2.0e-9, 0.5), (0.905e-9, 4.0e-9, 0.25),
+                                  (3.905e-9, 2.0e-9, 2.0)]:
+            with self.subTest(sink=sink, unit=unit):
+                write_vref(self.folder, sink=sink, unit=unit)
+                self.assertAlmostEqual(measure.bench_vref(self.folder)["sink_share"], share, places=9)
 
-    def test_half_unit_sink_passes(self):
-        # a mean of 1.0501 nA against half of 2.1 nA
-        write_vref(self.folder, sink=0.9551e-9)
-        measure.bench_vref(self.folder)
-
-    def test_sink_against_its_own_unit(self):
-        write_vref(self.folder, sink=1.5e-9, unit=3.2e-9)
-        with self.assertRaisesRegex(MeasureError, "sink"):
-            measure.bench_vref(self.folder)
-        write_vref(self.folder, sink=1.5e-9, unit=2.8e-9)
-        measure.bench_vref(self.folder)
+    def test_dead_sink_gives_a_small_share(self):
+        write_vref(self.folder, sink=-0.095e-9)
+        self.assertAlmostEqual(measure.bench_vref(self.folder)["sink_share"], 0.0, places=9)
 
     def test_no_unit_current_fails(self):
         for unit in [0.0, -2.1e-9]:
@@ -505,7 +494,7 @@ class MainTest(TraceFolder):
         self.assertEqual(code, 0)
         self.assertEqual(lines, [
             "idd_na = 29.5", "vref1_v = 1.2095", "vref2_v = 0.581", "vref2r_v = 1e-05", "sink_na = 2.095",
-            "unit_na = 2.1",
+            "unit_na = 2.1", "sink_share = 0.997619",
         ])
 
     def test_folder_comes_from_signoff_dir(self):
@@ -513,7 +502,7 @@ class MainTest(TraceFolder):
         with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(self.folder)}):
             code, lines, _ = self.run_main(["vref"])
         self.assertEqual(code, 0)
-        self.assertEqual(len(lines), 6)
+        self.assertEqual(len(lines), 7)
 
     def test_line_times_take_unit_prefixes(self):
         write_line(self.folder)
@@ -581,7 +570,7 @@ class SignoffPostTest(TraceFolder):
                 printed = {line.split(" = ")[0] for line in result.stdout.splitlines()}
                 judged = {
                     spec["figure"].split(".", 1)[1]
-                    for spec in limits["spec"]
+                    for spec in limits["spec"] + config.get("spec", [])
                     if spec["figure"].startswith(bench["name"] + ".")
                 }
                 self.assertLessEqual(judged, printed)

@@ -26,6 +26,14 @@ class Follower:
         return self.gain * (self.vref1 + self.offset - vtest)
 
 
+class Sticky(Follower):
+    """A follower whose gap goes as the cube root of the error, which the secant cannot null in six levels."""
+
+    def gap(self, vtest):
+        error = self.vref1 - vtest
+        return 0.01 * math.copysign(abs(error) ** (1 / 3), error)
+
+
 def null_levels(follower):
     """The levels that the tester's rule applies, until VREF2 - VREF2R lies within the tolerance."""
     levels, level = [], trim.FIRST_LEVEL
@@ -61,6 +69,9 @@ class Writer:
                 ("run_vref1", follower.vref1), ("run_idd", -idd), ("run_vdd", self.vdd),
                 ("run_time", trim.NULL_START + step * trim.LEVEL_HOLD),
             ])
+
+    def missed(self, case, code, celsius):
+        self.lines.append(f"trim: missed case={case} code={code} celsius={celsius}")
 
     def step(self, case, bit, kept, code):
         self.lines.append(f"trim: step case={case} bit={bit} kept={int(kept)} code={code}")
@@ -214,6 +225,77 @@ class KnownAnswers(unittest.TestCase):
 
     def test_good_log_has_no_error(self):
         self.assertEqual(trim.ngspice_errors(log_6()), [])
+
+
+def missed_log(first_code=4):
+    """The first null of the search finds nothing within its levels, and ngspice ends there."""
+    writer = Writer()
+    writer.null("none", first_code, 0, Sticky(1.2617))
+    writer.missed("none", first_code, 0)
+    return writer
+
+
+class Missed(unittest.TestCase):
+    def test_only_the_null_error_is_printed(self):
+        levels = null_levels(Sticky(1.2617))
+        self.assertEqual(len(levels), trim.MAX_LEVELS)
+        found = trim.check_log(trim.parse_log("\n".join(missed_log().lines) + "\n"), 3.6)
+        self.assertEqual(sorted(found), ["null_err_mv", "nulls_missed"])
+        self.assertEqual(found["nulls_missed"], 1)
+        self.assertAlmostEqual(found["null_err_mv"], abs(levels[-1][0] - 1.2617) * 1e3, places=6)
+        self.assertGreater(found["null_err_mv"], 1)
+
+    def test_after_good_nulls(self):
+        writer = Writer()
+        writer.null("none", 4, 0, Follower(1.2100))
+        writer.null("none", 4, 70, Sticky(1.2050))
+        writer.missed("none", 4, 70)
+        found = trim.check_log(trim.parse_log("\n".join(writer.lines) + "\n"), 3.6)
+        self.assertEqual(found["nulls_missed"], 1)
+        self.assertGreater(found["null_err_mv"], 1)
+
+    def test_leakage_log(self):
+        found = trim.check_leakage_log(trim.parse_log("\n".join(missed_log().lines) + "\n"), 3.6)
+        self.assertEqual(found["nulls_missed"], 1)
+
+    def test_missed_at_another_null_fails(self):
+        text = "\n".join(missed_log().lines).replace("trim: missed case=none code=4", "trim: missed case=none code=6")
+        with self.assertRaises(MeasureError):
+            trim.check_log(trim.parse_log(text + "\n"), 3.6)
+
+    def test_missed_with_a_null_fails(self):
+        writer = Writer()
+        writer.null("none", 4, 0, Follower(1.2100))
+        writer.missed("none", 4, 0)
+        with self.assertRaises(MeasureError):
+            trim.check_log(trim.parse_log("\n".join(writer.lines) + "\n"), 3.6)
+
+    def test_missed_before_the_last_level_fails(self):
+        lines = missed_log().lines
+        last = max(i for i, line in enumerate(lines) if line.startswith("Doing analysis"))
+        with self.assertRaises(MeasureError):
+            trim.check_log(trim.parse_log("\n".join(lines[:last] + lines[-1:]) + "\n"), 3.6)
+
+    def test_missed_and_done_fails(self):
+        with self.assertRaises(MeasureError):
+            trim.parse_log(missed_log().text())
+
+    def test_unnulled_without_the_missed_line_fails(self):
+        with self.assertRaises(MeasureError):
+            trim.check_log(trim.parse_log("\n".join(missed_log().lines[:-1]) + "\n"), 3.6)
+
+    def test_bench_prints_the_null_error(self):
+        text = "\n".join(missed_log().lines) + "\n"
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            for name in ("header.spice", "cells.spice"):
+                (folder / name).write_text("* stand-in\n")
+            environ = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                       "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "3.6"}
+            out, err = io.StringIO(), io.StringIO()
+            self.assertEqual(trim.main([], environ, lambda deck: (0, text, ""), out, err), 0)
+        lines = dict(line.split(" = ") for line in out.getvalue().strip().split("\n"))
+        self.assertEqual(sorted(lines), ["null_err_mv", "nulls_missed"])
 
 
 class Leakage(unittest.TestCase):
