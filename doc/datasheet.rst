@@ -67,14 +67,14 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from ``make check`` on 2026-12-24 (signoff 1.6c), the run of the commit that drew the
-core, at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and ff_4v5_70c
-(low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column Source
-says what was simulated: *extracted* means the PTAT generator and the duplicator from their extracted
-layout (capacitance only) with the current source, the VEB branch and the buffer from their schematics
-with estimated wire loads; *model* means the real-number model; *schematic* means every block from its
-schematic with estimated loads, before the core was drawn. Minimum and maximum are over the three
-corners, not over production spread, which only the mismatch figure estimates.
+All figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit fe758e5 on
+2026-12-24 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
+ff_4v5_70c (low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column
+Source says what was simulated: *extracted* means the PTAT generator and the duplicator from their
+extracted layout (capacitance only) with the current source, the VEB branch and the buffer from their
+schematics with estimated wire loads; *model* means the real-number model. Minimum and maximum are over
+the three corners, not over production spread, which only the mismatch figures estimate. Figures in
+test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,25 @@ corners, not over production spread, which only the mismatch figure estimates.
      - 7.9
      - ppm/C
      - extracted
+   * - VREF1 after trim, mismatch
+     - tt_3v6_27c, 50 samples, 27 C
+     - 1.2325
+     - 
+     - 1.2860
+     - V
+     - extracted
+   * - Temperature coefficient after trim, mismatch
+     - tt_3v6_27c, 50 samples
+     - 2.0
+     - 
+     - 26.1
+     - ppm/C
+     - extracted
    * - VREF1 sigma/mean before trim
      - tt_3v6_27c, 50 mismatch samples
-     -
+     - 
      - 0.94
-     -
+     - 
      - %
      - extracted
    * - Line regulation
@@ -125,49 +139,70 @@ corners, not over production spread, which only the mismatch figure estimates.
      - 1 kHz, 50 mV on VDD
      - 15.4
      - 15.8
-     - 16.6
+     - 16.7
      - dB
      - extracted
    * - Supply current
-     - code 100
-     - 22.0
+     - code 100, VTEST at VSS
+     - 21.9
      - 26.7
-     - 33.8
+     - 34.0
+     - nA
+     - extracted
+   * - Supply current in test
+     - VTEST near VREF1, 0 to 70 C
+     - 104
+     - 124
+     - 151
      - nA
      - extracted
    * - Settling of VREF1 to 1%
      - ramp of 10 us or 1 ms to 2.8 V, from the start of the ramp, codes 000, 100 and 111
      - 1.47
-     - 2.20
+     - 2.19
      - 2.50
      - ms
      - extracted
    * - VREF2
-     - code 100
-     - 0.534
-     - 0.595
-     - 0.681
+     - code 100, VTEST at VSS
+     - 0.536
+     - 0.594
+     - 0.677
      - V
+     - extracted
+   * - VREF2R
+     - VTEST at VSS
+     - 0.0004
+     - 0.009
+     - 0.23
+     - mV
+     - extracted
+   * - VTEST at the null less VREF1
+     - trim, no leakage, magnitude
+     - 0.05
+     - 0.13
+     - 0.13
+     - mV
      - extracted
    * - VREF1 at code 000 / 111
      - 2.8 V, corner temperature
-     - 1.211 / 1.286
+     - 1.211 / 1.285
      - 1.218 / 1.288
      - 1.221 / 1.291
      - V
      - extracted
    * - Model against transistors
-     - code 100, 0 to 70 C in 10 C steps
-     -
-     - 0.045
-     - 0.058
+     - every code at 2.8 and 4.5 V, temperatures between the fit points
+     - 0.79
+     - 1.07
+     - 1.30
      - mV
      - extracted and model
    * - Area of the core
      - PTAT generator and duplicator
-     -
+     - 
      - 0.0202
-     -
+     - 
      - mm2
      - layout
 

@@ -91,8 +91,9 @@ Current budget
      - 12.5
      - 26.7 nA (measured)
 
-The ``vref`` bench measures the buffer's sink at 2.10 nA against 2.10 nA in the VEB branch at
-tt_3v6_27c, and VREF2R at 9 uV, 0.4 uV and 0.24 mV at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c.
+In ``make check`` of commit fe758e5 the ``vref`` bench measures the buffer's sink at 0.95 to 1.07 times the current of
+the VEB branch over the three corners, and VREF2R at 9 uV, 0.4 uV and 0.23 mV at tt_3v6_27c,
+ss_2v8_0c and ff_4v5_70c.
 
 Trim
 ----
@@ -118,26 +119,27 @@ fails the test. The bench then ends there and prints only how far its last level
 which fails the trim_null_error row.
 
 The ``trim`` bench runs this procedure at each corner in one ngspice process, with ``reset`` before
-each power-up and ``stop`` and ``resume`` between the levels of one power-up. It needed at most four
-levels for a null. VTEST at the null lies within 0.07 to 0.13 mV of VREF1 at the three corners,
+each power-up and ``stop`` and ``resume`` between the levels of one power-up. The figures of this
+paragraph and the next two come from ``make check`` through ``.ci/run`` in a fresh clone of commit fe758e5 (signoff 1.6c,
+core extracted). A null needed at most four levels. VTEST at the null lies within 0.05 to 0.13 mV of
+VREF1 at the three corners,
 and the readings' drifts at code 100 are within 0.02 mV of those read from VREF1 itself before the
 test path existed. The bench picks code 100 at the three corners, with VREF1 = 1.2608 to 1.2627 V and
-6.7 to 7.9 ppm/C. At tt_3v6_27c the drift of the reading is -0.76 mV with TRIM2 set, +2.85 mV with
-TRIM1 added and +0.96 mV with TRIM0 added. These figures come from
-``signoff sim signoff/bgr.toml trim --samples 0`` with the core extracted.
+6.7 to 7.9 ppm/C. At tt_3v6_27c the drift of the reading is -0.74 mV with TRIM2 set, +2.85 mV with
+TRIM1 added and +0.97 mV with TRIM0 added.
 
 The ``trim_leakage`` bench repeats the search with 1 nA of pad leakage from each pin to VSS at 70 C,
 equal on both pins and 25% larger on either one. Equal leakage leaves the readings unchanged within
-10 uV. The unequal cases move the hot reading by 0.25 to 0.37 mV, against a smallest drift of 0.54 mV
+10 uV. The unequal cases move the hot reading by 0.31 to 0.37 mV, against a smallest drift of 0.52 mV
 (TRIM2 at ff_4v5_70c), and the code stays 100 at the three corners in every case. With ten units of
-test current the same shift was 0.57 mV at tt_3v6_27c (see the design failures).
+test current the same shift was 0.57 mV at tt_3v6_27c in a scratch run (see the design failures).
 
-On the 50 mismatch samples at tt_3v6_27c (``signoff sim signoff/bgr.toml trim --corner tt_3v6_27c
---samples 50``, core extracted) the search picks code 011 eleven times, 100 33 times and 101 six
-times. After trim VREF1 at 27 C lies within 1.2325 to 1.2860 V and the temperature coefficient within
-1.9 to 25.0 ppm/C. The mismatch of the two followers puts VTEST at the null up to 4.5 mV away from
-VREF1, a constant offset that cancels in the decisions. In one sample both readings of bit 0 landed on
-the same 10 uV level, and the rule then clears the bit, because the reading does not fall.
+On the 50 mismatch samples at tt_3v6_27c the search picks code 011 twelve times, 100 32 times and
+101 six times. After trim VREF1 at 27 C lies within 1.2325 to 1.2860 V and the temperature coefficient
+within 2.0 to 26.1 ppm/C. The mismatch of the two followers puts VTEST at the null up to 4.6 mV away
+from VREF1, a constant offset that cancels in the decisions. In a scratch run of the same samples
+before the last change of the buffer's sinks, both readings of bit 0 landed on the same 10 uV level in
+one sample, and the rule then clears the bit, because the reading does not fall.
 
 Mismatch
 --------
@@ -324,44 +326,62 @@ the schematic.
 Model
 -----
 
-``model/bgr_model.sv`` computes VREF1 = VEB(T) + 4 VPTAT(T, code) (1 + e) + kline (VDD - Vc), with
-VPTAT = n(T) (kT/q) ln K(code) and K(code) = 8 (5 + u code), and VREF2 = VREF1 + shift(T). VEB, n, e
-and the shift are quadratic or linear in temperature around 35 C, e also has a term in ln K, and u is
-fitted (0.31 against the drawn 0.325). Vc is the supply at which the corner was characterised. The
-outputs stay at 0 until the start-up time after VDD has passed the start supply, and go back to 0
-below the lower stop supply.
+``model/bgr_model.sv`` computes VREF1 = VEB(T) + 4 VPTAT(T, code) (1 + e + t) + kline (VDD - Vc), with
+VPTAT = n(T) (kT/q) ln K(code) and K(code) = 8 (5 + u code). VEB, n and e are quadratic or linear in
+temperature around 35 C, t is a term in ln K against code 100, and u is fitted (0.30 to 0.31 against
+the drawn 0.325). Vc is the supply at which the corner was characterised. In the application VREF2 =
+VREF1 + shift(T) + (g - 1) (VREF1 - VREF1 at code 100), where g is the follower's gain, because the
+follower does not carry VREF1's change with the code into VREF2 whole. With VTEST above half of VREF1
+the model is in test mode: the shift and the gain take their test values, and VREF2R = VREF2 + g (VTEST
+- VREF1 - d), where d is the null offset, and never below 0 V. The outputs stay at 0 until the start-up
+time after VDD has passed the start supply, and go back to 0 below the lower stop supply.
 
 The ``model`` bench (``model/characterise.py``) runs once a corner in one ngspice process. It takes
-V1, V2 - V1, VREF1 and VREF2 from the blocks at 0, 35 and 70 C and at other codes, VREF1 at a second
-supply for kline, and the start and stop supplies and the start-up time from ramps, writes the
-parameter file, runs the model in Icarus at 0, 10, ..., 70 C and compares it with the whole
-reference, simulated at the same eight temperatures, of which only three were used for the fit.
-With the core extracted:
+V1, V2 - V1, VREF1 and VREF2 from the blocks at 0, 35 and 70 C and at codes 000 and 111, VREF1 at a
+second supply for kline, the test shift, gain and null offset from power-ups in test mode at two
+levels of VTEST 4 mV apart, and the start and stop supplies and the start-up time from ramps. It
+writes the parameter file and runs the model in Icarus at points that the fit did not use: every code
+at 2.8 and 4.5 V, once below and once above 35 C (10 and 60 C, or 25 and 45 C), 32 points, 16 of them
+also in test mode near the null. The model_agreement row holds the largest VREF1 error over those points.
+From ``make check`` of commit fe758e5, with the core extracted:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model against transistors
+     - VREF1 error
+     - VREF2 error
+     - VREF2R error in test
      - Start / stop supply
      - Start-up time
    * - tt_3v6_27c
-     - 0.045 mV
-     - 1.334 / 1.196 V
-     - 1.58 ms
+     - 1.07 mV
+     - 1.23 mV
+     - 0.64 mV
+     - 1.340 / 1.195 V
+     - 1.62 ms
    * - ss_2v8_0c
-     - 0.039 mV
-     - 1.528 / 1.410 V
-     - 1.74 ms
+     - 0.79 mV
+     - 0.85 mV
+     - 0.43 mV
+     - 1.535 / 1.412 V
+     - 1.78 ms
    * - ff_4v5_70c
-     - 0.058 mV
-     - 1.069 / 1.035 V
-     - 1.45 ms
+     - 1.30 mV
+     - 0.86 mV
+     - 0.52 mV
+     - 1.074 / 1.033 V
+     - 1.48 ms
 
-At codes 000 and 111 at 35 C the model lies within 0.67 mV of the transistors, a figure that no row
-holds. ``make model-test`` runs the model's own testbench with the parameters of tt_3v6_27c, which
-ramps the supply to exactly 2.8 V, and prints BENCH PASS. The model does not follow VREF1's fall with
-the supply below about 2 V.
+At its own fit points the model lies within 0.62 to 0.67 mV of the transistors, a figure that no row
+holds. The held-out error has three parts of up to about 1 mV each, found while the bench was written:
+kline is linear, and VREF1 at 2.8 V lies about 0.9 mV above the line through 3.6 and 4.5 V at
+tt_3v6_27c; the end codes lie about 0.6 mV high against the single term in ln K; and the codes are
+fitted at 35 C only, so code 111 at 60 C lands 0.5 to 1.3 mV high. With the replica off the
+transistors hold VREF2R at 0.05 to 0.13 mV, where the model gives 0. The bench takes about two
+minutes of CPU time a corner. ``make model-test`` runs the model's own testbench with the parameters
+of tt_3v6_27c, which ramps the supply to exactly 2.8 V and checks the test mode, and prints BENCH PASS.
+The model does not follow VREF1's fall with the supply below about 2 V.
 
 Line regulation and PSRR
 ------------------------

@@ -3,13 +3,15 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan (R1 to R10). The start-up line into the core, which changed the plan during
-the first cut, was reviewed the same way, with the change described in writing (R11 to R13), and so
-was the start-up discharge that followed from R11 (R14 to R16). The test path, which lets a tester
-read VREF1 for the trim, and the later sections of the plan on supply rejection and the loop's
-stability were reviewed the same way (R17 to R20), and two cases filed from a second reading of the
-plan are kept as R21 and R22. Each finding below was shown with a failing case and changed the plan or the circuit as stated. No limit
-of the specification was eased. The last column names the row or run that covers the finding and
-whether it has been run on the circuit yet.
+the first cut, was reviewed the same way, with the change described in writing (R11 to R13), and so was
+the start-up discharge that followed from R11 (R14 to R16). The test path, which lets a tester read
+VREF1 for the trim, and the later sections of the plan on supply rejection and the loop's stability were
+reviewed the same way (R17 to R20), and two cases filed from a second reading of the plan are kept as
+R21 and R22. Each finding below was shown with a failing case and changed the plan or the circuit as
+stated. No limit of the specification was eased. The last column names the row or run that covers the
+finding and whether it has been run on the circuit yet. The figures come from ``make check`` of commit
+fe758e5 and from ``make crossings`` and ``make brownout`` on the same circuits, unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -45,16 +47,16 @@ whether it has been run on the circuit yet.
      - serious
      - Weak sides of eight fingers give Ib = I0 / (1 + K/8), above 200 pA at ss_2v8_0c. The nodes are
        budgeted at ss_2v8_0c on the 1 ms ramp, and tails are doubled where the sum is too large.
-     - startup at ss_2v8_0c on both ramps (run: 2.48 ms on the 1 ms ramp with the core extracted)
-       and at the crossings with low-capacitance passives (run: 2.57 ms at most). The design notes
+     - startup at ss_2v8_0c on both ramps (run: 2.47 ms on the 1 ms ramp with the core extracted)
+       and at the crossings with low-capacitance passives (run: 2.56 ms at most). The design notes
        name the slowest nodes; a node-by-node budget of C times swing over current was not written.
    * - R4
      - The model took its parameters at each corner's own supply and then added kline (VDD - 3.6 V),
        counting the supply effect twice: 3.8 mV at ss and 4.3 mV at ff against a 3 mV limit.
      - serious
      - The line term is referred to the supply at which the corner was characterised.
-     - model_agreement at ss_2v8_0c and ff_4v5_70c (run: 0.039 and 0.058 mV with the core
-       extracted).
+     - model_agreement at ss_2v8_0c and ff_4v5_70c, at points the fit did not use, both ends of the
+       supply range among them (run: 0.79 and 1.30 mV with the core extracted).
    * - R5
      - The model held VREF1 at 0 V until VDD rose above 2.8 V, and the ss corner and both startup ramps
        end at exactly 2.8 V, so it never started there.
@@ -62,7 +64,7 @@ whether it has been run on the circuit yet.
      - The start voltage is a parameter from the startup bench at each corner, well below 2.8 V, with
        hysteresis.
      - the model's own testbench, which ramps to exactly 2.8 V (``make model-test``, run), and
-       model_agreement at ss_2v8_0c (run, start supply 1.528 V).
+       model_agreement at ss_2v8_0c (run, start supply 1.535 V).
    * - R6
      - The sign search stops at the largest code whose slope is still negative, so the residual is a
        whole step, and a binary count of fingers on one device over a range of 10% gives a largest step
@@ -70,7 +72,7 @@ whether it has been run on the circuit yet.
      - minor
      - The range covers the corner spread of the slope with a step to spare, and the steps are kept
        close in ln K.
-     - tc_trimmed and tc_trimmed_stretch at every corner and crossing (run: 5.9 to 8.9 ppm/C), the
+     - tc_trimmed and tc_trimmed_stretch at every corner and crossing (run: 5.5 to 18.6 ppm/C), the
        tests of the trim script.
    * - R7
      - The default gmin of 1e-12 S puts about 19 pA into VREF1 through the weak-side junctions, a tenth
@@ -98,7 +100,7 @@ whether it has been run on the circuit yet.
      - minor
      - Recovery after dips to 0, 0.5, 1.0 and 1.5 V is run outside CI as a make target and recorded in
        the design notes.
-     - ``make brownout`` (run: VREF1 back within 1% 0.73 to 5.48 ms after the start of the return, at
+     - ``make brownout`` (run: VREF1 back within 1% 0.73 to 5.47 ms after the start of the return, at
        the three corners and five crossings; the one case over 5 ms is listed).
    * - R11
      - With the start-up discharge gated by NB, the 1 ms ramp at ss_2v8_0c settled in 4.8 ms at code 100
@@ -108,7 +110,7 @@ whether it has been run on the circuit yet.
      - The start-up discharge was first gated by V1, which brought the case to 2.6 ms, and then by a
        PMOS copy of half the loop current (R14). The startup bench takes the code as a parameter, and
        a row of the configuration holds codes 000 and 111 to the same limit on both ramps.
-     - startup_trim_codes at every corner (run: 2.63 ms at most) and the startup row of
+     - startup_trim_codes at every corner (run: 2.50 ms at most) and the startup row of
        ``make crossings`` at codes 000, 100 and 111 (run).
    * - R12
      - The NBD injector let go of V2 before XS0 stopped kicking at every corner (SU of 1.32, 1.48 and
@@ -123,7 +125,7 @@ whether it has been run on the circuit yet.
      - minor
      - The design notes state the generator's current and the range as built, and the corner and
        crossing runs show that code 100 sits one step or less from the chosen code.
-     - supply_current (run: 25.5 nA against 80 nA), trim at every corner and crossing (run: codes 100
+     - supply_current (run: 26.7 nA against 80 nA), trim at every corner and crossing (run: codes 100
        and 101).
    * - R14
      - With the discharge gated by V1, its current at the operating V1 runs from 1.75 nA (ss, 70 C)
@@ -136,9 +138,9 @@ whether it has been run on the circuit yet.
        kick ends at the same share of the operating current at every corner, for 1 nA more supply
        current. The crossings now include ff and tt at 0 C and 2.8 V with low-capacitance passives,
        and the brown-out runs include returns over 1 ms.
-     - startup at every corner (run: 2.49 ms at most), ``make crossings`` (run: 2.57 ms at most, at
+     - startup at every corner (run: 2.50 ms at most), ``make crossings`` (run: 2.56 ms at most, at
        five crossings and codes 000, 100 and 111), ``make brownout`` (run with the core extracted:
-       5.48 ms at most from the start of a 1 ms return, one case over the crossing row's 5 ms and
+       5.47 ms at most from the start of a 1 ms return, one case over the crossing row's 5 ms and
        listed).
    * - R15
      - The 10 us ramp had no result after the change of the discharge.
@@ -160,15 +162,16 @@ whether it has been run on the circuit yet.
        draws nothing with VTEST at VSS. The ``trim_leakage`` bench adds 1 nA from each pin to VSS at
        70 C, equal and 25% larger on either pin, and the trim_leakage row requires the same code in
        every case.
-     - trim_leakage at every corner (run: no code moved, the hot reading moved by 0.25 to 0.37 mV),
-       trim_null_error at every corner (run: 0.07 to 0.13 mV), the planted fault
-       ``replica_switch_on_vss`` (run in CI).
+     - trim_leakage at every corner (run: no code moved, the hot reading moved by 0.31 to 0.37 mV),
+       trim_null_error at every corner (run: 0.05 to 0.13 mV), the planted fault
+       ``replica_switch_on_vss`` (run: no null within six levels, the last level 131 to 141 mV from
+       VREF1).
    * - R18
      - With VTEST at VSS the model gave VREF2R = VTEST + shift = -0.65 V, and it drove VREF2R before
        start-up, while the transistors hold 0 V because the replica is off.
      - minor
      - VREF2R is never below 0 V, and 0 V while the model is not running.
-     - the model's own testbench (``make model-test``), both cases.
+     - the model's own testbench (``make model-test``, run), both cases.
    * - R19
      - The capacitors first offered for PSRR (1 pF from PB to VDD, 0.5 pF from VGR to VDD, 1 pF from NB to
        VSS) raised PSRR at 1 kHz only from 15.6 to 17.6 dB, and the 17 pF a line that a single pole
@@ -203,5 +206,5 @@ whether it has been run on the circuit yet.
      - The replica follower and the pins VTEST and VREF2R let the tester read VREF1 by nulling, and
        the trim bench decides only on VTEST at the null, through the tester's loads.
      - vref1_trimmed, tc_trimmed and tc_trimmed_stretch at every corner (run: code 100, 6.7 to 7.9
-       ppm/C), the same on 50 mismatch samples (run: 1.9 to 25.0 ppm/C), the tests of the trim
+       ppm/C), the same on 50 mismatch samples (run: 2.0 to 26.1 ppm/C), the tests of the trim
        script.

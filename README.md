@@ -62,10 +62,12 @@ While designing, one bench at one corner is run with
 
 ## Results
 
-From `make check` on 2026-12-24 (signoff 1.6c), the run of the commit that drew the core. Both
-configurations end in `SIGNOFF PASS`. In `signoff/bgr.toml` the core is simulated from its extracted
-layout (capacitance only) and the other blocks from their schematics with estimated wire loads; rows
-are held at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c, and the value given is the worst of the three.
+From `make check` through `.ci/run` in a fresh clone of commit fe758e5 with an empty HOME, on
+2026-12-24 (signoff 1.6c, 5.8 minutes). Both configurations end in `SIGNOFF PASS`. In
+`signoff/bgr.toml` the core is simulated from its extracted layout (capacitance only) and the other
+blocks from their schematics with estimated wire loads; rows are held at tt_3v6_27c, ss_2v8_0c and
+ff_4v5_70c, and the value given is the worst of the three. The trim decides only on VTEST, VREF2 and
+VREF2R, through a tester's loads.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -74,19 +76,28 @@ are held at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c, and the value given is the wor
 | Temperature coefficient after trim, stretch | at most 60 ppm/C | 7.9 ppm/C | met |
 | Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
 | Supply current at 3.6 V, 27 C, tt | at most 80 nA | 26.7 nA | met |
-| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.48 ms (ss_2v8_0c, 1 ms) | met |
+| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.47 ms (ss_2v8_0c, 1 ms) | met |
 | The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.50 ms (ss_2v8_0c, 1 ms, 111) | met |
 | VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.94% | met |
 | VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2617 V | met |
 | VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
-| Model against transistors, 0 to 70 C | at most 3 mV | 0.058 mV | met |
+| Model against transistors, held-out codes, supplies and temperatures | at most 3 mV | 1.30 mV (ff_4v5_70c) | met |
 | PSRR at 1 kHz, stretch | at least 40 dB | 15.4 dB | unmet |
+| VREF2 at the default code (own row) | 0.45 to 0.80 V | 0.536 to 0.677 V | met |
+| VREF2 sink against the unit current (own row) | at least 0.5 | 0.95 | met |
+| VTEST at the null against VREF1 (own row) | at most 1 mV | 0.13 mV | met |
+| Trim codes moved by 1 nA of pad leakage at 70 C (own row) | none | none | met |
+| VREF1 after trim, 50 mismatch samples at tt (own row) | 1.12 to 1.30 V | 1.2325 to 1.2860 V | met |
+| Temperature coefficient after trim, 50 samples (own row) | at most 120 ppm/C | 26.1 ppm/C | met |
+| The same, stretch (own row) | at most 60 ppm/C | 26.1 ppm/C | met |
 | VREF1 with the core extracted (`bgr_core.toml`) | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
 
 `bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0202 mm2.
-Both planted circuit faults and the planted layout fault are caught. `make crossings` and
-`make brownout` (outside CI) held their rows at five crossings of the ranges, as the design notes
-record.
+The four planted circuit faults (start-up capacitor, small pnp, dead VREF2 sink, replica switch on
+VSS) and the planted layout fault are caught. `make crossings` held its rows at five crossings of the
+ranges. `make brownout` (outside CI) recovered within 5 ms in 63 of 64 cases, and the case that did
+not is listed in `signoff/pending`, as are the loop's stability bench and the noise estimate, which
+are not built yet.
 
 ## Files
 
