@@ -284,19 +284,6 @@ class Missed(unittest.TestCase):
         with self.assertRaises(MeasureError):
             trim.check_log(trim.parse_log("\n".join(missed_log().lines[:-1]) + "\n"), 3.6)
 
-    def test_bench_prints_the_null_error(self):
-        text = "\n".join(missed_log().lines) + "\n"
-        with tempfile.TemporaryDirectory() as folder:
-            folder = pathlib.Path(folder)
-            for name in ("header.spice", "cells.spice"):
-                (folder / name).write_text("* stand-in\n")
-            environ = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
-                       "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "3.6"}
-            out, err = io.StringIO(), io.StringIO()
-            self.assertEqual(trim.main([], environ, lambda deck: (0, text, ""), out, err), 0)
-        lines = dict(line.split(" = ") for line in out.getvalue().strip().split("\n"))
-        self.assertEqual(sorted(lines), ["null_err_mv", "nulls_missed"])
-
 
 class Leakage(unittest.TestCase):
     def test_no_code_moves(self):
@@ -579,6 +566,13 @@ class Bench(unittest.TestCase):
         lines = dict(line.split(" = ") for line in out.strip().split("\n"))
         self.assertEqual(lines["codes_moved"], "1")
         self.assertTrue((pathlib.Path(self.folder.name) / "trim_leakage.sp").is_file())
+
+    def test_missed_null_prints_its_error_alone(self):
+        text = "\n".join(missed_log().lines) + "\n"
+        code, out, err = self.main(lambda deck: (0, text, ""))
+        self.assertEqual((code, err), (0, ""))
+        lines = dict(line.split(" = ") for line in out.strip().split("\n"))
+        self.assertEqual(sorted(lines), ["null_err_mv", "nulls_missed"])
 
     def test_stop_prints_nothing(self):
         text = log_6().split("trim: run code=6 celsius=40")[0]
