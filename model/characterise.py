@@ -216,19 +216,16 @@ def setup_lines(code, celsius, pwl, vtest):
     ]
 
 
-# a measure that finds nothing leaves its vector as it was, so each one is primed with a sentinel
 def read_lines(point, level, start, stop):
     lines = []
     for name, signal in SIGNALS.items():
-        lines.append(f"let {name} = {'1e30' if name == 'run_idd' else '-1e30'}")
-        lines.append(f"meas tran {name} avg {signal} from={start:g} to={stop:g}")
-    found = " | ".join(f"{name} > 1e29" if name == "run_idd" else f"{name} < -1e29" for name in SIGNALS)
+        lines += trim.measured(name, signal, f"{start:g}", f"{stop:g}")
     return lines + [
         "let run_end = time[length(time) - 1]",
         f'echo "model: run name={point.name} code={point.code} celsius={point.celsius:g} vdd={point.vdd:g}'
         f' test={int(point.test)} step={level} plot=$curplot"',
         f"print {' '.join(VALUES)}",
-        f"if {found}",
+        f"if {trim.found_nothing(SIGNALS)}",
         f'  echo "model: stop, a measure found nothing in the {describe(point, level)}"',
         "  quit 1",
         "end",
