@@ -4,9 +4,17 @@ CONFIGS := signoff/bgr.toml signoff/bgr_core.toml
 
 PYTHON_LAYOUT ?= $(PYTHON)
 
-.PHONY: check netlists test model-test layout signoff pending crossings brownout plots
+.PHONY: check typical netlists test model-test layout signoff pending crossings brownout plots
 
 check: netlists test model-test layout signoff pending
+
+# the reference at tt_3v6_27c with its core drawn and extracted: VREF1, VREF2 and the supply current
+typical: layout
+	@$(SIGNOFF) sim signoff/bgr.toml vref --corner tt_3v6_27c --samples 0 --out build/typical > build/typical.log 2>&1 \
+	  || { cat build/typical.log; exit 1; }
+	@grep '^vref tt_3v6_27c:' build/typical.log \
+	  | sed -n 's/.*idd_na=\([^,]*\), vref1_v=\([^,]*\), vref2_v=\([^,]*\),.*/VREF1 = \2 V\nVREF2 = \3 V\nsupply current = \1 nA/p' \
+	  | grep . || { echo "no figures of the vref bench at tt_3v6_27c in build/typical.log" >&2; exit 1; }
 
 netlists:
 	$(PYTHON) circuits/type_core.py --check

@@ -1,10 +1,11 @@
-brownout: VREF1 recovery after a supply dip to {dip} with a return edge of {edge}
+brownout: recovery of VREF1 and the supply current after a supply dip to {dip} for {hold}, returning over {edge}
 .include ../circuits/bgr_top.spice
 .include loads.spice
 
-* up at 100 us, down in 10 us at 8 ms, back from 9 ms over {edge}, 10 ohm source
-.param edge=10u
-VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} 9m {dip} {9m + edge} {vdd})
+* up at 100 us, down in 10 us at 8 ms, back from 8 ms + {hold} over {edge}, 10 ohm source;
+* the post script takes the start of the return from the same hold (SIGNOFF_HOLD)
+.param edge=10u hold=1m
+VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} {8m + hold} {dip} {8m + hold + edge} {vdd})
 RSUP sup vdd 10
 
 * default code 100, pins tied through 10 kohm
@@ -17,7 +18,7 @@ XLOADS vref1 vref2 vref2r 0 bgr_loads
 
 .control
 save v(vref1) i(vsup)
-tran 5u 20m
+tran 5u 25m
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -11,6 +11,8 @@ STUCK_NA = 10.0
 RESOLUTION = 1e-7
 VREF1_RANGE = (1.12, 1.30)
 VREF2R_IDLE_MAX = 0.05
+CURRENT_BAND = 0.05
+CURRENT_WINDOW = 0.1e-3
 
 
 class MeasureError(Exception):
@@ -104,6 +106,27 @@ def settle_time(time, values, final, tolerance=0.01):
     edge = final + band if values[last] > final else final - band
     share = (edge - values[last]) / (values[last + 1] - values[last])
     return time[last] + share * (time[last + 1] - time[last])
+
+
+def current_settle_time(time, current, start, final, tolerance=CURRENT_BAND, width=CURRENT_WINDOW):
+    """End of the last window of the given width after start whose mean lies outside final +- tolerance * final.
+
+    The supply current is judged by window means, because the 10 ohm feed and the loads ring from sample to
+    sample in the integration by far more than the band while their mean is steady."""
+    if not width > 0:
+        raise MeasureError("the windows of the current need a width above zero")
+    count = int((time[-1] - start) / width + 1e-9)
+    if count < 2:
+        raise MeasureError(f"fewer than two windows of {width:g} s after {start:g} s")
+    band = abs(final) * tolerance
+    last = start
+    for number in range(count):
+        low = start + number * width
+        if abs(window_mean(time, current, low, low + width) - final) > band:
+            last = low + width
+    if last >= start + count * width - 1e-12:
+        raise MeasureError("the supply current ends outside its band")
+    return last
 
 
 def box_tc_ppm(temperatures, values):
@@ -208,11 +231,31 @@ def final_vref1(columns, run_ms):
     return final
 
 
+def time_above(time, values, level):
+    """Total time that a trace spends above level, with linear crossings between samples."""
+    total = 0.0
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if v0 > level and v1 > level:
+            total += t1 - t0
+        elif v0 > level or v1 > level:
+            high = v0 if v0 > level else v1
+            low = v1 if v0 > level else v0
+            total += (t1 - t0) * (high - level) / (high - low)
+    return total
+
+
 def bench_startup(folder):
     columns = read_wrdata(folder / "startup.txt", ["v(vref1)", "i(vsup)"])
     time, vref1 = columns["time"], columns["v(vref1)"]
     final = final_vref1(columns, time[-1] * 1e3)
-    return {"settle_ms": settle_time(time, vref1, final) * 1e3, "vref1_final_v": final}
+
+    # the overshoot reaches an error amplifier that follows VREF1, so the datasheet states it
+    return {
+        "settle_ms": settle_time(time, vref1, final) * 1e3,
+        "vref1_final_v": final,
+        "vref1_peak_v": max(vref1),
+        "above_range_us": time_above(time, vref1, VREF1_RANGE[1]) * 1e6,
+    }
 
 
 def bench_brownout(folder, back):
@@ -222,12 +265,18 @@ def bench_brownout(folder, back):
     if not time[0] < back < stop - 1e-3:
         raise MeasureError(f"the supply returns at {back:g} s, outside the trace or in its last ms")
     final = final_vref1(columns, (stop - back) * 1e3)
+    idd_final = supply_current_na(columns, stop - 1e-3, stop)
+    figures = {"vref1_final_v": final, "idd_final_na": idd_final}
     after = [(t, v) for t, v in zip(time, vref1) if t >= back]
     band = abs(final) * 0.01
     if all(abs(v - final) <= band for _, v in after):
-        return {"recover_ms": 0.0, "vref1_final_v": final}
-    settled = settle_time([t for t, _ in after], [v for _, v in after], final)
-    return {"recover_ms": (settled - back) * 1e3, "vref1_final_v": final}
+        figures["recover_ms"] = 0.0
+    else:
+        settled = settle_time([t for t, _ in after], [v for _, v in after], final)
+        figures["recover_ms"] = (settled - back) * 1e3
+    current = [-value * 1e9 for value in columns["i(vsup)"]]
+    figures["idd_recover_ms"] = (current_settle_time(time, current, back, idd_final) - back) * 1e3
+    return figures
 
 
 def bench_line(folder, low_end, high_end, vdd_low, vdd_high):
@@ -273,7 +322,11 @@ def main(argv=None):
     benches.add_parser("vref")
     benches.add_parser("startup")
     brownout = benches.add_parser("brownout")
-    brownout.add_argument("--back", type=seconds, required=True)
+    brownout.add_argument("--down", type=seconds, required=True, help="time at which the dip starts")
+    brownout.add_argument(
+        "--hold", type=seconds, default=os.environ.get("SIGNOFF_HOLD"),
+        help="time from the start of the dip to the start of the return (default: $SIGNOFF_HOLD)",
+    )
     line = benches.add_parser("line")
     line.add_argument("--low-end", type=seconds, required=True)
     line.add_argument("--high-end", type=seconds, required=True)
@@ -292,7 +345,9 @@ def main(argv=None):
         elif arguments.bench == "startup":
             figures = bench_startup(folder)
         elif arguments.bench == "brownout":
-            figures = bench_brownout(folder, arguments.back)
+            if arguments.hold is None:
+                raise MeasureError("the dip's hold time is given neither by --hold nor by SIGNOFF_HOLD")
+            figures = bench_brownout(folder, arguments.down + arguments.hold)
         elif arguments.bench == "line":
             figures = bench_line(
                 folder, arguments.low_end, arguments.high_end, arguments.vdd_low, arguments.vdd_high
@@ -301,9 +356,9 @@ def main(argv=None):
             figures = bench_psrr(folder, arguments.frequency, arguments.start, arguments.cycles)
     except NeverSettled as error:
         # the run length is a lower bound of the settle time, and it fails the row as it should
-        figure = "recover_ms" if arguments.bench == "brownout" else "settle_ms"
-        print(f"{arguments.bench}: {error}; {figure} is the length of the run", file=sys.stderr)
-        figures = {figure: error.run_ms}
+        names = ["recover_ms", "idd_recover_ms"] if arguments.bench == "brownout" else ["settle_ms"]
+        print(f"{arguments.bench}: {error}; {' and '.join(names)} set to the length of the run", file=sys.stderr)
+        figures = {name: error.run_ms for name in names}
     except MeasureError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,10 @@ XNC2 VGR NB ncm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=4
 * start-up
 * SU follows VDD through the MIM capacitor at power-up and XS0 pushes current into NB.
 * SU also drives the injectors in the core, which hold its pairs low during the kick.
-XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1.5 pF (27 um x 27 um): after a dip to about 1 V, NB and NG stay near 0.55 V, so XS0 and the
+* injectors conduct only once SU is a threshold above them, and 1 pF from a 1.8 V return over 1 ms
+* left the loop to regenerate by itself (5.5 ms to recover with low-capacitance passives).
+XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 * XS1 empties SU with half the loop's own current, copied from the PMOS side through SD, so the
 * kick ends at the same share of the operating current at every corner. Gated by the kicked NB it

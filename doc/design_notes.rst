@@ -269,9 +269,10 @@ Layout
 ------
 
 The core is drawn by ``layout/bgr_core.py`` with klayout.db (``make layout`` writes
-``build/gds/bgr_core.gds``). The script draws every device as unit fingers in loops and plans the
-wiring itself: each net gets a met2 track in its channel, vertical met3 lines join the blocks, and
-met4 straps join blocks that do not overlap in x. It uses no router and no generator library.
+``build/gds/bgr_core.gds``). The script draws every device as unit fingers in loops and routes the
+cell with a router of its own, the Router class in the same script: it places a vertical met3 spine for
+each net that joins blocks, each channel then assigns a met2 track to every net in it, and met4 straps
+join spines of blocks that do not overlap in x. No outside router or generator library is used.
 
 The first pair of the PTAT generator is split into 5 um fingers in the order A B B A, the second pair
 and the first duplicator stage are rows with the strong finger in the middle of the weak ones, and

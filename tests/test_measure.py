@@ -58,27 +58,38 @@ def write_vref(folder, current=lambda t: -(20e-9 + 1e-6 * t), vref2=0.6, sink=2e
     })
 
 
-def write_startup(folder, final=1.25, current=-25e-9, tau=1e-3):
+def write_startup(folder, final=1.25, current=-25e-9, tau=1e-3, bump=0.0):
+    """A first-order rise to final, plus a triangle of height bump from 0.1 to 0.3 ms."""
     times = sample(20e-3, 5e-6)
     write_trace(folder / "startup.txt", {
         "time": times,
-        "v(vref1)": [final * (1 - math.exp(-t / tau)) for t in times],
+        "v(vref1)": [final * (1 - math.exp(-t / tau)) + bump * max(0.0, 1 - abs(t - 0.2e-3) / 0.1e-3) for t in times],
         "i(vsup)": [current] * len(times),
     })
 
 
-def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3):
-    """Settled until the dip, down by dip volts at 8 ms, back from 9.01 ms with time constant tau."""
+def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3, current_tau=None):
+    """Settled until the dip, down by dip volts at 8 ms, back from 9.01 ms with time constant tau.
+
+    With current_tau, the supply current is a fifth of its final value from the dip on and comes back from
+    9.01 ms with that time constant, under a ringing of +-4 times its value from one sample to the next."""
     times = sample(20e-3, 5e-6)
-    values = []
-    for t in times:
+    values, currents = [], []
+    for number, t in enumerate(times):
         if t < 8e-3:
             values.append(final)
         elif t < 9.01e-3:
             values.append(final - dip)
         else:
             values.append(final - dip * math.exp(-(t - 9.01e-3) / tau))
-    write_trace(folder / "brownout.txt", {"time": times, "v(vref1)": values, "i(vsup)": [current] * len(times)})
+        if current_tau is None or t < 8e-3:
+            level = current
+        elif t < 9.01e-3:
+            level = current / 5
+        else:
+            level = current * (1 - 0.8 * math.exp(-(t - 9.01e-3) / current_tau))
+        currents.append(level * (1 + (4 if number % 2 else -4)) if current_tau else level)
+    write_trace(folder / "brownout.txt", {"time": times, "v(vref1)": values, "i(vsup)": currents})
 
 
 def write_line(folder, current_low=-25e-9, current_high=-25e-9):
@@ -404,6 +415,34 @@ class BenchStartupTest(TraceFolder):
         with self.assertRaisesRegex(MeasureError, "stuck"):
             measure.bench_startup(self.folder)
 
+    def test_known_overshoot(self):
+        # at 0.2 ms the rise stands at 1.25 (1 - exp(-0.2)) = 0.2266 V, so a bump of 1.2 V peaks at 1.4266 V;
+        # the time above 1.30 V runs between the roots of the trace on either side of the peak
+        write_startup(self.folder, 1.25, bump=1.2)
+        figures = measure.bench_startup(self.folder)
+
+        def trace(t):
+            return 1.25 * (1 - math.exp(-t / 1e-3)) + 1.2 * max(0.0, 1 - abs(t - 0.2e-3) / 0.1e-3)
+
+        def root(low, high):
+            for _ in range(60):
+                middle = (low + high) / 2
+                if (trace(middle) > 1.30) == (trace(low) > 1.30):
+                    low = middle
+                else:
+                    high = middle
+            return low
+
+        expected = root(0.2e-3, 0.3e-3) - root(0.1e-3, 0.2e-3)
+        self.assertAlmostEqual(figures["vref1_peak_v"], trace(0.2e-3), places=6)
+        self.assertAlmostEqual(figures["above_range_us"], expected * 1e6, delta=0.05)
+
+    def test_no_overshoot_spends_no_time_above(self):
+        write_startup(self.folder, 1.25)
+        figures = measure.bench_startup(self.folder)
+        self.assertEqual(figures["above_range_us"], 0.0)
+        self.assertLessEqual(figures["vref1_peak_v"], 1.25)
+
 
 class BenchBrownoutTest(TraceFolder):
     def test_known_recovery(self):
@@ -417,6 +456,25 @@ class BenchBrownoutTest(TraceFolder):
         early = measure.bench_brownout(self.folder, 9.01e-3)["recover_ms"]
         late = measure.bench_brownout(self.folder, 10.01e-3)["recover_ms"]
         self.assertAlmostEqual(early - late, 1.0, delta=1e-6)
+
+    def test_known_current_recovery_under_ringing(self):
+        # the current comes back as 1 - 0.8 exp(-t / 0.3 ms); over the window from 0.7 to 0.8 ms after the
+        # return its mean misses the final value by 0.8 * 3 (exp(-7/3) - exp(-8/3)) = 6.6%, over the next one
+        # by 4.7%, so the last window outside 5% ends at 0.8 ms, and the ringing cancels in each window
+        write_brownout(self.folder, current_tau=0.3e-3)
+        figures = measure.bench_brownout(self.folder, 9.01e-3)
+        self.assertAlmostEqual(figures["idd_recover_ms"], 0.8, delta=1e-6)
+        self.assertAlmostEqual(figures["idd_final_na"], 25.0, delta=0.01)
+
+    def test_steady_current_needs_no_recovery(self):
+        write_brownout(self.folder)
+        self.assertEqual(measure.bench_brownout(self.folder, 9.01e-3)["idd_recover_ms"], 0.0)
+
+    def test_current_that_ends_outside_its_band_fails(self):
+        times = sample(20e-3, 5e-6)
+        current = [-25e-9 if t < 19.9e-3 else -40e-9 for t in times]
+        with self.assertRaisesRegex(MeasureError, "ends outside its band"):
+            measure.current_settle_time(times, [-c * 1e9 for c in current], 9.01e-3, 25.0)
 
     def test_shallow_dip_needs_no_recovery(self):
         write_brownout(self.folder, 1.25, dip=0.005)
@@ -527,10 +585,28 @@ class MainTest(TraceFolder):
 
     def test_stuck_brownout_prints_run_length(self):
         write_brownout(self.folder, current=-2e-9)
-        code, lines, errors = self.run_main(["--folder", str(self.folder), "brownout", "--back", "9.01m"])
+        argv = ["--folder", str(self.folder), "brownout", "--down", "8m", "--hold", "1.01m"]
+        code, lines, errors = self.run_main(argv)
         self.assertEqual(code, 0)
-        self.assertEqual(lines, ["recover_ms = 10.99"])
-        self.assertRegex(errors[0], r"^brownout: stuck: .*recover_ms is the length of the run")
+        self.assertEqual(lines, ["recover_ms = 10.99", "idd_recover_ms = 10.99"])
+        self.assertRegex(errors[0], r"^brownout: stuck: .*recover_ms and idd_recover_ms set to the length of the run")
+
+    def test_brownout_hold_comes_from_signoff_hold(self):
+        write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
+        with mock.patch.dict(os.environ, {"SIGNOFF_HOLD": "1.01m"}):
+            code, lines, _ = self.run_main(["--folder", str(self.folder), "brownout", "--down", "8m"])
+        self.assertEqual(code, 0)
+        printed = dict(line.split(" = ") for line in lines)
+        self.assertAlmostEqual(float(printed["recover_ms"]), 0.5 * math.log(0.3 / 0.0125), delta=0.005)
+
+    def test_brownout_without_hold_exits_one(self):
+        write_brownout(self.folder)
+        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_HOLD"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            code, lines, errors = self.run_main(["--folder", str(self.folder), "brownout", "--down", "8m"])
+        self.assertEqual(code, 1)
+        self.assertEqual(lines, [])
+        self.assertRegex(errors[0], "^brownout: the dip's hold time is given neither")
 
     def test_fraction_of_cycle_exits_one(self):
         write_psrr(self.folder)
