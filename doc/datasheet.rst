@@ -35,13 +35,16 @@ Pins
      - reference, high impedance, for the gate of an error amplifier
    * - VTEST
      - input
-     - gate of the replica follower; tied to VSS in the application, forced near VREF1 by a tester
+     - gates only (the replica follower and two test switches, 48 um2 of gate), no DC current; tied
+       to VSS in the application, forced near VREF1 by a tester
    * - VREF2
      - output
-     - source-follower copy of VREF1 for test, for up to 2 pF
+     - source-follower copy of VREF1 for test, for up to 2 pF; sinks one unit current (about 2 nA),
+       and about twenty units more in test
    * - VREF2R
      - output
-     - source of the replica follower, 0 V with VTEST at VSS, for up to 2 pF
+     - source of the replica follower, 0 V with VTEST at VSS, for up to 2 pF; sinks the same currents
+       as VREF2
 
 Operating conditions
 --------------------
@@ -67,7 +70,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit fe758e5 on
+All figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6896ccd on
 2026-12-24 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
 ff_4v5_70c (low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column
 Source says what was simulated: *extracted* means the PTAT generator and the duplicator from their
@@ -159,9 +162,23 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
    * - Settling of VREF1 to 1%
      - ramp of 10 us or 1 ms to 2.8 V, from the start of the ramp, codes 000, 100 and 111
      - 1.47
-     - 2.19
-     - 2.50
+     - 2.58
+     - 2.79
      - ms
+     - extracted
+   * - Peak of VREF1 during start-up
+     - ramp of 10 us to 2.8 V, codes 000, 100 and 111
+     - 1.65
+     - 1.70
+     - 1.73
+     - V
+     - extracted
+   * - Time of VREF1 above 1.30 V during start-up
+     - ramp of 10 us to 2.8 V, codes 000, 100 and 111; none on the 1 ms ramp
+     - 2.6
+     - 3.2
+     - 3.6
+     - us
      - extracted
    * - VREF2
      - code 100, VTEST at VSS
@@ -206,7 +223,7 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - mm2
      - layout
 
-The typical column is tt_3v6_27c. The specification holds VREF1 within 1.12 to 1.30 V, the
+The typical column is tt_3v6_27c, and for settling the 1 ms ramp at code 100. The specification holds VREF1 within 1.12 to 1.30 V, the
 temperature coefficient after trim to 120 ppm/C (60 ppm/C as a stretch), line regulation to 0.4 %/V,
 the supply current to 80 nA at tt, settling to 5 ms, sigma/mean to 2.0% and the model to 3 mV, and
 asks for 40 dB of PSRR as a stretch, which the design does not meet.
@@ -240,16 +257,50 @@ kept when the reading falls with temperature, which asks for a larger PTAT step,
 otherwise. A larger code gives a larger step. The code spans +3.7% and -5.9% of the PTAT step around
 code 100, and one code moves the drift of VREF1 over 0 to 70 C by 1.7 to 1.9 mV, about 20 ppm/C.
 
+Test mode
+---------
+
+VTEST above about half of VREF1 puts the buffer in test mode. The replica follower then drives VREF2R
+from VTEST, and switches on VTEST add a sink of about twenty unit currents to each follower, so that
+a tester's input and pad leakage of a few nA load both pins alike and move the null little. In test
+the supply current rises to 104 to 151 nA over the three corners and 0 to 70 C (``trim`` bench), and
+with VTEST at VSS the replica, its sink and the test sinks add 0.05 nA at ff_4v5_70c (scratch run,
+design notes). The tester's inputs on VREF2 and VREF2R (1 Gohm and 20 pF) draw about 0.5 nA in test,
+against roughly 40 nA or more in each follower (half the rise of the supply current in test). VREF1 itself carries no tester load at any time.
+
+A tester that runs the trim:
+
+#. powers the part with VTEST forced to 1.2 V through 1 kohm, the trim pins at the code to be tried,
+   and waits 10 ms;
+#. reads VREF2 and VREF2R over 0.2 ms after each level of VTEST has stood 1 ms, and moves VTEST until
+   the two agree within 0.1 mV, in steps of 10 uV: the second level assumes a follower gain of 0.7,
+   later levels are secants, and a part with no null after six levels fails;
+#. takes VTEST at the null as the reading of VREF1, at 0 C and at 70 C, and sets the code by the
+   search of the Trim section;
+#. ties VTEST to VSS for the application.
+
+In ``make check`` of commit 6896ccd the null needed three or four levels, and VTEST at the null lay
+within 0.05 to 0.13 mV of VREF1 at the three corners.
+
 Start-up and supply disturbances
 --------------------------------
 
-A MIM capacitor couples the start-up node up with the supply, which kicks the current source and holds
-the core's outputs low until the loop carries current; the start-up then draws no current. Outside CI
-(``make brownout``, core extracted), VREF1 came back within 1% 0.73 to 5.48 ms after the start of the
-return from a 1 ms dip to 0, 0.5, 1.0 or 1.5 V, with returns over 10 us and 1 ms, at the three corners
-and five crossings. The slowest case is a dip to 1.0 V with a 1 ms return at ss and 0 C with
-low-capacitance passives. Supply steps of 0.9 to 1.7 V in 1 us disturb VREF1 for 1.4 to 2.5 ms
-(schematic).
+A MIM capacitor of 1.5 pF couples the start-up node up with the supply, which kicks the current source
+and holds the core's outputs low until the loop carries current; the start-up then draws no current.
+During a fast supply ramp VREF1 overshoots: on a 10 us ramp to 2.8 V it peaks at 1.65 to 1.73 V and
+stays above 1.30 V for 2.6 to 3.6 us, at the three corners and codes 000, 100 and 111 (``make check``
+of commit 6896ccd), and at the five crossings of ``make crossings`` for at most 3.7 us. On a 1 ms ramp
+it does not rise above 1.30 V. An error amplifier that follows VREF1 carries the overshoot to its
+output, so a regulator built on it should hold its output off for the first 10 us after a fast ramp
+or tolerate the overshoot.
+
+Outside CI (``make brownout`` of commit a0c0d5b, whose circuits are those of 6896ccd, core extracted),
+after a 1 ms dip to 0, 0.5, 1.0 or 1.5 V with returns over 10 us and 1 ms, at the three corners and
+five crossings, VREF1 came back within 1% 1.10 to 2.77 ms after the start of the return, and the
+supply current within 5% after 1.0 to 3.3 ms. After a 5 ms dip to 1.8, 2.0, 2.2 or 2.5 V at ss and
+0 C, with either passive corner, the times were at most 2.21 ms and 2.2 ms. Supply steps of 0.9 to
+1.7 V up in 1 us from 2.8 V lift VREF1 to as much as 1.85 V and disturb it for 0.74 to 2.58 ms (scratch
+runs at four corners, core extracted, design notes).
 
 Model
 -----

@@ -91,9 +91,15 @@ Current budget
      - 12.5
      - 26.7 nA (measured)
 
-In ``make check`` of commit fe758e5 the ``vref`` bench measures the buffer's sink at 0.95 to 1.07 times the current of
+In ``make check`` of commit 6896ccd the ``vref`` bench measures the buffer's sink at 0.95 to 1.07 times the current of
 the VEB branch over the three corners, and VREF2R at 9 uV, 0.4 uV and 0.23 mV at tt_3v6_27c,
 ss_2v8_0c and ff_4v5_70c.
+
+With VTEST at VSS the test path costs almost nothing. In scratch runs of the ``vref`` bench on the
+circuits of commit a0c0d5b (those of 6896ccd) at ff_4v5_70c, the supply current is 34.045 nA with the
+replica follower, its sink and the two test sinks, and 33.992 nA with all seven devices removed, 0.16%
+less; at the same corner's process with 27 C and 3.6 V it is 29.604 against 29.585 nA. The difference
+is the leakage of the off devices at 70 C and the replica sink's drain at VDS near 0.
 
 Trim
 ----
@@ -120,7 +126,7 @@ which fails the trim_null_error row.
 
 The ``trim`` bench runs this procedure at each corner in one ngspice process, with ``reset`` before
 each power-up and ``stop`` and ``resume`` between the levels of one power-up. The figures of this
-paragraph and the next two come from ``make check`` through ``.ci/run`` in a fresh clone of commit fe758e5 (signoff 1.6c,
+paragraph and the next two come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6896ccd (signoff 1.6c,
 core extracted). A null needed at most four levels. VTEST at the null lies within 0.05 to 0.13 mV of
 VREF1 at the three corners,
 and the readings' drifts at code 100 are within 0.02 mV of those read from VREF1 itself before the
@@ -177,17 +183,26 @@ its final value:
      - 10 us ramp
      - 1 ms ramp
    * - tt_3v6_27c
-     - 1.58 ms
-     - 2.15 ms
+     - 1.62 ms
+     - 2.58 ms
    * - ss_2v8_0c
-     - 1.74 ms
-     - 2.49 ms
+     - 1.75 ms
+     - 2.77 ms
    * - ff_4v5_70c
-     - 1.44 ms
-     - 1.80 ms
+     - 1.49 ms
+     - 2.38 ms
 
-The code hardly matters: at code 000 and code 111 the worst case is 2.51 ms (ss_2v8_0c, 1 ms ramp,
-code 111), although Ib is 12% lower at the top code. After the kick V1 stands about 45 mV high and
+These figures come from ``make check`` of commit 6896ccd, with the core extracted and the start-up
+capacitor of 1.5 pF; with 1 pF the 1 ms ramp took 2.47 ms at ss_2v8_0c. The code hardly matters: at
+code 000 and code 111 the worst case is 2.79 ms (ss_2v8_0c, 1 ms ramp, code 111), although Ib is 12%
+lower at the top code.
+
+On the 10 us ramp VREF1 overshoots while the supply rises: it peaks at 1.65 to 1.73 V and stays above
+1.30 V for 2.6 to 3.6 us over the three corners and codes 000, 100 and 111 (1.66 V and 3.3 us at
+ss_2v8_0c, code 100), and at the five crossings it peaks at 1.65 to 1.73 V for at most 3.7 us. On the
+1 ms ramp VREF1 never rises above its final value by more than 1 mV at the three corners, and by at most
+38 mV at the crossings (ss_2v8_0c_low_rc, code 000, to 1.252 V), never above 1.30 V. The ``startup`` bench prints
+the peak and the time above 1.30 V of every run. After the kick V1 stands about 45 mV high and
 then comes down over some 3 ms with the current source, and VREF1 follows it from below.
 
 The slowest node of the core is V2, which carries the eight weak fingers of the first duplicator stage (1600 um2,
@@ -202,9 +217,10 @@ Crossings and brown-out
 at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
 2.8 V (ff_2v8_70c), and ff, tt and ss at 0 C and 2.8 V with low-resistance, low-capacitance passives
 (ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). It simulates the core from its extracted
-layout, as ``signoff/bgr.toml`` does, and was run again after the test path was added, with the
-trim deciding through the test pins. The startup bench runs there at codes 000, 100 and 111
-(2.56 ms at most), and every row held. The table gives code 100:
+layout, as ``signoff/bgr.toml`` does. The figures come from ``make crossings`` of commit a0c0d5b,
+after the start-up capacitor went from 1 to 1.5 pF, with the trim deciding through the test pins. The
+startup bench runs there at codes 000, 100 and 111 (2.79 ms at most, ss_4v5_0c on the 1 ms ramp at
+code 111), and every row held. The table gives code 100:
 
 .. list-table::
    :header-rows: 1
@@ -217,31 +233,31 @@ trim deciding through the test pins. The startup bench runs there at codes 000, 
      - TC trimmed
    * - ss_4v5_0c
      - 1.2623 V
-     - 1.78 / 2.47 ms
+     - 1.75 / 2.77 ms
      - 100
      - 1.2622 V
      - 5.5 ppm/C
    * - ff_2v8_70c
      - 1.2608 V
-     - 1.48 / 1.87 ms
+     - 1.49 / 2.38 ms
      - 100
      - 1.2611 V
      - 8.6 ppm/C
    * - ff_2v8_0c_low_rc
      - 1.2615 V
-     - 1.50 / 2.09 ms
+     - 1.50 / 2.32 ms
      - 100
      - 1.2611 V
      - 8.6 ppm/C
    * - tt_2v8_0c_low_rc
      - 1.2580 V
-     - 1.64 / 2.30 ms
+     - 1.63 / 2.46 ms
      - 100
      - 1.2574 V
      - 18.6 ppm/C
    * - ss_2v8_0c_low_rc
      - 1.2542 V
-     - 1.79 / 2.53 ms
+     - 1.77 / 2.64 ms
      - 101
      - 1.2626 V
      - 7.4 ppm/C
@@ -250,20 +266,41 @@ The trim bench sweeps its own temperatures, so its figures at ff_2v8_0c_low_rc e
 ff_2v8_70c. The low-capacitance passives lower VREF1 at code 100 by 7 mV at ss against ss_2v8_0c,
 and the trim then picks code 101. The cause has not been traced yet.
 
-``make brownout`` dips the supply for 1 ms to 0, 0.5, 1.0 and 1.5 V, down in 10 us and back over
-10 us or 1 ms, after the reference has settled, at the three corners and the five crossings, with the
-core extracted. Counted from the start of the return, VREF1 is back within 1% of its final value
-after 0.73 to 5.47 ms in the 64 cases, and the reference never stays off. The dips to 1.0 V with a
-1 ms return are the slowest: 5.47 ms at ss_2v8_0c_low_rc, which misses the 5 ms that the crossing
-row holds, 4.07 ms at tt_2v8_0c_low_rc and 3.49 ms at ff_2v8_0c_low_rc. On the schematic with
-estimated loads the first of these took 4.90 ms. The specification has no row for recovery after a
-dip, and the case stays listed in ``signoff/pending``. The brown-out runs were repeated after the
-test path was added, with the figures above.
+``make brownout`` dips the supply after the reference has settled, down in 10 us and back over 10 us
+or 1 ms, with the core extracted. It holds dips to 0, 0.5, 1.0 and 1.5 V for 1 ms at the three corners
+and the five crossings (64 cases), and dips to 1.8, 2.0, 2.2 and 2.5 V for 5 ms at ss_2v8_0c and
+ss_2v8_0c_low_rc (16 cases), shallow dips that may not fire the start-up again. Each case prints the
+time from the start of the return until VREF1 stays within 1% of its final value, and until the
+supply current stays within 5% of its final value. The supply current is judged by its means over
+windows of 0.1 ms, because the 10 ohm feed and the loads ring from one time step to the next by more
+than the band. Four rows of ``benches/crossings.toml`` hold both times to 5 ms. From ``make brownout``
+of commit a0c0d5b, whose circuits are those of commit 6896ccd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dips
+     - VREF1 back within 1%
+     - Supply current back within 5%
+   * - 0 to 1.5 V for 1 ms, three corners and five crossings
+     - 1.10 to 2.77 ms (ss_2v8_0c, dip to 0 V, 1 ms return)
+     - 1.0 to 3.3 ms (ss_2v8_0c, dip to 1.0 V, 1 ms return)
+   * - 1.8 to 2.5 V for 5 ms, ss_2v8_0c and ss_2v8_0c_low_rc
+     - 0 to 2.21 ms (dip to 1.8 V, 10 us return)
+     - 0 to 2.2 ms (dip to 1.8 V, 1 ms return)
+
+No case stayed off, and the shallow dips left no stuck state: the loop at 1.8 V still carries current,
+and it comes back with the supply. The dip to 1.0 V with a 1 ms return at ss_2v8_0c_low_rc, which took
+5.47 ms with a start-up capacitor of 1 pF, now takes 2.13 ms (see the design failures). A return from
+0 V over 1 ms is a supply ramp of 1 ms to 2.8 V, and takes as long as the startup row.
 
 Steps of the supply after start-up, 0.9, 1.2 and 1.7 V up in 1 us from 2.8 V, were run in scratch
-decks on the schematic at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c. VREF1 leaves the 1% band on every step
-and is back after 1.38 to 2.48 ms, the slowest being the 1.2 V step at ss_2v8_0c. The 1.7 V step
-couples SU up far enough to fire the kick again.
+decks at ff_2v8_70c, tt_3v6_27c, ss_2v8_0c and ss_2v8_0c_low_rc, with the core extracted and the
+circuits of commit 6896ccd. VREF1 leaves the 1% band on every step, peaks at 1.56 to 1.85 V, and is
+back within 1% of its value at the new supply after 0.74 to 2.58 ms, the slowest being the 1.2 V step
+at ss_2v8_0c; the supply current is back within 5% after 2.3 ms at most. With the start-up capacitor of
+1 pF the same runs gave 1.32 to 2.92 ms. The 1.7 V step couples SU up far enough to fire the kick
+again.
 
 Layout
 ------
@@ -321,8 +358,8 @@ extracted loads exceed the estimates on several nets:
      - about 140 fF
      - 110 fF
 
-The start-up row at ss_2v8_0c settles in 2.48 ms on the 1 ms ramp with the core extracted, as on
-the schematic.
+The start-up row at ss_2v8_0c settled in 2.48 ms on the 1 ms ramp with the core extracted when it was
+first drawn, as on the schematic; with the start-up capacitor of 1.5 pF it takes 2.77 ms.
 
 Model
 -----
@@ -344,7 +381,7 @@ levels of VTEST 4 mV apart, and the start and stop supplies and the start-up tim
 writes the parameter file and runs the model in Icarus at points that the fit did not use: every code
 at 2.8 and 4.5 V, once below and once above 35 C (10 and 60 C, or 25 and 45 C), 32 points, 16 of them
 also in test mode near the null. The model_agreement row holds the largest VREF1 error over those points.
-From ``make check`` of commit fe758e5, with the core extracted:
+From ``make check`` of commit 6896ccd, with the core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -359,20 +396,20 @@ From ``make check`` of commit fe758e5, with the core extracted:
      - 1.07 mV
      - 1.23 mV
      - 0.64 mV
-     - 1.340 / 1.195 V
+     - 1.323 / 1.200 V
      - 1.62 ms
    * - ss_2v8_0c
      - 0.79 mV
      - 0.85 mV
      - 0.43 mV
-     - 1.535 / 1.412 V
-     - 1.78 ms
+     - 1.517 / 1.427 V
+     - 1.75 ms
    * - ff_4v5_70c
      - 1.30 mV
      - 0.86 mV
      - 0.52 mV
-     - 1.074 / 1.033 V
-     - 1.48 ms
+     - 1.057 / 1.035 V
+     - 1.49 ms
 
 At its own fit points the model lies within 0.62 to 0.67 mV of the transistors, a figure that no row
 holds. The held-out error has three parts of up to about 1 mV each, found while the bench was written:
@@ -428,7 +465,7 @@ described below.
 smaller start-up capacitor (0.3 or 0.5 pF) left the loop below 1 nA at 20 ms at ss_2v8_0c and tt_3v6_27c.
 The loop only regenerates slowly from a small current, because its gain in weak inversion is about
 the width ratio of 1.375, so the kick has to last until the current is near its final value. The
-capacitor stays at 1 pF and XS1 at one unit.
+capacitor stayed at 1 pF and XS1 at one unit (the capacitor later went to 1.5 pF, see below).
 
 **Doubled duplicator tails.** Doubling every duplicator tail made the 1 ms ramp at ss_2v8_0c slower
 (10.5 ms), not faster. The current source then takes longer to pull down the heavier PB line, V1 comes
@@ -475,3 +512,18 @@ gate on NB, and with the test sinks NB carried a third more gate than before. Th
 Removing the replica's sink alone gave 5.67 ms and removing the test sinks too gave 5.48 ms. Both
 VREF2 sinks now use a quarter of that gate area, which leaves NB with less gate than before the test
 path, and the case takes 5.47 ms.
+
+**Start-up capacitor of 1 pF after a partial dip.** A dip to 1.0 V with a 1 ms return took 5.47 ms to
+recover at ss_2v8_0c_low_rc, over the 5 ms that the crossing rows hold. Traces of the case show the
+cause. Through the dip NB and NG, the gate lines of the NMOS mirrors, stay near 0.55 V on their own
+capacitance, while PB follows the supply down. XS0 and the injectors are followers into those lines,
+so on the return they conduct only once SU stands a threshold above 0.55 V, and a return of 1.8 V over
+1 ms lifts SU only to 1.4 V at the end of the ramp, less with the low-capacitance corner's MIM. The kick
+ended with the loop near a third of its current, the loop then regenerated at its own slow rate, and
+NG lagged the tails long enough to lift VREF1 to 1.32 V before it came down on Ib. Scratch runs at
+ss_2v8_0c and ss_2v8_0c_low_rc over all the dips, returns and both ramps of the startup row compared
+remedies: XS0 four times as wide (worst case 3.87 ms), ten times as wide (3.29 ms, and a 1 ms ramp that
+peaks 0.2 V above VREF1's final value), 2 pF (2.84 ms, the startup row at 2.81 ms), 1.5 pF with XS0
+four times as wide (2.80 ms, with the overshoot), and 1.5 pF alone (2.77 ms, the dip case at 2.14 ms
+and no overshoot on the 1 ms ramp). The capacitor is now 1.5 pF (27 um x 27 um of MIM). The longer kick
+costs time on the startup row at ss_2v8_0c, 2.77 ms on the 1 ms ramp against 2.47 ms.

@@ -6,11 +6,11 @@ requirements and the plan (R1 to R10). The start-up line into the core, which ch
 the first cut, was reviewed the same way, with the change described in writing (R11 to R13), and so was
 the start-up discharge that followed from R11 (R14 to R16). The test path, which lets a tester read
 VREF1 for the trim, and the later sections of the plan on supply rejection and the loop's stability were
-reviewed the same way (R17 to R20), and two cases filed from a second reading of the plan are kept as
-R21 and R22. Each finding below was shown with a failing case and changed the plan or the circuit as
+reviewed the same way (R17 to R20), and three cases filed from a second reading of the plan are kept
+as R21 to R23. Each finding below was shown with a failing case and changed the plan or the circuit as
 stated. No limit of the specification was eased. The last column names the row or run that covers the
 finding and whether it has been run on the circuit yet. The figures come from ``make check`` of commit
-fe758e5 and from ``make crossings`` and ``make brownout`` on the same circuits, unless the row says
+6896ccd and from ``make crossings`` and ``make brownout`` on the same circuits, unless the row says
 otherwise.
 
 .. list-table::
@@ -47,8 +47,8 @@ otherwise.
      - serious
      - Weak sides of eight fingers give Ib = I0 / (1 + K/8), above 200 pA at ss_2v8_0c. The nodes are
        budgeted at ss_2v8_0c on the 1 ms ramp, and tails are doubled where the sum is too large.
-     - startup at ss_2v8_0c on both ramps (run: 2.47 ms on the 1 ms ramp with the core extracted)
-       and at the crossings with low-capacitance passives (run: 2.56 ms at most). The design notes
+     - startup at ss_2v8_0c on both ramps (run: 2.77 ms on the 1 ms ramp with the core extracted)
+       and at the crossings with low-capacitance passives (run: 2.66 ms at most). The design notes
        name the slowest nodes; a node-by-node budget of C times swing over current was not written.
    * - R4
      - The model took its parameters at each corner's own supply and then added kline (VDD - 3.6 V),
@@ -100,8 +100,9 @@ otherwise.
      - minor
      - Recovery after dips to 0, 0.5, 1.0 and 1.5 V is run outside CI as a make target and recorded in
        the design notes.
-     - ``make brownout`` (run: VREF1 back within 1% 0.73 to 5.47 ms after the start of the return, at
-       the three corners and five crossings; the one case over 5 ms is listed).
+     - ``make brownout`` (run: VREF1 back within 1% 1.10 to 2.77 ms after the start of the return and
+       the supply current within 5% after 3.3 ms at most, at the three corners and five crossings, held
+       by the rows brownout_recovery and brownout_current).
    * - R11
      - With the start-up discharge gated by NB, the 1 ms ramp at ss_2v8_0c settled in 4.8 ms at code 100
        with 4% margin, and the higher codes lower Ib by 12%, which scales the Ib-limited part of the
@@ -110,7 +111,7 @@ otherwise.
      - The start-up discharge was first gated by V1, which brought the case to 2.6 ms, and then by a
        PMOS copy of half the loop current (R14). The startup bench takes the code as a parameter, and
        a row of the configuration holds codes 000 and 111 to the same limit on both ramps.
-     - startup_trim_codes at every corner (run: 2.50 ms at most) and the startup row of
+     - startup_trim_codes at every corner (run: 2.79 ms at most) and the startup row of
        ``make crossings`` at codes 000, 100 and 111 (run).
    * - R12
      - The NBD injector let go of V2 before XS0 stopped kicking at every corner (SU of 1.32, 1.48 and
@@ -138,21 +139,22 @@ otherwise.
        kick ends at the same share of the operating current at every corner, for 1 nA more supply
        current. The crossings now include ff and tt at 0 C and 2.8 V with low-capacitance passives,
        and the brown-out runs include returns over 1 ms.
-     - startup at every corner (run: 2.50 ms at most), ``make crossings`` (run: 2.56 ms at most, at
+     - startup at every corner (run: 2.79 ms at most), ``make crossings`` (run: 2.79 ms at most, at
        five crossings and codes 000, 100 and 111), ``make brownout`` (run with the core extracted:
-       5.47 ms at most from the start of a 1 ms return, one case over the crossing row's 5 ms and
-       listed).
+       2.77 ms at most from the start of a 1 ms return; 5.47 ms before the start-up capacitor went
+       from 1 to 1.5 pF, see R23).
    * - R15
      - The 10 us ramp had no result after the change of the discharge.
      - minor
      - The 10 us ramp is run at every corner and crossing.
-     - startup at every corner and crossing (run: 1.44 to 1.75 ms).
+     - startup at every corner and crossing (run: 1.47 to 1.79 ms).
    * - R16
      - A fast supply step after start-up (1.7 V in 1 us, 2.8 to 4.5 V) couples SU up to 1.66 V and
        fires the kick again for 0.33 to 0.57 ms; no row covers it.
      - minor
      - Recovery after steps of 0.9, 1.2 and 1.7 V in 1 us is run and recorded in the design notes.
-     - scratch runs at ff_2v8_70c, tt_3v6_27c and ss_2v8_0c (run: 1.38 to 2.48 ms).
+     - scratch runs at ff_2v8_70c, tt_3v6_27c, ss_2v8_0c and ss_2v8_0c_low_rc with the core extracted
+       (run: 0.74 to 2.58 ms with the start-up capacitor of 1.5 pF).
    * - R17
      - Pad and probe leakage at 70 C that differs between VREF2 and VREF2R offsets the null by
        n VT dI / I, 11.5 to 13.5 uV a pA with one unit in each follower. A difference of 120 pA moves the
@@ -208,3 +210,19 @@ otherwise.
      - vref1_trimmed, tc_trimmed and tc_trimmed_stretch at every corner (run: code 100, 6.7 to 7.9
        ppm/C), the same on 50 mismatch samples (run: 2.0 to 26.1 ppm/C), the tests of the trim
        script.
+   * - R23
+     - The brown-out runs dipped from 2.8 V to 0, 0.5, 1.0 and 1.5 V, at least 1.3 V deep, so a shallow
+       dip that starves the loop without firing the start-up again (for example to 1.9 V at ss and 0 C,
+       back over 10 us) was never run, and no run checked that the supply current recovers. Run here,
+       long dips to 1.8 to 2.5 V left no stuck state, but the plan's own dip to 1.0 V with a 1 ms return
+       took 5.47 ms at ss_2v8_0c_low_rc: NB and NG stay near 0.55 V through the dip, so the start-up
+       followers into them barely conduct on a return of 1.8 V, and the loop regenerates by itself.
+     - minor
+     - ``make brownout`` adds dips of 5 ms to 1.8, 2.0, 2.2 and 2.5 V at ss_2v8_0c and
+       ss_2v8_0c_low_rc, returning over 10 us and 1 ms, and prints the recovery of the supply current
+       (within 5%, means over 0.1 ms) beside that of VREF1; four rows hold both to 5 ms. The start-up
+       capacitor went from 1 to 1.5 pF, which lengthens the kick on a partial return.
+     - brownout_recovery, brownout_current, brownout_shallow and brownout_shallow_current in
+       ``make brownout`` (run with the core extracted: 2.77 ms, 3.3 ms, 2.21 ms and 2.2 ms at most;
+       the dip to 1.0 V with a 1 ms return at ss_2v8_0c_low_rc now 2.13 ms), startup at every corner
+       (run: 2.79 ms at most).

@@ -57,13 +57,18 @@ The test command is
 which checks that the typed-out netlists are current, runs the unit tests of the scripts and the
 model's testbench in Icarus, draws the core, runs `signoff run` on both configurations and prints
 `signoff/pending`. CI runs it through `.ci/run`.
-While designing, one bench at one corner is run with
-`signoff sim signoff/bgr.toml BENCH --corner tt_3v6_27c`.
+The reference at typical, with its core drawn and extracted, is run with
+
+    make typical
+
+which draws the core (`make layout`), runs the `vref` bench at tt_3v6_27c and prints VREF1, VREF2 and
+the supply current. While designing, one bench at one corner is run with
+`signoff sim signoff/bgr.toml BENCH --corner tt_3v6_27c` after `make layout`.
 
 ## Results
 
-From `make check` through `.ci/run` in a fresh clone of commit fe758e5 with an empty HOME, on
-2026-12-24 (signoff 1.6c, 5.8 minutes). Both configurations end in `SIGNOFF PASS`. In
+From `make check` through `.ci/run` in a fresh clone of commit 6896ccd with an empty HOME, on
+2026-12-24 (signoff 1.6c, 6.1 minutes). Both configurations end in `SIGNOFF PASS`. In
 `signoff/bgr.toml` the core is simulated from its extracted layout (capacitance only) and the other
 blocks from their schematics with estimated wire loads; rows are held at tt_3v6_27c, ss_2v8_0c and
 ff_4v5_70c, and the value given is the worst of the three. The trim decides only on VTEST, VREF2 and
@@ -76,8 +81,8 @@ VREF2R, through a tester's loads.
 | Temperature coefficient after trim, stretch | at most 60 ppm/C | 7.9 ppm/C | met |
 | Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
 | Supply current at 3.6 V, 27 C, tt | at most 80 nA | 26.7 nA | met |
-| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.47 ms (ss_2v8_0c, 1 ms) | met |
-| The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.50 ms (ss_2v8_0c, 1 ms, 111) | met |
+| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.77 ms (ss_2v8_0c, 1 ms) | met |
+| The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.79 ms (ss_2v8_0c, 1 ms, 111) | met |
 | VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.94% | met |
 | VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2617 V | met |
 | VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
@@ -95,9 +100,11 @@ VREF2R, through a tester's loads.
 `bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0202 mm2.
 The four planted circuit faults (start-up capacitor, small pnp, dead VREF2 sink, replica switch on
 VSS) and the planted layout fault are caught. `make crossings` held its rows at five crossings of the
-ranges. `make brownout` (outside CI) recovered within 5 ms in 63 of 64 cases, and the case that did
-not is listed in `signoff/pending`, as are the loop's stability bench and the noise estimate, which
-are not built yet.
+ranges, and `make brownout` (outside CI, commit a0c0d5b, whose circuits are those of 6896ccd) held
+its four rows: after 1 ms dips to 0 to 1.5 V at the three corners and five crossings, and 5 ms dips
+to 1.8 to 2.5 V at ss and 0 C, VREF1 was back within 1% after 2.77 ms at most and the supply current
+within 5% after 3.3 ms at most, against 5 ms. `signoff/pending` lists the PSRR stretch row, which is
+unmet, and the loop's stability bench and the noise estimate, which are not built yet.
 
 ## Files
 
