@@ -524,6 +524,14 @@ def null_error_mv(nulls):
     return max(abs(null.reading - null.vref1) for null in nulls) * 1e3
 
 
+def drift_errors(nulls):
+    """At each step of a search that derive_code has checked, the drift of the reading less that of VREF1."""
+    return {
+        bit: (hot.reading - cold.reading) - (hot.vref1 - cold.vref1)
+        for bit, cold, hot in zip(BITS, nulls[0::2], nulls[1::2])
+    }
+
+
 def missed_figures(log, vdd):
     """A missed null fails the part: only how far the tester got is a figure, and the trim's own are left out."""
     nulls = group_nulls(log.levels, vdd, log.missed)
@@ -565,6 +573,8 @@ def check_log(log, vdd):
     }
     for bit, drift in drifts.items():
         figures[f"drift_bit{bit}_mv"] = drift * 1e3
+    for bit, error in drift_errors(nulls).items():
+        figures[f"drift_err_bit{bit}_mv"] = error * 1e3
     return figures
 
 

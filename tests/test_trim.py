@@ -201,6 +201,23 @@ class KnownAnswers(unittest.TestCase):
                 found = figures(writer.text())
                 self.assertAlmostEqual(found["null_err_mv"], 0.5, delta=0.15)
 
+    def test_drift_error_follows_the_offset_at_70c_either_way(self):
+        # the follower's offset of 0.5 mV moves only the hot readings, so each nulled drift is 0.5 mV off
+        # the true one, less what the two nulls' tolerance of 0.1 mV each leaves
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                writer = Writer()
+                code = writer.search("none", READINGS_6, offset=sign * 0.5e-3)
+                writer.sweep(code, SWEEP_6, 1.2009)
+                found = figures(writer.text())
+                for bit in trim.BITS:
+                    self.assertAlmostEqual(found[f"drift_err_bit{bit}_mv"], sign * 0.5, delta=0.2)
+
+    def test_drift_error_without_offset_is_within_the_tolerance(self):
+        found = figures(log_6())
+        for bit in trim.BITS:
+            self.assertLessEqual(abs(found[f"drift_err_bit{bit}_mv"]), 2 * trim.NULL_TOLERANCE * 1e3)
+
     def test_every_code_from_its_drifts(self):
         for target in range(8):
             with self.subTest(code=target):
