@@ -201,6 +201,13 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - 0.13
      - mV
      - extracted
+   * - Drift of the reading less the drift of VREF1
+     - trim, each of the three decisions, 0 to 70 C (``signoff sim`` of the trim bench, commit 091a95f)
+     - -0.105
+     - -0.084
+     - +0.071
+     - mV
+     - extracted
    * - VREF1 at code 000 / 111
      - 2.8 V, corner temperature
      - 1.211 / 1.285

@@ -128,11 +128,13 @@ The ``trim`` bench runs this procedure at each corner in one ngspice process, wi
 each power-up and ``stop`` and ``resume`` between the levels of one power-up. The figures of this
 paragraph and the next two come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6896ccd (signoff 1.6c,
 core extracted). A null needed at most four levels. VTEST at the null lies within 0.05 to 0.13 mV of
-VREF1 at the three corners,
-and the readings' drifts at code 100 are within 0.02 mV of those read from VREF1 itself before the
-test path existed. The bench picks code 100 at the three corners, with VREF1 = 1.2608 to 1.2627 V and
-6.7 to 7.9 ppm/C. At tt_3v6_27c the drift of the reading is -0.74 mV with TRIM2 set, +2.85 mV with
-TRIM1 added and +0.97 mV with TRIM0 added.
+VREF1 at the three corners. The bench picks code 100 at the three corners, with VREF1 = 1.2608 to
+1.2627 V and 6.7 to 7.9 ppm/C. At tt_3v6_27c the drift of the reading is -0.74 mV with TRIM2 set,
++2.86 mV with TRIM1 added and +0.96 mV with TRIM0 added. The bench also prints, at each decision, the
+drift of the reading less the drift of VREF1 between the same two nulls: ``signoff sim
+signoff/bgr.toml trim --samples 0`` on commit 091a95f gives -0.105 to +0.071 mV over the three corners and
+three decisions, against a smallest drift of 0.52 mV, and the same codes and figures as the run of
+6896ccd.
 
 The ``trim_leakage`` bench repeats the search with 1 nA of pad leakage from each pin to VSS at 70 C,
 equal on both pins and 25% larger on either one. Equal leakage leaves the readings unchanged within
