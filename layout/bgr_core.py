@@ -382,9 +382,11 @@ class Block:
 
     def places(self):
         """(level of the channel or None for the ring, the nets there) for the global routing."""
-        found = [(None, {self.net})]
+        found = [(None, [self.net])]
         for at, channel in self.channels.items():
-            found.append((at, set(channel.nets())))
+            # sorted, not a set: the order of the nets decides ties in the router, and a set of strings
+            # iterates in an order that changes with Python's hash seed from one run to the next
+            found.append((at, sorted(channel.nets())))
         return found
 
     def draw(self, canvas, router):
