@@ -276,7 +276,8 @@ time from the start of the return until VREF1 stays within 1% of its final value
 supply current stays within 5% of its final value. The supply current is judged by its means over
 windows of 0.1 ms, because the 10 ohm feed and the loads ring from one time step to the next by more
 than the band. Four rows of ``benches/crossings.toml`` hold both times to 5 ms. From ``make brownout``
-of commit a0c0d5b, whose circuits are those of commit 6896ccd:
+of commit a0c0d5b, whose circuits are those of commit 6896ccd (repeated on commit 4b2dcb0, which draws
+the core the same way in every run, with the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -529,3 +530,12 @@ peaks 0.2 V above VREF1's final value), 2 pF (2.84 ms, the startup row at 2.81 m
 four times as wide (2.80 ms, with the overshoot), and 1.5 pF alone (2.77 ms, the dip case at 2.14 ms
 and no overshoot on the 1 ms ramp). The capacitor is now 1.5 pF (27 um x 27 um of MIM). The longer kick
 costs time on the startup row at ss_2v8_0c, 2.77 ms on the 1 ms ramp against 2.47 ms.
+
+**A layout that changed from run to run.** Two runs of ``.ci/run`` on commits with the same circuits
+gave trim figures that differed by up to 0.01 mV and a temperature coefficient of 6.698 against
+6.710 ppm/C at ff_4v5_70c. The extracted capacitances differed by a few percent on V1's
+couplings, because ``layout/bgr_core.py`` handed the router the nets of each channel as a set of
+strings, whose order follows Python's hash seed, and the order decides ties between tracks. The
+router now gets them sorted, and the script draws the same cell under any hash seed (compared with
+KLayout's LayoutDiff under four seeds). The figures recorded from ``make check`` of commit 6896ccd and
+from the later ``signoff sim`` runs came from the cell that the script now draws.
