@@ -192,13 +192,18 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(found["tc_ppm"], (1.2145 - 1.2110) / (mean * 70) * 1e6, places=9)
         self.assertAlmostEqual(found["tc_ppm"], 41.2125, places=4)
 
+    @staticmethod
+    def with_hot_offset(offset):
+        """Figures of the search of READINGS_6 with the follower's offset at 70 C."""
+        writer = Writer()
+        code = writer.search("none", READINGS_6, offset=offset)
+        writer.sweep(code, SWEEP_6, 1.2009)
+        return figures(writer.text())
+
     def test_null_error_is_the_largest_either_way(self):
         for sign in (1, -1):
             with self.subTest(sign=sign):
-                writer = Writer()
-                code = writer.search("none", READINGS_6, offset=sign * 0.5e-3)
-                writer.sweep(code, SWEEP_6, 1.2009)
-                found = figures(writer.text())
+                found = self.with_hot_offset(sign * 0.5e-3)
                 self.assertAlmostEqual(found["null_err_mv"], 0.5, delta=0.15)
 
     def test_drift_error_follows_the_offset_at_70c_either_way(self):
@@ -206,10 +211,7 @@ class KnownAnswers(unittest.TestCase):
         # the true one, less what the two nulls' tolerance of 0.1 mV each leaves
         for sign in (1, -1):
             with self.subTest(sign=sign):
-                writer = Writer()
-                code = writer.search("none", READINGS_6, offset=sign * 0.5e-3)
-                writer.sweep(code, SWEEP_6, 1.2009)
-                found = figures(writer.text())
+                found = self.with_hot_offset(sign * 0.5e-3)
                 for bit in trim.BITS:
                     self.assertAlmostEqual(found[f"drift_err_bit{bit}_mv"], sign * 0.5, delta=0.2)
 
