@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Small-signal benches of the reference at its running operating point: the current source's loop gain
+and the output noise of VREF1."""
+
+import argparse
+import cmath
+import math
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import trim  # noqa: E402
+from measure import MeasureError, check_running  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "bgr_top.spice"
+LOADS = ROOT / "benches" / "loads.spice"
+
+SETTLED_FROM = 14e-3
+SETTLED_TO = 15e-3
+OP_CURRENT_TOLERANCE = 0.02
+OP_VOLTAGE_TOLERANCE = 1e-3
+
+# the mirrors that close the loop from the NB diode, to the PB diode and to the resistor's gate diode
+LOOP_MIRRORS = ("XNA1", "XNA2", "XNC1", "XNC2")
+LOOP_BREAK = "NBX"
+LOOP_LOW_HZ = 0.01
+LOOP_HIGH_HZ = 1e6
+
+NOISE_SPOT_HZ = (10.0, 1e3)
+NOISE_BAND_HZ = (0.1, 10.0)
+
+FIXTURE = """\
+* supply, 10 ohm source
+VSUP sup 0 {source}
+RSUP sup vdd 10
+
+* default code 100, pins tied through 10 kohm, VTEST tied to VSS as in the application
+RT2 vdd trim2 10k
+RT1 0 trim1 10k
+RT0 0 trim0 10k
+
+XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
+XLOADS vref1 vref2 vref2r 0 bgr_loads
+"""
+
+SETTLE_CONTROL = f"""\
+.control
+set filetype=ascii
+tran 10u {SETTLED_TO} {SETTLED_FROM}
+write settle.raw
+.endc
+"""
+
+NODE_NAME = re.compile(r"v\(([A-Za-z0-9_.]+)\)")
+PRINTED = re.compile(r"^(\S+) = (\S+)\s*$", re.M)
+
+
+def read_raw(path):
+    """Vectors of an ascii raw file of one real analysis, as {name: [values]}."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: no ascii raw header") from None
+    names = [lines[start + k].split()[1] for k in range(count)]
+    fields = " ".join(lines[values_at:]).split()
+    if len(fields) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(fields)} fields for {points} points of {count} vectors")
+    vectors = {name: [] for name in names}
+    for point in range(points):
+        row = fields[point * (count + 1):(point + 1) * (count + 1)]
+        if int(row[0]) != point:
+            raise MeasureError(f"{path}: point {row[0]} where {point} was expected")
+        for name, field in zip(names, row[1:]):
+            value = trim.number(field, f"{path}: {name}")
+            vectors[name].append(value)
+    if points < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    return vectors
+
+
+def settled_state(vectors):
+    """Node voltages at the end of the settle run, and the mean supply current over its window in nA."""
+    time, current = vectors.get("time"), vectors.get("i(vsup)")
+    if time is None or current is None:
+        raise MeasureError("the settle run saved no time or i(vsup)")
+    area = sum((t1 - t0) * (i0 + i1) / 2 for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]))
+    idd_na = -area / (time[-1] - time[0]) * 1e9
+    nodes = {}
+    for name, values in vectors.items():
+        found = NODE_NAME.fullmatch(name)
+        if found:
+            nodes[found[1]] = values[-1]
+    for needed in ("vref1", "xdut.nb", "xdut.pb"):
+        if needed not in nodes:
+            raise MeasureError(f"the settle run saved no v({needed})")
+    return nodes, idd_na
+
+
+def nodesets(nodes):
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()))
+
+
+def open_loop(netlist_text, nb, pb):
+    """The current source with its loop broken at the gates of the mirrors fed by the NB diode.
+
+    NBX drives those gates at the running NB with a unit ac signal, and copies of the mirrors keep
+    the NB diode's capacitive load."""
+    found = re.search(r"(?ims)^\.subckt\s+bgr_current_source\b.*?^\.ends\b[^\n]*", netlist_text)
+    if not found:
+        raise MeasureError("the netlist has no bgr_current_source")
+    block = found[0].split("\n")
+    broken, copies = [], []
+    for line in block:
+        fields = line.split()
+        if fields and fields[0].upper() in LOOP_MIRRORS:
+            if fields[2] != "NB":
+                raise MeasureError(f"{fields[0]} is not gated by NB: {line}")
+            copy = [fields[0] + "COPY", fields[1] + "_copy", "NB", fields[3] + ("_copy" if fields[3] != "VSS" else "")]
+            if fields[1] == "PB":
+                copy[1] = "PB_copy"
+            copies.append(" ".join(copy + fields[4:]))
+            fields[2] = LOOP_BREAK
+            line = " ".join(fields)
+        broken.append(line)
+    gated = [line.split()[0].upper() for line in broken if line.split()[2:3] == [LOOP_BREAK]]
+    if sorted(gated) != sorted(LOOP_MIRRORS):
+        raise MeasureError(f"broke the loop at {gated}, not at {list(LOOP_MIRRORS)}")
+    drains = {line.split()[1] for line in copies}
+    held = [f"VHOLD{k} {name} VSS dc {pb if name == 'PB_copy' else 0}" for k, name in enumerate(sorted(drains))]
+    ends = broken.pop()
+    broken += [
+        f"VBREAK {LOOP_BREAK} VSS dc {nb:.9g} ac 1",
+        *copies,
+        *held,
+        ends,
+    ]
+    return netlist_text[:found.start()] + "\n".join(broken) + netlist_text[found.end():]
+
+
+def copy_drains_at_running_point(text, nodes):
+    """Holds each mirror copy's drain at the voltage of the drain it copies."""
+    inner = {"nam_copy": "xdut.xcs.nam", "ncm_copy": "xdut.xcs.ncm", "VGR_copy": "xdut.xcs.vgr"}
+    for copy, node in inner.items():
+        if node not in nodes:
+            raise MeasureError(f"the settle run saved no v({node})")
+        text = re.sub(rf"^(VHOLD\d+ {copy} VSS dc) \S+", rf"\g<1> {nodes[node]:.9g}", text, flags=re.M)
+    return text
+
+
+def settle_deck(header, netlist, top):
+    fixture = FIXTURE.format(source="pwl(0 0 100u {vdd})")
+    return trim.corner_deck("settle: the reference after start-up", header, netlist, LOADS, top, fixture, SETTLE_CONTROL)
+
+
+def op_lines():
+    return [
+        "op",
+        "print -i(vsup) v(vref1) v(xdut.nb)",
+    ]
+
+
+def loop_control():
+    lines = [".control", *op_lines(), f"ac dec 20 {LOOP_LOW_HZ} {LOOP_HIGH_HZ}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             "wrdata loop.txt v(xdut.nb)", ".endc"]
+    return "\n".join(lines)
+
+
+def noise_control():
+    low, high = NOISE_BAND_HZ
+    lines = [".control", *op_lines(),
+             "noise v(vref1) vsup dec 10 0.1 100k",
+             "setplot noise1",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             "wrdata noise.txt onoise_spectrum",
+             f"noise v(vref1) vsup dec 20 {low} {high}",
+             "setplot noise4",
+             "print onoise_total",
+             ".endc"]
+    return "\n".join(lines)
+
+
+def running_op(stdout, idd_tran, nodes):
+    """The operating point that ngspice found, checked against the end of the settle run."""
+    printed = dict(PRINTED.findall(stdout))
+    try:
+        idd_op = trim.number(printed["-i(vsup)"], "op supply current") * 1e9
+        vref1 = trim.number(printed["v(vref1)"], "op VREF1")
+        nb = trim.number(printed["v(xdut.nb)"], "op NB")
+    except KeyError as missing:
+        raise MeasureError(f"the op printed no {missing}") from None
+    if abs(idd_op - idd_tran) > OP_CURRENT_TOLERANCE * idd_tran:
+        raise MeasureError(f"the op draws {idd_op:.4g} nA against {idd_tran:.4g} nA after start-up")
+    for name, value in (("vref1", vref1), ("xdut.nb", nb)):
+        if abs(value - nodes[name]) > OP_VOLTAGE_TOLERANCE:
+            raise MeasureError(f"the op has v({name}) = {value:.6g} V against {nodes[name]:.6g} V after start-up")
+    return idd_op
+
+
+def read_complex(path, name):
+    """Frequencies and complex values of one vector that wrdata wrote with wr_vecnames."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such trace file")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0] != ["frequency", name, name]:
+        raise MeasureError(f"{path}: header is not 'frequency {name} {name}'")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 3 expected")
+        values = [trim.number(field, f"{path}:{number}") for field in fields]
+        rows.append((values[0], complex(values[1], values[2])))
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two frequencies")
+    return rows
+
+
+def loop_figures(rows):
+    """DC loop gain, the gain 1/(1 - L) that the loop applies to a disturbance of I0, its peak over
+    frequency, the phase of L, the frequency where |L| has fallen by 3 dB, and the time constant of
+    the closed loop's slow mode, 1/(1 - L) over the open loop's corner in rad/s."""
+    frequency, gain = rows[0]
+    if abs(gain.imag) > 0.01 * abs(gain):
+        raise MeasureError(f"L at {frequency:g} Hz is {gain:.4g}, not yet real")
+    if not 0 < gain.real < 1:
+        raise MeasureError(f"the DC loop gain is {gain.real:.4g}, so the operating point cannot hold")
+    amplification = [abs(1 / (1 - value)) for _, value in rows]
+    edge = next((f for f, value in rows if abs(value) < abs(gain) / math.sqrt(2)), None)
+    if edge is None:
+        raise MeasureError(f"|L| did not fall by 3 dB below {rows[-1][0]:g} Hz")
+    return {
+        "loop_gain": gain.real,
+        "loop_amp": 1 / (1 - gain.real),
+        "loop_amp_peak": max(amplification),
+        "loop_phase_deg": math.degrees(cmath.phase(gain)),
+        "loop_bw_hz": edge,
+        "loop_tau_ms": 1e3 / (1 - gain.real) / (2 * math.pi * edge),
+    }
+
+
+def spectrum(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such trace file")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0] != ["frequency", "onoise_spectrum"]:
+        raise MeasureError(f"{path}: header is not 'frequency onoise_spectrum'")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 2 expected")
+        rows.append(tuple(trim.number(field, f"{path}:{number}") for field in fields))
+    return rows
+
+
+def density_at(rows, frequency):
+    for f, value in rows:
+        if abs(f / frequency - 1) < 1e-6:
+            if not value > 0:
+                raise MeasureError(f"the noise density at {frequency:g} Hz is {value:g}")
+            return value
+    raise MeasureError(f"the noise run has no point at {frequency:g} Hz")
+
+
+def noise_figures(rows, stdout):
+    printed = dict(PRINTED.findall(stdout))
+    if "onoise_total" not in printed:
+        raise MeasureError("the noise run printed no onoise_total")
+    total = trim.number(printed["onoise_total"], "onoise_total")
+    if not total > 0:
+        raise MeasureError(f"the integrated noise is {total:g} V")
+    figures = {f"noise_{int(f) if f < 1e3 else int(f / 1e3)}{'hz' if f < 1e3 else 'khz'}_nv": density_at(rows, f) * 1e9
+               for f in NOISE_SPOT_HZ}
+    figures["noise_uv"] = total * 1e6
+    return figures
+
+
+def simulate_or_fail(deck, simulate):
+    returncode, stdout, stderr = simulate(deck)
+    errors = trim.ngspice_errors(stdout + "\n" + stderr)
+    if errors:
+        raise MeasureError(f"ngspice: {'; '.join(errors[:3])}")
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with code {returncode}")
+    return stdout
+
+
+def bench(kind, environ, simulate=trim.run_ngspice):
+    folder = pathlib.Path(trim.required(environ, "SIGNOFF_DIR")).resolve()
+    header = trim.existing(environ, "SIGNOFF_HEADER")
+    netlist = trim.existing(environ, "SIGNOFF_NETLIST")
+    for path in (TOP, LOADS):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    top = trim.top_block(TOP.read_text())
+
+    settle = folder / "settle.sp"
+    settle.write_text(settle_deck(header, netlist, top))
+    simulate_or_fail(settle, simulate)
+    nodes, idd_tran = settled_state(read_raw(folder / "settle.raw"))
+    check_running(idd_tran, "the settle window")
+
+    cells = netlist
+    if kind == "loop":
+        cells = folder / "open_loop.spice"
+        text = open_loop(netlist.read_text(), nodes["xdut.nb"], nodes["xdut.pb"])
+        cells.write_text(copy_drains_at_running_point(text, nodes))
+    control = loop_control() if kind == "loop" else noise_control()
+    fixture = FIXTURE.format(source="dc {vdd} ac 1") + "\n" + nodesets(nodes) + "\n"
+    deck = folder / f"{kind}.sp"
+    deck.write_text(trim.corner_deck(f"{kind}: at the running operating point", header, cells, LOADS, top, fixture,
+                                     control))
+    stdout = simulate_or_fail(deck, simulate)
+    idd_op = running_op(stdout, idd_tran, nodes)
+    if kind == "loop":
+        figures = loop_figures(read_complex(folder / "loop.txt", "v(xdut.nb)"))
+    else:
+        figures = noise_figures(spectrum(folder / "noise.txt"), stdout)
+    figures["idd_na"] = idd_tran
+    figures["op_idd_na"] = idd_op
+    return figures
+
+
+def main(argv=None, environ=None, simulate=trim.run_ngspice, out=sys.stdout, err=sys.stderr):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=("loop", "noise"))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = bench(arguments.kind, os.environ if environ is None else environ, simulate)
+    except MeasureError as error:
+        print(f"{arguments.kind}: {error}", file=err)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}", file=out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
