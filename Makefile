@@ -4,7 +4,7 @@ CONFIGS := signoff/bgr.toml signoff/bgr_core.toml
 
 PYTHON_LAYOUT ?= $(PYTHON)
 
-.PHONY: check typical netlists test model-test layout signoff pending crossings brownout plots
+.PHONY: check typical netlists test model-test layout signoff pending crossings brownout psrr-sweep plots
 
 check: netlists test model-test layout signoff pending
 
@@ -41,6 +41,16 @@ crossings: layout
 
 brownout: layout
 	$(SIGNOFF) sim benches/crossings.toml brownout --samples 0
+
+# outside CI: PSRR of VREF1 from 30 Hz to 10 kHz, a sine fit at each frequency
+PSRR_CORNERS := tt_3v6_27c ss_2v8_0c ff_4v5_70c
+PSRR_HZ := 30,100,300,1000,3000,10000
+
+psrr-sweep: layout
+	@for corner in $(PSRR_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossings.toml psrr --corner $$corner --samples 0 --at fripple=$(PSRR_HZ) \
+	    --out build/psrr_sweep/$$corner || exit 1; \
+	done
 
 # the model's testbench in Icarus, with the committed parameters of tt_3v6_27c
 model-test:

@@ -305,7 +305,8 @@ def bench_psrr(folder, frequency, start, cycles):
         level = abs(window_mean(time, columns[f"v({name.lower()})"], start, start + cycles / frequency))
         if not amplitude > RESOLUTION * max(level, 1.0):
             raise MeasureError(f"the {name} ripple of {amplitude:.3g} V lies below the resolution of the trace")
-    return {"psrr_1k_db": 20 * math.log10(supply / output)}
+    name = "psrr_1k_db" if frequency == 1e3 else "psrr_db"
+    return {name: 20 * math.log10(supply / output)}
 
 
 def seconds(text):
@@ -333,7 +334,10 @@ def main(argv=None):
     line.add_argument("--vdd-low", type=float, required=True)
     line.add_argument("--vdd-high", type=float, required=True)
     psrr = benches.add_parser("psrr")
-    psrr.add_argument("--frequency", type=float, default=1e3)
+    psrr.add_argument(
+        "--frequency", type=float, default=float(os.environ.get("SIGNOFF_FRIPPLE", "1e3")),
+        help="ripple frequency in Hz (default: $SIGNOFF_FRIPPLE, else 1 kHz)",
+    )
     psrr.add_argument("--start", type=seconds, required=True)
     psrr.add_argument("--cycles", type=int, default=4)
     arguments = parser.parse_args(argv)

@@ -1,10 +1,11 @@
-psrr: VREF1 ripple for a 1 kHz ripple on the supply
+psrr: VREF1 ripple for a ripple on the supply
 .include ../circuits/bgr_top.spice
 .include loads.spice
 
-* supply ramp, then 50 mV of 1 kHz ripple from 10 ms, 10 ohm source
+* supply ramp, then 50 mV of ripple from 10 ms, 10 ohm source
+.param fripple=1k
 VSUP sup rip pwl(0 0 100u {vdd})
-VRIP rip 0 sin(0 50m 1k 10m)
+VRIP rip 0 sin(0 50m {fripple} 10m)
 RSUP sup vdd 10
 
 * default code 100, pins tied through 10 kohm
@@ -15,9 +16,12 @@ RT0 0 trim0 10k
 XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
 XLOADS vref1 vref2 vref2r 0 bgr_loads
 
+* four cycles read from 12 ms, 500 samples a cycle
+.tran {2m / fripple} {12m + 4 / fripple}
+
 .control
 save v(vdd) v(vref1) i(vsup)
-tran 2u 16m
+run
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -75,6 +75,27 @@ def startup():
     save("startup.png", "startup bench, core extracted, last make check")
 
 
+def psrr_sweep():
+    figure()
+    for corner in CORNERS:
+        points = []
+        for folder in (ROOT / "build" / "psrr_sweep" / corner / "spec" / "psrr").glob(f"{corner}_fripple_*"):
+            frequency = float(folder.name.rsplit("_", 1)[1])
+            figures = measure.bench_psrr(folder, frequency, 12e-3, 4)
+            points.append((frequency, next(iter(figures.values()))))
+        if len(points) < 6:
+            raise SystemExit(f"psrr sweep at {corner}: {len(points)} frequencies, run make psrr-sweep")
+        points.sort()
+        plt.semilogx([f for f, _ in points], [db for _, db in points], marker="o", label=corner)
+    plt.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
+    plt.xlabel("ripple frequency (Hz)")
+    plt.ylabel("PSRR of VREF1 (dB)")
+    plt.title("supply rejection, 50 mV of ripple")
+    plt.grid(alpha=0.3, which="both")
+    plt.legend(fontsize=7)
+    save("psrr.png", "make psrr-sweep, sine fits, core extracted")
+
+
 def model_codes():
     build = pathlib.Path(tempfile.mkdtemp(prefix="bgr_model_"))
     parameters = ROOT / "model" / "bgr_params_tt.svh"
@@ -105,5 +126,6 @@ def layout():
 if __name__ == "__main__":
     trimmed_temperature()
     startup()
+    psrr_sweep()
     model_codes()
     layout()

@@ -104,9 +104,9 @@ def write_line(folder, current_low=-25e-9, current_high=-25e-9):
     })
 
 
-def write_psrr(folder, supply_ripple=50e-3, output_ripple=0.5e-3, current=-25e-9):
-    times = sample(16e-3, 2e-6)
-    omega = 2 * math.pi * 1e3
+def write_psrr(folder, supply_ripple=50e-3, output_ripple=0.5e-3, current=-25e-9, frequency=1e3):
+    times = sample(12e-3 + 5 / frequency, 2e-3 / frequency)
+    omega = 2 * math.pi * frequency
     write_trace(folder / "psrr.txt", {
         "time": times,
         "v(vdd)": [3.6 + (supply_ripple * math.sin(omega * (t - 10e-3)) if t > 10e-3 else 0) for t in times],
@@ -522,6 +522,12 @@ class BenchPsrrTest(TraceFolder):
         write_psrr(self.folder)
         figures = measure.bench_psrr(self.folder, 1e3, 12e-3, 4)
         self.assertAlmostEqual(figures["psrr_1k_db"], 40.0, delta=1e-3)
+
+    def test_other_frequency_is_named_apart(self):
+        write_psrr(self.folder, output_ripple=5e-3, frequency=100.0)
+        figures = measure.bench_psrr(self.folder, 100.0, 12e-3, 4)
+        self.assertEqual(list(figures), ["psrr_db"])
+        self.assertAlmostEqual(figures["psrr_db"], 20.0, delta=1e-3)
 
     def test_low_supply_current_is_stuck(self):
         write_psrr(self.folder, current=-1e-9)
