@@ -16,8 +16,8 @@ RT0 0 trim0 10k
 XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
 XLOADS vref1 vref2 vref2r 0 bgr_loads
 
-* four cycles read from 12 ms, 500 samples a cycle
-.tran {2m / fripple} {12m + 4 / fripple}
+* 500 samples a cycle; the fit reads four cycles and the current check 1 ms, both from 12 ms
+.tran {2m / fripple} {max(13.5m, 12m + 5 / fripple)}
 
 .control
 save v(vdd) v(vref1) i(vsup)
