@@ -224,6 +224,15 @@ def read_complex(path, name):
     return rows
 
 
+def corner(rows, level):
+    """Frequency at which |L| first falls through level, interpolated in log frequency and log magnitude."""
+    for (f0, l0), (f1, l1) in zip(rows, rows[1:]):
+        if abs(l0) >= level > abs(l1):
+            share = math.log(abs(l0) / level) / math.log(abs(l0) / abs(l1))
+            return f0 * (f1 / f0) ** share
+    raise MeasureError(f"|L| did not fall by 3 dB below {rows[-1][0]:g} Hz")
+
+
 def loop_figures(rows):
     """DC loop gain, the gain 1/(1 - L) that the loop applies to a disturbance of I0, its peak over
     frequency, the phase of L, the frequency where |L| has fallen by 3 dB, and the time constant of
@@ -234,9 +243,7 @@ def loop_figures(rows):
     if not 0 < gain.real < 1:
         raise MeasureError(f"the DC loop gain is {gain.real:.4g}, so the operating point cannot hold")
     amplification = [abs(1 / (1 - value)) for _, value in rows]
-    edge = next((f for f, value in rows if abs(value) < abs(gain) / math.sqrt(2)), None)
-    if edge is None:
-        raise MeasureError(f"|L| did not fall by 3 dB below {rows[-1][0]:g} Hz")
+    edge = corner(rows, abs(gain) / math.sqrt(2))
     return {
         "loop_gain": gain.real,
         "loop_amp": 1 / (1 - gain.real),
@@ -314,7 +321,9 @@ def bench(kind, environ, simulate=trim.run_ngspice):
         text = open_loop(netlist.read_text(), nodes["xdut.nb"], nodes["xdut.pb"])
         cells.write_text(copy_drains_at_running_point(text, nodes))
     control = loop_control() if kind == "loop" else noise_control()
-    fixture = FIXTURE.format(source="dc {vdd} ac 1") + "\n" + nodesets(nodes) + "\n"
+    # the supply carries the ac input of the noise run only, so that L holds no supply path
+    source = "dc {vdd}" if kind == "loop" else "dc {vdd} ac 1"
+    fixture = FIXTURE.format(source=source) + "\n" + nodesets(nodes) + "\n"
     deck = folder / f"{kind}.sp"
     deck.write_text(trim.corner_deck(f"{kind}: at the running operating point", header, cells, LOADS, top, fixture,
                                      control))

@@ -72,14 +72,13 @@ class LoopFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["loop_amp"], 5.0, places=4)
         self.assertAlmostEqual(figures["loop_amp_peak"], 5.0, places=4)
         self.assertAlmostEqual(figures["loop_phase_deg"], 0.0, delta=0.01)
-        self.assertGreater(figures["loop_bw_hz"], 1000)
-        self.assertLess(figures["loop_bw_hz"], 1000 * 10 ** (1 / 20) + 1)
-        self.assertAlmostEqual(figures["loop_tau_ms"], 5 / (2 * math.pi), delta=0.1)
+        self.assertAlmostEqual(figures["loop_bw_hz"], 1000, delta=10)
+        self.assertAlmostEqual(figures["loop_tau_ms"], 5 / (2 * math.pi), delta=0.01)
 
     def test_single_pole_of_0_5(self):
         figures = smallsignal.loop_figures(single_pole(0.5, 300))
         self.assertAlmostEqual(figures["loop_amp"], 2.0, places=4)
-        self.assertLess(figures["loop_bw_hz"], 400)
+        self.assertAlmostEqual(figures["loop_bw_hz"], 300, delta=3)
 
     def test_resonance_peaks_above_the_dc_gain(self):
         figures = smallsignal.loop_figures(resonant(0.6, 2000, 5))
