@@ -109,51 +109,46 @@ def nodesets(nodes):
     return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()))
 
 
-def open_loop(netlist_text, nb, pb):
+def running_voltage(nodes, net):
+    """Voltage after start-up of a net of the current source, a port of bgr_top or one of its own."""
+    for name in (f"xdut.{net.lower()}", f"xdut.xcs.{net.lower()}"):
+        if name in nodes:
+            return nodes[name]
+    raise MeasureError(f"the settle run saved no voltage of the current source's {net}")
+
+
+def open_loop(netlist_text, nodes):
     """The current source with its loop broken at the gates of the mirrors fed by the NB diode.
 
-    NBX drives those gates at the running NB with a unit ac signal, and copies of the mirrors keep
-    the NB diode's capacitive load."""
+    NBX drives those gates at the running NB with a unit ac signal, and copies of the mirrors on NB,
+    whose other nodes are held at their running voltages, keep the NB diode's capacitive load."""
     found = re.search(r"(?ims)^\.subckt\s+bgr_current_source\b.*?^\.ends\b[^\n]*", netlist_text)
     if not found:
         raise MeasureError("the netlist has no bgr_current_source")
-    block = found[0].split("\n")
-    broken, copies = [], []
-    for line in block:
+    broken, copies, held = [], [], []
+    for line in found[0].split("\n"):
         fields = line.split()
         if fields and fields[0].upper() in LOOP_MIRRORS:
             if fields[2] != "NB":
                 raise MeasureError(f"{fields[0]} is not gated by NB: {line}")
-            copy = [fields[0] + "COPY", fields[1] + "_copy", "NB", fields[3] + ("_copy" if fields[3] != "VSS" else "")]
-            if fields[1] == "PB":
-                copy[1] = "PB_copy"
-            copies.append(" ".join(copy + fields[4:]))
+            drain, source = fields[1], fields[3]
+            copy_source = source if source == "VSS" else f"{source}_copy"
+            copies.append(" ".join([f"{fields[0]}COPY", f"{drain}_copy", "NB", copy_source, *fields[4:]]))
+            held += [net for net in (drain, source) if net != "VSS" and net not in held]
             fields[2] = LOOP_BREAK
             line = " ".join(fields)
         broken.append(line)
     gated = [line.split()[0].upper() for line in broken if line.split()[2:3] == [LOOP_BREAK]]
     if sorted(gated) != sorted(LOOP_MIRRORS):
         raise MeasureError(f"broke the loop at {gated}, not at {list(LOOP_MIRRORS)}")
-    drains = {line.split()[1] for line in copies}
-    held = [f"VHOLD{k} {name} VSS dc {pb if name == 'PB_copy' else 0}" for k, name in enumerate(sorted(drains))]
     ends = broken.pop()
     broken += [
-        f"VBREAK {LOOP_BREAK} VSS dc {nb:.9g} ac 1",
+        f"VBREAK {LOOP_BREAK} VSS dc {running_voltage(nodes, 'NB'):.9g} ac 1",
         *copies,
-        *held,
+        *(f"VHOLD{k} {net}_copy VSS dc {running_voltage(nodes, net):.9g}" for k, net in enumerate(held)),
         ends,
     ]
     return netlist_text[:found.start()] + "\n".join(broken) + netlist_text[found.end():]
-
-
-def copy_drains_at_running_point(text, nodes):
-    """Holds each mirror copy's drain at the voltage of the drain it copies."""
-    inner = {"nam_copy": "xdut.xcs.nam", "ncm_copy": "xdut.xcs.ncm", "VGR_copy": "xdut.xcs.vgr"}
-    for copy, node in inner.items():
-        if node not in nodes:
-            raise MeasureError(f"the settle run saved no v({node})")
-        text = re.sub(rf"^(VHOLD\d+ {copy} VSS dc) \S+", rf"\g<1> {nodes[node]:.9g}", text, flags=re.M)
-    return text
 
 
 def settle_deck(header, netlist, top):
@@ -318,8 +313,7 @@ def bench(kind, environ, simulate=trim.run_ngspice):
     cells = netlist
     if kind == "loop":
         cells = folder / "open_loop.spice"
-        text = open_loop(netlist.read_text(), nodes["xdut.nb"], nodes["xdut.pb"])
-        cells.write_text(copy_drains_at_running_point(text, nodes))
+        cells.write_text(open_loop(netlist.read_text(), nodes))
     control = loop_control() if kind == "loop" else noise_control()
     # the supply carries the ac input of the noise run only, so that L holds no supply path
     source = "dc {vdd}" if kind == "loop" else "dc {vdd} ac 1"

@@ -154,9 +154,12 @@ class Traces(unittest.TestCase):
             smallsignal.settled_state(smallsignal.read_raw(path))
 
 
+RUNNING = {"xdut.nb": 0.59, "xdut.pb": 2.66, "xdut.xcs.nam": 0.1148, "xdut.xcs.ncm": 0.1147, "xdut.xcs.vgr": 2.4282}
+
+
 class OpenLoop(unittest.TestCase):
     def test_mirrors_move_to_the_break_and_copies_load_nb(self):
-        text = smallsignal.open_loop(CURRENT_SOURCE, 0.59, 2.66)
+        text = smallsignal.open_loop(CURRENT_SOURCE, RUNNING)
         lines = text.split("\n")
         gated = sorted(line.split()[0] for line in lines if line.split()[2:3] == ["NBX"])
         self.assertEqual(gated, sorted(smallsignal.LOOP_MIRRORS))
@@ -164,28 +167,33 @@ class OpenLoop(unittest.TestCase):
         self.assertEqual(len(copies), 4)
         self.assertTrue(all(fields[2] == "NB" for fields in copies))
         self.assertIn("VBREAK NBX VSS dc 0.59 ac 1", text)
-        self.assertIn("VHOLD0 PB_copy VSS dc 2.66", text)
+        self.assertIn("PB_copy VSS dc 2.66", text)
         self.assertEqual(text.count(".ends bgr_current_source"), 1)
 
-    def test_copy_drains_follow_the_running_point(self):
-        nodes = {"xdut.xcs.nam": 0.1148, "xdut.xcs.ncm": 0.1147, "xdut.xcs.vgr": 2.4282}
-        text = smallsignal.copy_drains_at_running_point(smallsignal.open_loop(CURRENT_SOURCE, 0.59, 2.66), nodes)
-        self.assertIn("VGR_copy VSS dc 2.4282", text)
-        self.assertIn("nam_copy VSS dc 0.1148", text)
+    def test_copies_are_held_at_the_running_point(self):
+        text = smallsignal.open_loop(CURRENT_SOURCE, RUNNING)
+        held = sorted(line.split()[1:5] for line in text.split("\n") if line.startswith("VHOLD"))
+        self.assertEqual(held, sorted([["nam_copy", "VSS", "dc", "0.1148"], ["PB_copy", "VSS", "dc", "2.66"],
+                                       ["ncm_copy", "VSS", "dc", "0.1147"], ["VGR_copy", "VSS", "dc", "2.4282"]]))
+
+    def test_missing_running_voltage_fails(self):
+        nodes = {name: value for name, value in RUNNING.items() if name != "xdut.xcs.vgr"}
+        with self.assertRaises(MeasureError):
+            smallsignal.open_loop(CURRENT_SOURCE, nodes)
 
     def test_missing_mirror_fails(self):
         text = "\n".join(line for line in CURRENT_SOURCE.split("\n") if not line.startswith("XNC2 "))
         with self.assertRaises(MeasureError):
-            smallsignal.open_loop(text, 0.59, 2.66)
+            smallsignal.open_loop(text, RUNNING)
 
     def test_mirror_on_another_gate_fails(self):
         text = CURRENT_SOURCE.replace("XNA1 nam NB VSS", "XNA1 nam PB VSS")
         with self.assertRaises(MeasureError):
-            smallsignal.open_loop(text, 0.59, 2.66)
+            smallsignal.open_loop(text, RUNNING)
 
     def test_netlist_without_the_block_fails(self):
         with self.assertRaises(MeasureError):
-            smallsignal.open_loop(CURRENT_SOURCE.replace("bgr_current_source", "other"), 0.59, 2.66)
+            smallsignal.open_loop(CURRENT_SOURCE.replace("bgr_current_source", "other"), RUNNING)
 
 
 class OperatingPoint(unittest.TestCase):
