@@ -70,7 +70,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6896ccd on
+All figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6aaf987 on
 2026-12-24 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
 ff_4v5_70c (low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column
 Source says what was simulated: *extracted* means the PTAT generator and the duplicator from their
@@ -145,6 +145,55 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - 16.7
      - dB
      - extracted
+   * - Output noise density
+     - 10 Hz, .noise estimate
+     - 19.1
+     - 19.4
+     - 20.0
+     - uV/sqrt(Hz)
+     - extracted
+   * - Output noise density
+     - 1 kHz, .noise estimate
+     - 7.7
+     - 9.2
+     - 11.5
+     - uV/sqrt(Hz)
+     - extracted
+   * - Output noise
+     - 0.1 to 10 Hz, rms, .noise estimate
+     - 103
+     - 109
+     - 115
+     - uV
+     - extracted
+   * - Loop gain L of the current source
+     - DC, at the running operating point
+     - 0.819
+     - 0.830
+     - 0.839
+     -
+     - extracted
+   * - Gain 1/(1 - L) on a disturbance of I0
+     - largest over 0.01 Hz to 1 MHz, which is its DC value
+     - 5.54
+     - 5.89
+     - 6.20
+     -
+     - extracted
+   * - Open-loop corner of the loop
+     - 3 dB below its DC gain
+     - 2.13
+     - 2.44
+     - 2.86
+     - kHz
+     - extracted
+   * - Time constant of the loop's slow mode
+     - 1/(1 - L) over the open-loop corner in rad/s
+     - 0.31
+     - 0.38
+     - 0.46
+     - ms
+     - extracted
    * - Supply current
      - code 100, VTEST at VSS
      - 21.9
@@ -202,7 +251,7 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - mV
      - extracted
    * - Drift of the reading less the drift of VREF1
-     - trim, each of the three decisions, 0 to 70 C (``signoff sim`` of the trim bench, commit 091a95f)
+     - trim, each of the three decisions, 0 to 70 C
      - -0.105
      - -0.084
      - +0.071
@@ -233,7 +282,9 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
 The typical column is tt_3v6_27c, and for settling the 1 ms ramp at code 100. The specification holds VREF1 within 1.12 to 1.30 V, the
 temperature coefficient after trim to 120 ppm/C (60 ppm/C as a stretch), line regulation to 0.4 %/V,
 the supply current to 80 nA at tt, settling to 5 ms, sigma/mean to 2.0% and the model to 3 mV, and
-asks for 40 dB of PSRR as a stretch, which the design does not meet.
+asks for 40 dB of PSRR as a stretch, which the design does not meet. The noise figures are estimates
+from .noise at the running operating point. The noise from 0.1 to 10 Hz is about the tester's null
+tolerance of 0.1 mV, so a tester should average its readings of the null.
 
 .. figure:: vref1_trimmed.png
 
@@ -243,6 +294,11 @@ asks for 40 dB of PSRR as a stretch, which the design does not meet.
 
    VREF1 after supply ramps of 10 us and 1 ms to 2.8 V at ss_2v8_0c (extracted). The shaded band is
    1.12 to 1.30 V.
+
+.. figure:: psrr.png
+
+   PSRR of VREF1 against the ripple frequency, 50 mV on VDD, from sine fits at 30 Hz, 100 Hz, 300 Hz,
+   1 kHz, 3 kHz and 10 kHz (``make psrr-sweep`` on the circuits of commit 6aaf987, core extracted).
 
 .. figure:: vref1_codes.png
 
@@ -286,7 +342,7 @@ A tester that runs the trim:
    search of the Trim section;
 #. ties VTEST to VSS for the application.
 
-In ``make check`` of commit 6896ccd the null needed three or four levels, and VTEST at the null lay
+In ``make check`` of commit 6aaf987 the null needed three or four levels, and VTEST at the null lay
 within 0.05 to 0.13 mV of VREF1 at the three corners.
 
 Start-up and supply disturbances
@@ -296,18 +352,20 @@ A MIM capacitor of 1.5 pF couples the start-up node up with the supply, which ki
 and holds the core's outputs low until the loop carries current; the start-up then draws no current.
 During a fast supply ramp VREF1 overshoots: on a 10 us ramp to 2.8 V it peaks at 1.65 to 1.73 V and
 stays above 1.30 V for 2.6 to 3.6 us, at the three corners and codes 000, 100 and 111 (``make check``
-of commit 6896ccd), and at the five crossings of ``make crossings`` for at most 3.7 us. On a 1 ms ramp
+of commit 6aaf987), and at the five crossings of ``make crossings`` for at most 3.7 us. On a 1 ms ramp
 it does not rise above 1.30 V. An error amplifier that follows VREF1 carries the overshoot to its
 output, so a regulator built on it should hold its output off for the first 10 us after a fast ramp
 or tolerate the overshoot.
 
-Outside CI (``make brownout`` of commit a0c0d5b, whose circuits are those of 6896ccd, core extracted),
-after a 1 ms dip to 0, 0.5, 1.0 or 1.5 V with returns over 10 us and 1 ms, at the three corners and
-five crossings, VREF1 came back within 1% 1.10 to 2.77 ms after the start of the return, and the
-supply current within 5% after 1.0 to 3.3 ms. After a 5 ms dip to 1.8, 2.0, 2.2 or 2.5 V at ss and
-0 C, with either passive corner, the times were at most 2.21 ms and 2.2 ms. Supply steps of 0.9 to
+Outside CI (``make brownout`` on the circuits of commit 6aaf987, core extracted), after a 1 ms dip to 0,
+0.5, 1.0 or 1.5 V with returns over 10 us and 1 ms, at the three corners and five crossings, VREF1 came
+back within 1% 1.10 to 2.77 ms after the start of the return, and the supply current within 5% after
+1.0 to 3.3 ms. After a 5 ms dip to 1.8, 2.0, 2.2 or 2.5 V at ss and 0 C, with either passive corner,
+the times were at most 2.21 ms and 2.2 ms. The slowest case is a long dip that the loop survives at a
+starved level: after 20 ms at 1.2 to 1.5 V, at codes 000, 100 and 111, VREF1 overshoots on the return
+and was back within 1% after 4.15 ms at most, the supply current after 3.6 ms. Supply steps of 0.9 to
 1.7 V up in 1 us from 2.8 V lift VREF1 to as much as 1.85 V and disturb it for 0.74 to 2.58 ms (scratch
-runs at four corners, core extracted, design notes).
+runs at four corners, core extracted, circuits of commit 6896ccd, design notes).
 
 Model
 -----

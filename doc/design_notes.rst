@@ -161,9 +161,16 @@ Leakage
 -------
 
 With gmin = 1e-15 S, VREF1 at ff_4v5_70c moves by 2 uV against a run with 1e-16 S, and by 0.92 mV with
-the default 1e-12 S. The junction leakage of the kit's models is part of every run. The drain-junction
-leakage of the Ib mirror at 70 C has not been simulated on its own, so the margin of Ib over it is
-not stated.
+the default 1e-12 S. The junction leakage of the kit's models is part of every run. 
+
+Ib is the smallest current that a junction leaks into, so its margin was checked at ff_4v5_70c, in a
+scratch copy of the ``vref`` run with the core extracted (circuits of commit 04d811f). The Ib diode carries 378 pA and its three mirrors 381 to 383 pA.
+The drain-to-body junction current that the MOS model reports is 0.396 pA for each of the four
+devices, and a separate device of the same size with its gate at VSS and its drain at the running
+voltages draws 0.404 pA, junction and channel together. Ib is therefore about 940 times the leakage
+of one device. The kit's separate p-well diode model gives 2.37 pA for the same area and perimeter,
+and even that leaves a margin of 160. The leakage of the weak fingers' drains on NG into their well
+was not simulated on its own.
 
 Start-up and settling
 ---------------------
@@ -265,19 +272,29 @@ code 111), and every row held. The table gives code 100:
      - 7.4 ppm/C
 
 The trim bench sweeps its own temperatures, so its figures at ff_2v8_0c_low_rc equal those at
-ff_2v8_70c. The low-capacitance passives lower VREF1 at code 100 by 7 mV at ss against ss_2v8_0c,
-and the trim then picks code 101. The cause has not been traced yet.
+ff_2v8_70c. The low-resistance, low-capacitance passives lower VREF1 at code 100 by 6.8 mV at ss
+against ss_2v8_0c, and the trim then picks code 101. Scratch copies of the ``vref`` run at ss and 0 C
+(circuits of commit 04d811f) traced it to the pnp alone. The VEB falls by 7.19 mV, while the four PTAT
+steps rise by 0.08 to 0.12 mV each and the supply current and the VEB branch's current move by 0.001%.
+Swapping only the resistor corner's parameter file gives the whole shift, swapping only the
+capacitor corner's files gives none, and the low corner with only sw_rdp held at its high value
+gives none either. The kit divides the pnp's saturation current by sw_func_rdp, so going from the
+high to the low resistor corner raises IS by 37% and lowers VEB by VT ln(228/166), 7.5 mV at 0 C.
+This is the pnp's own process spread, which the trim takes out, and no step or current of the
+circuit depends on the resistor or capacitor corner.
 
 ``make brownout`` dips the supply after the reference has settled, down in 10 us and back over 10 us
 or 1 ms, with the core extracted. It holds dips to 0, 0.5, 1.0 and 1.5 V for 1 ms at the three corners
 and the five crossings (64 cases), and dips to 1.8, 2.0, 2.2 and 2.5 V for 5 ms at ss_2v8_0c and
-ss_2v8_0c_low_rc (16 cases), shallow dips that may not fire the start-up again. Each case prints the
+ss_2v8_0c_low_rc (16 cases), shallow dips that may not fire the start-up again. It also holds dips
+to 1.2, 1.3, 1.4 and 1.5 V for 20 ms at the same two corners and at codes 000, 100 and 111 (48 cases),
+which the loop survives at a starved level. The deck runs 24 ms past the hold. Each case prints the
 time from the start of the return until VREF1 stays within 1% of its final value, and until the
 supply current stays within 5% of its final value. The supply current is judged by its means over
 windows of 0.1 ms, because the 10 ohm feed and the loads ring from one time step to the next by more
-than the band. Four rows of ``benches/crossings.toml`` hold both times to 5 ms. From ``make brownout``
-of commit a0c0d5b, whose circuits are those of commit 6896ccd (repeated on commit 4b2dcb0, which draws
-the core the same way in every run, with the same figures):
+than the band. Six rows of ``benches/crossings.toml`` hold both times to 5 ms. From ``make brownout``
+on the circuits of commit 6aaf987, which are those of commit 6896ccd (the rows of 1 ms and 5 ms dips
+gave the same figures as in ``make brownout`` of commit a0c0d5b):
 
 .. list-table::
    :header-rows: 1
@@ -291,11 +308,17 @@ the core the same way in every run, with the same figures):
    * - 1.8 to 2.5 V for 5 ms, ss_2v8_0c and ss_2v8_0c_low_rc
      - 0 to 2.21 ms (dip to 1.8 V, 10 us return)
      - 0 to 2.2 ms (dip to 1.8 V, 1 ms return)
+   * - 1.2 to 1.5 V for 20 ms, ss_2v8_0c and ss_2v8_0c_low_rc, codes 000, 100 and 111
+     - 2.50 to 4.15 ms (ss_2v8_0c_low_rc, dip to 1.2 V, 1 ms return, code 111)
+     - 1.9 to 3.6 ms (ss_2v8_0c_low_rc, dip to 1.2 V, 1 ms return)
 
 No case stayed off, and the shallow dips left no stuck state: the loop at 1.8 V still carries current,
 and it comes back with the supply. The dip to 1.0 V with a 1 ms return at ss_2v8_0c_low_rc, which took
 5.47 ms with a start-up capacitor of 1 pF, now takes 2.13 ms (see the design failures). A return from
-0 V over 1 ms is a supply ramp of 1 ms to 2.8 V, and takes as long as the startup row.
+0 V over 1 ms is a supply ramp of 1 ms to 2.8 V, and takes as long as the startup row. The long dips
+are the slowest cases. During them the loop keeps running with Ib low, so on the return the tails
+lift every output above its final value (VREF1 to about 1.7 V) and Ib alone pulls it back, which is
+why a filter capacitor on VREF1 was withdrawn (see the design failures).
 
 Steps of the supply after start-up, 0.9, 1.2 and 1.7 V up in 1 us from 2.8 V, were run in scratch
 decks at ff_2v8_70c, tt_3v6_27c, ss_2v8_0c and ss_2v8_0c_low_rc, with the core extracted and the
@@ -424,18 +447,187 @@ minutes of CPU time a corner. ``make model-test`` runs the model's own testbench
 of tt_3v6_27c, which ramps the supply to exactly 2.8 V and checks the test mode, and prints BENCH PASS.
 The model does not follow VREF1's fall with the supply below about 2 V.
 
-Line regulation and PSRR
-------------------------
+Line regulation
+---------------
 
 With the core extracted, line regulation from 2.8 to 4.5 V at 27 C is 0.067 to 0.072 %/V over the
-three corners (``line``), and PSRR at 1 kHz is 15.4 to 16.6 dB (``psrr``), far below the 40 dB of the stretch row. With 50 mV of
-ripple at tt_3v6_27c, the ripple grows along the chain: 0.66 mV on V1, 2.4 mV on V2, then about 2 mV
-more on each duplicator stage, to 8.3 mV on VREF1. PB follows VDD with 0.9 mV too much and NB moves
-by 1 mV, so the tails and Ib each move by about 2%, and at 1 kHz the Ib mirror gate (about 150 Mohm
-and 1.2 pF) no longer follows the tails, so every stage's current ratio moves. The ripple on PB and NB
-comes from the current source's loop, whose gain near the operating point is close to one. MIM
-capacitors of 1 pF from PB to VDD, 0.5 pF from VGR to VDD and 1 pF from NB to VSS raised PSRR only from
-15.6 to 17.6 dB in a scratch run at tt_3v6_27c and were not adopted.
+three corners (``line``).
+
+The current source's loop
+-------------------------
+
+The ``loop`` bench takes every node voltage at the end of a 15 ms transient as a .nodeset, breaks the
+loop at the gates of the four NMOS mirrors that the NB diode drives (XNA1 and XNA2 into the PB diode,
+XNC1 and XNC2 into the resistor's gate diode), drives those gates from a source at the running NB with
+an ac signal, and keeps copies of the four mirrors on NB so that the diode sees its usual load. The
+operating point is accepted only if its supply current lies within 2% of the transient's and VREF1 and
+NB within 1 mV, because an .op of a self-biased loop can land in its zero-current state. L is v(NB)
+over the drive. It prints L, the gain 1/(1 - L) that the loop applies to any disturbance of I0, the
+largest value of that gain from 0.01 Hz to 1 MHz, the phase of L, the frequency at which the magnitude of L has
+fallen by 3 dB (interpolated between the points of its grid), and the time constant of the closed
+loop's slow mode, 1/(1 - L) divided by that corner in rad/s. The supply carries no ac signal in this
+run, so L holds no path from the supply. From ``make check`` of commit 6aaf987, at the circuits of commit
+04d811f, which this section leaves unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - L
+     - 1/(1 - L)
+     - Open-loop corner
+     - Slow mode
+   * - tt_3v6_27c
+     - 0.830
+     - 5.89
+     - 2.44 kHz
+     - 0.38 ms
+   * - ss_2v8_0c
+     - 0.839
+     - 6.20
+     - 2.13 kHz
+     - 0.46 ms
+   * - ff_4v5_70c
+     - 0.819
+     - 5.54
+     - 2.86 kHz
+     - 0.31 ms
+
+The phase of L is 0 at low frequency, as for positive feedback, and the magnitude of 1/(1 - L) never rises above its
+low-frequency value, so the loop has no resonance. An injection of current into NB, compared with and
+without the loop closed, gave the same 1/(1 - L) within 0.1% up to 1 kHz and within 3% at 10 kHz
+(scratch run at ss_2v8_0c). The first version of the bench took the corner as the first point of its
+grid below -3 dB, up to 12% high, and drove the supply with the same ac signal as the break, which
+moved L by less than 1e-4 at low frequency but falsified it above about 5 kHz.
+
+Two rows hold the loop at every corner, and both bounds come from the start-up budget. VREF1 moves by
+about 38 mV for an e-fold change of I0 (the core's response to an error of PB at low frequency is
+1.05 V/V, and I0 changes by 1/(n VT) = 1/36 mV per volt of that error), so VREF1 is within 1% once I0
+is within a third of an e-fold of its final value. Half of the 5 ms of the startup row is left to the
+loop's slow mode for three time constants, a 20-fold reduction of its error, which brings even a kick
+that leaves I0 a factor of two off well inside that band. The loop_slow_mode row therefore holds the
+slow mode's time constant to 0.83 ms. The slow mode's time constant is 1/(1 - L) over the open loop's
+corner in rad/s, so with the lowest corner found, 2.13 kHz at ss_2v8_0c, 1/(1 - L) may be at most
+2 pi x 2.13 kHz x 0.83 ms = 11.1, and the loop_amplification row holds its peak over frequency to 11.
+The line budget is looser. Today's line regulation, 0.072 %/V at 1/(1 - L) = 6.2, would reach the
+limit of 0.4 %/V only at about 34 even if all of it came through the loop. If the loop is changed so
+that its open-loop corner falls, the second bound must be derived again. In scratch runs at
+tt_3v6_27c, a gate diode of 10 units instead of 11 gave 1/(1 - L) = 8.0, and one of 9 units gave 17.7
+with a slow mode of about 3 ms and 7.5 nA of supply current, so the rows do fail when the resistor and its
+gate diode come too close in width.
+
+Supply rejection
+----------------
+
+PSRR is the ratio of a 50 mV sine on the supply to the ripple on VREF1, both from a sine fit over four
+cycles of a transient with the core extracted. At 1 kHz it was 15.4 to 16.7 dB (CI run of commit
+6896ccd). An ac analysis at the running operating point (.nodeset from a transient, as in the loop
+bench, scratch runs at tt_3v6_27c) agreed with the fits to within 1 dB at 30 Hz, 100 Hz, 1 kHz and
+10 kHz, and was used to find the path:
+
+- With the core and the VEB branch fed from an ideal PB that follows VDD exactly, PSRR at 1 kHz is
+  36.2 dB, so the core's own paths allow no more than that.
+- The real PB follows VDD with an error of 2.5% of the ripple at 1 kHz (0.46% at 100 Hz), and the core
+  turns an error of PB into 1.05 V/V on VREF1 at 10 Hz but 5.4 V/V at 1 kHz. An error of PB moves
+  every tail current. The source of each pair follows it at once, and the next output follows its
+  source through the gate-to-well capacitance of the eight weak fingers faster than its own diode,
+  which carries only Ib, can hold it. The ripple therefore grows from stage to stage (V1 1.3%, V2 5%,
+  V3 9%, V4 13%, VREF1 16% at 1 kHz). Making the Ib mirror four times faster did not help, so the lag
+  of Ib is not the cause.
+- The error of PB comes from the loop, which multiplies by 1/(1 - L) every disturbance of I0 that
+  capacitance to moving nodes injects. Removing every junction and wire capacitance of the current
+  source lowered the error only from 2.5% to 1.5%, and the rest is the devices' own overlap
+  capacitance.
+- Of the core's own paths, the overlap capacitance of the buffer's follower XF1 from VREF1 to its
+  drain at VDD, the extracted wire capacitance from VDD to the pairs' sources and the drain junctions
+  of the tail cascodes count about equally. Removing all three with an ideal PB gave 49.5 dB.
+
+Three changes were tried:
+
+1. Lower loop gain. A triode resistor of 24 units against 60 in its gate diode works further into
+   strong inversion, so its drop grows with the current. L fell from 0.83 to 0.70 and 1/(1 - L) from
+   5.9 to 3.4 (open-loop corner 0.79 to 0.89 kHz), line regulation improved to 0.038 to 0.042 %/V, and
+   PSRR at 1 kHz rose by 4 dB at equal current (19.3 to 20.7 dB at the three corners in the transient
+   bench, and 27.9 to 28.8 dB together with the VREF1 filter below). The current's temperature
+   dependence changed with the inversion level, so the trim chose code 110 and VREF1 after trim rose
+   from 1.262 to 1.282 V. A ``signoff run`` of that circuit failed three rows: one of the 50 mismatch
+   samples gave 1.3055 V after trim (limit 1.30 V), one leakage case at ss_2v8_0c moved the code, and
+   the model bench found the reference stopping at 1.356 V on the falling supply, above the 1.33 V at
+   which it started. The change was withdrawn.
+2. Capacitance on PB and smaller loop devices. In ac at tt, 5 pF of MIM from PB to VDD (2500 um2) added
+   3.2 dB, narrowing the loop's cascodes (the NMOS cascodes from 20 to 4 um, the upper PMOS devices of
+   branch b from 10 to 2.5 um) 1.3 dB at 1 kHz while losing 13 dB at 100 Hz, and a cascode on the
+   follower's drain 0.3 dB (all on the circuit of attempt 1, 19.8 to 24.7 dB together). On the
+   original loop, 10 pF on PB gave 22.1 dB. None was kept, because the area buys too little.
+3. A filter capacitor on VREF1. MIM to VSS on VREF1 holds the last output against its source at 1 kHz.
+   In ac at tt, 1, 2 and 5 pF gave 24.4, 28.1 and 34.6 dB on the circuit of attempt 1, and 2 pF on the
+   original circuit gave 23.8 to 25.4 dB at the three corners in the transient bench. VREF1 charges
+   from a single tail at power-up, so 2 pF took the 1 ms ramp at ss_2v8_0c from 2.77 to 3.32 ms, 5 pF
+   to 5.6 ms and 10 pF to 11.1 ms, and 2 pF removed the overshoot on the 10 us ramp. It was withdrawn
+   after brown-out cases with dips of 1.2 to 1.5 V held for 20 ms: the loop survives such a dip at a
+   starved level, Ib lags the tails on the return, the outputs overshoot, and VREF1 comes down on Ib
+   alone, which through the added capacitance takes longer. With 2 pF a dip to 1.3 V with a 1 ms
+   return took 5.57 ms at ss_2v8_0c (5.89 ms at code 111), with 1 pF the worst of 48 such cases took
+   5.34 ms, and without a filter 4.15 ms (scratch runs, core extracted). Those cases are now rows of
+   ``make brownout``.
+
+40 dB at 1 kHz stays out of reach in this architecture. It needs the error of PB below about 0.1% of the
+ripple together with the core's own paths cut by 6 dB or more, or about 10 pF on VREF1 with a start-up
+charger that fills it within the 5 ms budget and a pull-down that removes the overshoot after a starved
+dip faster than Ib can. The first asks for a supply for the loop that no longer follows VDD, and a
+pre-regulator has no headroom at 2.8 V, because the core needs about 2.2 V. The best figure that keeps
+every row is that of the circuit as it is, 15.46 to 16.67 dB. The ``psrr-sweep`` target fits PSRR at
+six frequencies at the three corners (``make psrr-sweep`` on the circuits of commit 6aaf987, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 30 Hz
+     - 100 Hz
+     - 300 Hz
+     - 1 kHz
+     - 3 kHz
+     - 10 kHz
+   * - tt_3v6_27c
+     - 56.6 dB
+     - 42.3 dB
+     - 27.1 dB
+     - 15.8 dB
+     - 11.6 dB
+     - 8.2 dB
+   * - ss_2v8_0c
+     - 55.1 dB
+     - 40.2 dB
+     - 25.5 dB
+     - 15.5 dB
+     - 10.9 dB
+     - 8.5 dB
+   * - ff_4v5_70c
+     - 46.9 dB
+     - 42.1 dB
+     - 30.3 dB
+     - 16.7 dB
+     - 12.4 dB
+     - 7.9 dB
+
+From 100 Hz to 1 kHz the rejection falls by 25 to 27 dB, and from 1 to 10 kHz by only 7 to 9 dB more.
+At 30 Hz, ff_4v5_70c lies 8 to 10 dB below the other corners.
+Output noise
+------------
+
+The ``noise`` bench uses the same .nodeset and operating-point check as the loop bench and runs .noise
+on VREF1 without KLU. The noise is an estimate from .noise. In ``make check`` of commit 6aaf987, VREF1
+has 19.1 to 20.0 uV/sqrt(Hz) at 10 Hz and 7.7 to 11.5 uV/sqrt(Hz) at 1 kHz, and 103 to 115 uV rms from
+0.1 to 10 Hz. The largest
+contributions at 10 Hz came from the sink of the first ratio mirror, the Ib diode, the current
+source's NB diode and the sink of the second ratio mirror, all long NMOS devices in weak inversion
+(scratch run at tt_3v6_27c with a contribution per device). The trim switch of TRIM2, fully on at
+code 100, gave no negative contribution at 10 Hz, 100 Hz or 1 kHz in that run, and its contribution
+lay more than five orders of magnitude below the largest. A second scratch run at every corner found
+no negative contribution either, and the switch's below 4e-22 V2/Hz against totals of 6e-12 to
+2.5e-8 V2/Hz. The noise from 0.1 to 10 Hz is about the tester's null tolerance of 0.1 mV, so a tester
+should average its readings. The noise_stretch row compares it with 100 uV.
 
 Design failures
 ---------------
@@ -539,3 +731,26 @@ strings, whose order follows Python's hash seed, and the order decides ties betw
 router now gets them sorted, and the script draws the same cell under any hash seed (compared with
 KLayout's LayoutDiff under four seeds). The figures recorded from ``make check`` of commit 6896ccd and
 from the later ``signoff sim`` runs came from the cell that the script now draws.
+
+**Lower loop gain that moved VREF1's centre.** A triode resistor of 24 units against 60 in its gate
+diode lowered L from 0.83 to 0.70 and gained 4 dB of PSRR at 1 kHz (see Supply rejection), but it also
+changed how I0 varies with temperature, because the resistor then works in strong inversion. The
+trim moved from code 100 to 110, VREF1 after trim rose from 1.262 to 1.282 V, one of the 50 mismatch
+samples ended at 1.3055 V against the 1.30 V limit, one leakage case at ss_2v8_0c moved the code, and
+the model bench found the reference stopping at 1.356 V on a falling supply, above the 1.33 V at
+which it started. The loop was left as it was.
+
+**VREF1 filter that slowed the recovery from long dips.** 2 pF of MIM from VREF1 to VSS raised PSRR
+at 1 kHz from about 16 to 24 dB and kept every row of both configurations, but a dip to 1.3 V held
+for 20 ms at ss_2v8_0c then took 5.57 ms to recover on a 1 ms return. During such a dip the loop keeps
+running at a starved level with Ib low, so after the return the tails lift every output above its
+final value and only Ib pulls VREF1 back, now through 2.7 pF instead of 0.7 pF. 5 pF had already
+been too slow to start (5.6 ms at ss_2v8_0c), 1 pF still took 5.34 ms on the worst long dip, and an
+NMOS pull-down on VREF1 gated by SU removed the overshoot but left a 10 us return at code 111 at
+5.32 ms, because VREF1 then charges from below on one tail. The filter was withdrawn, and the long
+dips are rows of ``make brownout``.
+
+**PSRR fit that ran off its trace.** The first sweep deck stopped the transient exactly at the end of
+the fit's four cycles, and at every frequency but 1 kHz the last sample fell a rounding step short of
+it, so the fit failed; at 10 kHz the supply-current check over the ms from 12 ms also lay beyond the
+trace. The deck now runs one cycle more, and at least to 13.5 ms.

@@ -7,10 +7,12 @@ the first cut, was reviewed the same way, with the change described in writing (
 the start-up discharge that followed from R11 (R14 to R16). The test path, which lets a tester read
 VREF1 for the trim, and the later sections of the plan on supply rejection and the loop's stability were
 reviewed the same way (R17 to R20), and three cases filed from a second reading of the plan are kept
-as R21 to R23. Each finding below was shown with a failing case and changed the plan or the circuit as
+as R21 to R23. A filter capacitor on VREF1, proposed for supply rejection together with the benches
+of the loop and of the noise, was reviewed the same way (R24 to R26), and the capacitor was withdrawn.
+Each finding below was shown with a failing case and changed the plan or the circuit as
 stated. No limit of the specification was eased. The last column names the row or run that covers the
 finding and whether it has been run on the circuit yet. The figures come from ``make check`` of commit
-6896ccd and from ``make crossings`` and ``make brownout`` on the same circuits, unless the row says
+6aaf987 and from ``make crossings`` and ``make brownout`` on the same circuits, unless the row says
 otherwise.
 
 .. list-table::
@@ -180,8 +182,13 @@ otherwise.
        would need costs more area than the core and slows the loop's slow mode.
      - minor
      - The loop gain near one at the operating point is named as the cause, and any capacitor that is
-       added is rerun on the startup row at ss_2v8_0c on the 1 ms ramp. No capacitor has been added.
-     - psrr_1k_stretch (run, unmet) and startup (run).
+       added is rerun on the startup row at ss_2v8_0c on the 1 ms ramp. An ac analysis at the running
+       operating point later showed that the core turns an error of PB into up to 5.4 times as much
+       ripple on VREF1 at 1 kHz. A lower loop gain moved VREF1 after trim and was withdrawn,
+       capacitance on PB bought 3 to 6 dB for 2500 to 5000 um2 and was not kept, and a 2 pF filter on
+       VREF1 was withdrawn after R24 (design notes, Supply rejection). No capacitor has been added.
+     - psrr_1k_stretch (run, unmet: 15.46 to 16.67 dB after three recorded attempts), startup (run),
+       ``make psrr-sweep`` (run).
    * - R20
      - The self-biased loop is positive feedback, so any operating point that a transient holds has a
        loop gain L below one, and a criterion of L < 1 cannot fail. L = 0.95 passes, yet it multiplies
@@ -189,7 +196,8 @@ otherwise.
      - minor
      - A loop bench breaks the loop at the running operating point and prints 1/(1 - L) and the phase
        at each corner, held to a bound taken from the line and settling budgets.
-     - not built yet, listed in ``signoff/pending``.
+     - loop_amplification and loop_slow_mode at every corner (run: L = 0.82 to 0.84, 1/(1 - L) = 5.54
+       to 6.20 against 11, slow mode 0.31 to 0.46 ms against 0.83 ms), the tests of the loop bench.
    * - R21
      - A dead VREF2 buffer passed every row: a copy with the sink's gates at VSS gave SIGNOFF PASS with
        VREF2 at 0.80 V at tt, because VREF1 and the supply current hardly move.
@@ -226,3 +234,32 @@ otherwise.
        ``make brownout`` (run with the core extracted: 2.77 ms, 3.3 ms, 2.21 ms and 2.2 ms at most;
        the dip to 1.0 V with a 1 ms return at ss_2v8_0c_low_rc now 2.13 ms), startup at every corner
        (run: 2.79 ms at most).
+   * - R24
+     - With 2 pF on VREF1, a dip of the supply to 1.3 V held for 20 ms at ss_2v8_0c and returning over
+       1 ms left VREF1 outside 1% for 5.57 ms (5.89 ms at code 111, 5.17 ms at ss_2v8_0c_low_rc),
+       against 3.33 ms without the capacitor. The loop survives the dip at a starved level, the
+       outputs overshoot on the return while Ib lags, and only Ib pulls VREF1 back through the
+       capacitor. No run held a dip longer than 5 ms, because the brown-out deck stopped at 25 ms.
+     - serious
+     - The capacitor was withdrawn (1 pF still took 5.34 ms). The brown-out deck runs 24 ms past the
+       dip's hold and takes the trim code as a parameter, and ``make brownout`` adds dips to 1.2, 1.3,
+       1.4 and 1.5 V held for 20 ms, returning over 10 us and 1 ms, at codes 000, 100 and 111, at
+       ss_2v8_0c and ss_2v8_0c_low_rc.
+     - brownout_long and brownout_long_current in ``make brownout`` (run: 4.15 ms and 3.6 ms at most
+       over 48 cases each, with no filter on VREF1).
+   * - R25
+     - The loop deck fed the supply with the same ac signal as the break, so L held a path from the
+       supply. At ss_2v8_0c this moved L by 4e-5 at low frequency but gave a magnitude of L of 0.106 against 0.074 at
+       10 kHz.
+     - minor
+     - The supply carries an ac signal only in the noise run.
+     - loop_amplification and loop_slow_mode (run).
+   * - R26
+     - The bench took the open loop's corner as the first point of its grid below -3 dB, up to 12%
+       high: 2.24 kHz at ss_2v8_0c against 2.12 kHz interpolated, so the bound on 1/(1 - L) rested on
+       a corner that the loop does not reach, and the slow mode was printed as 0.44 ms against
+       0.465 ms.
+     - minor
+     - The corner is interpolated between the grid points, the bound is derived from 2.13 kHz, and the
+       slow mode's time constant has a row of its own (at most 0.83 ms).
+     - loop_slow_mode and loop_amplification (run), the tests of the loop bench.

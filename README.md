@@ -67,8 +67,8 @@ the supply current. While designing, one bench at one corner is run with
 
 ## Results
 
-From `make check` through `.ci/run` in a fresh clone of commit 6896ccd with an empty HOME, on
-2026-12-24 (signoff 1.6c, 6.1 minutes). Both configurations end in `SIGNOFF PASS`. In
+From `make check` through `.ci/run` in a fresh clone of commit 6aaf987 with an empty HOME, on
+2026-12-24 (signoff 1.6c, 7.6 minutes). Both configurations end in `SIGNOFF PASS`. In
 `signoff/bgr.toml` the core is simulated from its extracted layout (capacitance only) and the other
 blocks from their schematics with estimated wire loads; rows are held at tt_3v6_27c, ss_2v8_0c and
 ff_4v5_70c, and the value given is the worst of the three. The trim decides only on VTEST, VREF2 and
@@ -87,7 +87,10 @@ VREF2R, through a tester's loads.
 | VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2617 V | met |
 | VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
 | Model against transistors, held-out codes, supplies and temperatures | at most 3 mV | 1.30 mV (ff_4v5_70c) | met |
-| PSRR at 1 kHz, stretch | at least 40 dB | 15.4 dB | unmet |
+| PSRR at 1 kHz, stretch | at least 40 dB | 15.5 dB (ss_2v8_0c) | unmet |
+| Largest 1/(1 - L) of the current source's loop (own row) | at most 11 | 6.20 (ss_2v8_0c) | met |
+| Slow mode of that loop (own row) | at most 0.83 ms | 0.46 ms (ss_2v8_0c) | met |
+| VREF1 noise from 0.1 to 10 Hz, .noise estimate, stretch (own row) | at most 100 uV | 114.7 uV (ss_2v8_0c) | unmet |
 | VREF2 at the default code (own row) | 0.45 to 0.80 V | 0.536 to 0.677 V | met |
 | VREF2 sink against the unit current (own row) | at least 0.5 | 0.95 | met |
 | VTEST at the null against VREF1 (own row) | at most 1 mV | 0.13 mV | met |
@@ -100,11 +103,12 @@ VREF2R, through a tester's loads.
 `bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0202 mm2.
 The four planted circuit faults (start-up capacitor, small pnp, dead VREF2 sink, replica switch on
 VSS) and the planted layout fault are caught. `make crossings` held its rows at five crossings of the
-ranges, and `make brownout` (outside CI, commit a0c0d5b, whose circuits are those of 6896ccd) held
-its four rows: after 1 ms dips to 0 to 1.5 V at the three corners and five crossings, and 5 ms dips
-to 1.8 to 2.5 V at ss and 0 C, VREF1 was back within 1% after 2.77 ms at most and the supply current
-within 5% after 3.3 ms at most, against 5 ms. `signoff/pending` lists the PSRR stretch row, which is
-unmet, and the loop's stability bench and the noise estimate, which are not built yet.
+ranges, and `make brownout` (outside CI, on the circuits of commit 6aaf987) held its six rows: after
+1 ms dips to 0 to 1.5 V at the three corners and five crossings, 5 ms dips to 1.8 to 2.5 V and 20 ms
+dips to 1.2 to 1.5 V at ss and 0 C, VREF1 was back within 1% after 4.15 ms at most and the supply
+current within 5% after 3.6 ms at most, against 5 ms. `make psrr-sweep` (outside CI) fits PSRR from
+30 Hz to 10 kHz at the three corners. `signoff/pending` lists the two stretch rows that are unmet, PSRR
+at 1 kHz after three recorded attempts and the noise from 0.1 to 10 Hz.
 
 ## Files
 
@@ -113,7 +117,7 @@ unmet, and the loop's stability bench and the noise estimate, which are not buil
 | `circuits/` | one subcircuit a block, `bgr_top.spice`, the script that types out the core's finger arrays |
 | `layout/` | `bgr_core.py`, which draws the core with klayout.db (`make layout` writes `build/gds/bgr_core.gds`) |
 | `model/` | the real-number SystemVerilog model, its testbench and driver, the bench that fits its parameters, and the parameters of tt_3v6_27c that it wrote |
-| `benches/` | ngspice decks, the trim command bench and the measurement script |
+| `benches/` | ngspice decks, the trim command bench, the loop and noise command bench at the running operating point, and the measurement script |
 | `signoff/` | the configurations, the locked limits and `pending` |
 | `tests/` | tests of the scripts, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
 | `doc/` | the datasheet, design notes, the design review, and the datasheet's plots with `plots.py`, which draws them from the last `make check` and the model (`make plots`, needs matplotlib) |
