@@ -8,15 +8,7 @@ brownout: recovery of VREF1 and the supply current after a supply dip to {dip} f
 VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} {8m + hold} {dip} {8m + hold + edge} {vdd})
 RSUP sup vdd 10
 
-* pins tied through 10 kohm to the rail of their bit, default code 100
-.param code=4
-.param bit2={floor(code / 4)} bit1={floor(code / 2) - 2 * floor(code / 4)} bit0={code - 2 * floor(code / 2)}
-RH2 vdd trim2 {bit2 > 0.5 ? 10k : 1e15}
-RL2 0 trim2 {bit2 > 0.5 ? 1e15 : 10k}
-RH1 vdd trim1 {bit1 > 0.5 ? 10k : 1e15}
-RL1 0 trim1 {bit1 > 0.5 ? 1e15 : 10k}
-RH0 vdd trim0 {bit0 > 0.5 ? 10k : 1e15}
-RL0 0 trim0 {bit0 > 0.5 ? 1e15 : 10k}
+.include code_pins.spice
 
 XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
 XLOADS vref1 vref2 vref2r 0 bgr_loads
