@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import trim  # noqa: E402
-from measure import MeasureError, check_running  # noqa: E402
+from measure import MeasureError, check_running, window_mean  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "bgr_top.spice"
@@ -29,7 +29,7 @@ LOOP_BREAK = "NBX"
 LOOP_LOW_HZ = 0.01
 LOOP_HIGH_HZ = 1e6
 
-NOISE_SPOT_HZ = (10.0, 1e3)
+NOISE_SPOTS = {"noise_10hz_nv": 10.0, "noise_1khz_nv": 1e3}
 NOISE_BAND_HZ = (0.1, 10.0)
 
 FIXTURE = """\
@@ -92,8 +92,7 @@ def settled_state(vectors):
     time, current = vectors.get("time"), vectors.get("i(vsup)")
     if time is None or current is None:
         raise MeasureError("the settle run saved no time or i(vsup)")
-    area = sum((t1 - t0) * (i0 + i1) / 2 for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]))
-    idd_na = -area / (time[-1] - time[0]) * 1e9
+    idd_na = -window_mean(time, current, time[0], time[-1]) * 1e9
     nodes = {}
     for name, values in vectors.items():
         found = NODE_NAME.fullmatch(name)
@@ -201,19 +200,25 @@ def running_op(stdout, idd_tran, nodes):
     return idd_op
 
 
-def read_complex(path, name):
-    """Frequencies and complex values of one vector that wrdata wrote with wr_vecnames."""
+def read_table(path, header):
+    """Rows of numbers under the given header line, as ngspice's wrdata writes them with wr_vecnames."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such trace file")
     lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0] != ["frequency", name, name]:
-        raise MeasureError(f"{path}: header is not 'frequency {name} {name}'")
+    if not lines or lines[0] != header:
+        raise MeasureError(f"{path}: header is not '{' '.join(header)}'")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 3 expected")
-        values = [trim.number(field, f"{path}:{number}") for field in fields]
-        rows.append((values[0], complex(values[1], values[2])))
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        rows.append([trim.number(field, f"{path}:{number}") for field in fields])
+    return rows
+
+
+def read_complex(path, name):
+    """Frequencies and complex values of one vector."""
+    rows = [(frequency, complex(real, imaginary)) for frequency, real, imaginary in
+            read_table(path, ["frequency", name, name])]
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two frequencies")
     return rows
@@ -250,17 +255,7 @@ def loop_figures(rows):
 
 
 def spectrum(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such trace file")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0] != ["frequency", "onoise_spectrum"]:
-        raise MeasureError(f"{path}: header is not 'frequency onoise_spectrum'")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 2 expected")
-        rows.append(tuple(trim.number(field, f"{path}:{number}") for field in fields))
-    return rows
+    return [tuple(row) for row in read_table(path, ["frequency", "onoise_spectrum"])]
 
 
 def density_at(rows, frequency):
@@ -279,19 +274,14 @@ def noise_figures(rows, stdout):
     total = trim.number(printed["onoise_total"], "onoise_total")
     if not total > 0:
         raise MeasureError(f"the integrated noise is {total:g} V")
-    figures = {f"noise_{int(f) if f < 1e3 else int(f / 1e3)}{'hz' if f < 1e3 else 'khz'}_nv": density_at(rows, f) * 1e9
-               for f in NOISE_SPOT_HZ}
+    figures = {name: density_at(rows, frequency) * 1e9 for name, frequency in NOISE_SPOTS.items()}
     figures["noise_uv"] = total * 1e6
     return figures
 
 
 def simulate_or_fail(deck, simulate):
     returncode, stdout, stderr = simulate(deck)
-    errors = trim.ngspice_errors(stdout + "\n" + stderr)
-    if errors:
-        raise MeasureError(f"ngspice: {'; '.join(errors[:3])}")
-    if returncode != 0:
-        raise MeasureError(f"ngspice exited with code {returncode}")
+    trim.check_ngspice(returncode, stdout, stderr)
     return stdout
 
 
@@ -341,8 +331,7 @@ def main(argv=None, environ=None, simulate=trim.run_ngspice, out=sys.stdout, err
     except MeasureError as error:
         print(f"{arguments.kind}: {error}", file=err)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}", file=out)
+    trim.print_figures(figures, out)
     return 0
 
 

@@ -289,6 +289,20 @@ def ngspice_errors(text):
     return [line.strip() for line in text.split("\n") if ERROR.search(line)]
 
 
+def check_ngspice(returncode, stdout, stderr):
+    """Fails on any error line that ngspice wrote, then on its exit code."""
+    errors = ngspice_errors(stdout + "\n" + stderr)
+    if errors:
+        raise MeasureError(f"ngspice: {'; '.join(errors[:3])}")
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with code {returncode}")
+
+
+def print_figures(figures, out):
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}", file=out)
+
+
 def number(text, what):
     try:
         value = float(text)
@@ -665,11 +679,7 @@ def bench(environ, simulate=run_ngspice, leakage=False):
     stops = [match[1] for match in map(STOP_LINE.fullmatch, stdout.split("\n")) if match]
     if stops:
         raise MeasureError(f"ngspice stopped: {stops[0]}")
-    errors = ngspice_errors(stdout + "\n" + stderr)
-    if errors:
-        raise MeasureError(f"ngspice: {'; '.join(errors[:3])}")
-    if returncode != 0:
-        raise MeasureError(f"ngspice exited with code {returncode}")
+    check_ngspice(returncode, stdout, stderr)
     log = parse_log(stdout)
     figures = check_leakage_log(log, vdd) if leakage else check_log(log, vdd)
     check_temperatures(stdout, analysed(log))
@@ -685,8 +695,7 @@ def main(argv=None, environ=None, simulate=run_ngspice, out=sys.stdout, err=sys.
     except MeasureError as error:
         print(f"trim: {error}", file=err)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}", file=out)
+    print_figures(figures, out)
     return 0
 
 

@@ -785,11 +785,7 @@ def bench(environ, simulate=trim.run_ngspice, model=run_model):
     stops = [match[1] for match in map(STOP_LINE.fullmatch, stdout.split("\n")) if match]
     if stops:
         raise MeasureError(f"ngspice stopped: {stops[0]}")
-    errors = trim.ngspice_errors(stdout + "\n" + stderr)
-    if errors:
-        raise MeasureError(f"ngspice: {'; '.join(errors[:3])}")
-    if returncode != 0:
-        raise MeasureError(f"ngspice exited with code {returncode}")
+    trim.check_ngspice(returncode, stdout, stderr)
     steps = parse_log(stdout)
     check_steps(steps, expected)
     trim.check_temperatures(stdout, [step.celsius for step in steps])
@@ -824,8 +820,7 @@ def main(environ=None, simulate=trim.run_ngspice, model=run_model, out=sys.stdou
     except MeasureError as error:
         print(f"model: {error}", file=err)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}", file=out)
+    trim.print_figures(figures, out)
     return 0
 
 
