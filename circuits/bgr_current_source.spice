@@ -59,21 +59,37 @@ XNC2 VGR NB ncm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=4
 
 * start-up
 * SU follows VDD through the MIM capacitor at power-up and XS0 pushes current into NB.
-* SU also drives the injectors in the core, which hold its pairs low during the kick.
-* 1.5 pF (27 um x 27 um): after a dip to about 1 V, NB and NG stay near 0.55 V, so XS0 and the
-* injectors conduct only once SU is a threshold above them, and 1 pF from a 1.8 V return over 1 ms
-* left the loop to regenerate by itself (5.5 ms to recover with low-capacitance passives).
+* 1.5 pF (27 um x 27 um): after a dip to about 1 V, NB stays near 0.5 V, so XS0 conducts only
+* once SU is a threshold above it, and 1 pF from a 1.8 V return over 1 ms left the loop to
+* regenerate by itself (5.5 ms to recover with low-capacitance passives).
 XCS VDD SU sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XS0 VDD SU NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-* XS1 empties SU with half the loop's own current, copied from the PMOS side through SD, so the
-* kick ends at the same share of the operating current at every corner. Gated by the kicked NB it
-* ended the kick before the loop held itself, and gated by V1 it ended early on slow supply returns.
-* Afterwards XS0 sits at VGS = -NB and XS1 at VDS = 0, so neither carries current.
+* XS1 empties SU with about 0.57 I0, copied from the PMOS side through SD, so the kick ends
+* once the loop has carried a fixed charge of its own. Gated by the kicked NB it ended the kick
+* before the loop held itself, and gated by V1 it ended early on slow supply returns.
 XSP1 sp1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
 XSP2 spm PB sp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
 XSP3 SD PB spm VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 XSD SD SD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 XS1 SU SD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+
+* static hold
+* H rises to VDD while the loop runs, because its PMOS unit outweighs the half unit on NB, and
+* XSH then shorts SU through XSHD, so that a supply step with the loop running fires no kick.
+* XSHD raises the hold's threshold to about two VGS, so that H left at a 1 V supply after a dip
+* lets the return kick the loop again. XHC holds H down while a fast ramp couples it up.
+XHP1 hp PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
+XHP2 H PB hp VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4 ad=1.25 as=1.25 pd=6 ps=6
+XHN H NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11
+XHC VSS H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=5 as=5 pd=21 ps=21
+XSH SU H shd VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XSHD shd shd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* supply coupling
+* R and PB follow a fast supply edge through these, rather than through their wells and gates
+* alone: R kept 0.75 V below NB on a 1 us ramp, and PB lagged a 0.5 V step by 39 mV
+XCR VDD R sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCPB VDD PB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wire estimates
 CWPB PB VSS 50f
@@ -81,6 +97,7 @@ CWNB NB VSS 50f
 CWGR VGR VSS 10f
 CWSU SU VSS 10f
 CWSD SD VSS 5f
+CWH H VSS 5f
 * R carries the n-well of the eight XB units, about 1500 um2 at 0.12 fF/um2
 CWR R VSS 190f
 .ends bgr_current_source

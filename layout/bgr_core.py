@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 
 CELL = "bgr_core"
-PORTS = ["VDD", "VSS", "PB", "SU", "V1", "TRIM2", "TRIM1", "TRIM0", "VREF1"]
+PORTS = ["VDD", "VSS", "PB", "V1", "TRIM2", "TRIM1", "TRIM0", "VREF1"]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LAYERS = {
@@ -50,6 +50,7 @@ WELL_SPACING = 2.0
 PTAP_TO_WELL = 0.5
 
 SPINE_WIDTH = 0.4
+MET3_MIN_AREA = 0.24
 SPINE_PITCH = 0.8
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
@@ -587,6 +588,10 @@ class Router:
                         high = top
                         text_y = top - 0.5
                     canvas.label("met3", net, x, text_y)
+                # a spine that only joins a strap to one pin would fall under met3's minimum area
+                if high - low < MET3_MIN_AREA / SPINE_WIDTH:
+                    middle = (low + high) / 2
+                    low, high = snap(middle - 0.35), snap(middle + 0.35)
                 canvas.box("met3", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
 
     def free_strap(self, wanted, straps):
@@ -635,7 +640,7 @@ def build_blocks():
     # the strings of the first stage tail turn their first unit over, so that each string's middle node
     # stays on the far side and only the cascodes' sources cross to the near side
     units = [unit("t3m"), unit("VDD", "t1a"), unit("t1m", "t1a"), unit("tbma"), unit("tam"), unit("t2m"), unit("tbmb"),
-             unit("t1m", "t1c"), unit("VDD", "t1c"), unit("t4m")]
+             unit("t1m", "t1c"), unit("VDD", "t1c"), unit("t4m"), unit("ST")]
     cascodes = [cascode("t3m", "S3"), cascode("tbma", "SB"), cascode("tam", "SA"), cascode("t1m", "S1"),
                 cascode("t2m", "S2"), cascode("tbmb", "SB"), cascode("t4m", "S4")]
     cascode_row = Row([dummy_finger(4, "VDD"), *cascodes, dummy_finger(4, "VDD")], 1)
@@ -654,7 +659,8 @@ def build_blocks():
         middle = f"t{bit}{string}"
         trims += [Finger(6.5, 20, middle, f"t{bit}", "NA"), Finger(6.5, 20, middle, "VSS", "NA")]
     switches = [Finger(1, 1, "NA", f"t{bit}", f"TRIM{bit}") for bit in range(3)]
-    switches += [Finger(1, 4, "NA", "VDD", "SU"), Finger(4, 1, "NBD", "VDD", "SU"), Finger(1, 4, "NG", "VDD", "SU")]
+    switches += [Finger(12, 2, "ST", "VSS", "NG"), Finger(1, 4, "V3", "VSS", "ST"), Finger(1, 4, "V4", "VSS", "ST"),
+                 Finger(1, 4, "VREF1", "VSS", "ST")]
     trim_row = Row([dummy_finger(20, "VSS"), *trims, dummy_finger(20, "VSS"), *switches], -1)
     blocks["nmos"] = Block("nmos", NFET, "VSS", [mirror_row, "channel", "bar", "channel", trim_row, "channel"])
     return blocks
