@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Small-signal benches of the reference at its running operating point: the current source's loop gain
-and the output noise of VREF1."""
+and slow mode, and the output noise of VREF1."""
 
 import argparse
 import cmath
@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import trim  # noqa: E402
-from measure import MeasureError, check_running, window_mean  # noqa: E402
+from measure import MeasureError, check_running, read_wrdata, window_mean  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "bgr_top.spice"
@@ -28,6 +28,29 @@ LOOP_MIRRORS = ("XNA1", "XNA2", "XNC1", "XNC2")
 LOOP_BREAK = "NBX"
 LOOP_LOW_HZ = 0.01
 LOOP_HIGH_HZ = 1e6
+
+# step of current into NB after the settle window, small enough to keep the loop linear
+LOOP_CURRENT = "@m.xdut.xcs.xna1.msky130_fd_pr__nfet_g5v0d10v5[id]"
+STEP_AT = 15.1e-3
+STEP_EDGE = 1e-6
+STEP_CURRENT = 2.5e-12
+STEP_END = 22e-3
+STEP_CHANGE = (0.003, 0.03)
+
+# windows before the step and at the end of the run, and the drift each may show as a share of the change
+BASELINE_WINDOW = 0.5e-3
+FINAL_WINDOW = 0.5e-3
+WINDOW_DRIFT_MAX = 0.001
+FINAL_AFTER_TAU = 8
+
+# fit of log(remaining share of the change) between two shares, then a check of the later tail
+FIT_FROM = 0.5
+FIT_TO = 0.1
+CHECK_TO = 0.02
+FIT_POINTS = 30
+CHECK_POINTS = 10
+FIT_RMS_MAX = 0.01
+CHECK_ERROR_MAX = 0.002
 
 NOISE_SPOTS = {"noise_10hz_nv": 10.0, "noise_1khz_nv": 1e3}
 NOISE_BAND_HZ = (0.1, 10.0)
@@ -52,6 +75,11 @@ set filetype=ascii
 tran 10u {SETTLED_TO} {SETTLED_FROM}
 write settle.raw
 .endc
+"""
+
+STEP_FIXTURE = f"""\
+* step into NB with a 1 us edge
+ISTEP 0 xdut.nb pwl(0 0 {STEP_AT:.6g} 0 {STEP_AT + STEP_EDGE:.6g} {STEP_CURRENT:.6g})
 """
 
 NODE_NAME = re.compile(r"v\(([A-Za-z0-9_.]+)\)")
@@ -150,9 +178,26 @@ def open_loop(netlist_text, nodes):
     return netlist_text[:found.start()] + "\n".join(broken) + netlist_text[found.end():]
 
 
-def settle_deck(header, netlist, top):
+def step_control():
+    # a stop condition on time holds at every later point, so it is deleted before the run resumes
+    lines = [".control", "set filetype=ascii", f"save all {LOOP_CURRENT}",
+             f"stop when time > {SETTLED_TO}",
+             f"tran 10u {STEP_END} {SETTLED_FROM}",
+             "write settle.raw",
+             "delete all",
+             "resume",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             f"wrdata step.txt {LOOP_CURRENT}", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_deck(header, netlist, top, step=False):
     fixture = FIXTURE.format(source="pwl(0 0 100u {vdd})")
-    return trim.corner_deck("settle: the reference after start-up", header, netlist, LOADS, top, fixture, SETTLE_CONTROL)
+    if not step:
+        return trim.corner_deck("settle: the reference after start-up", header, netlist, LOADS, top, fixture,
+                                SETTLE_CONTROL)
+    return trim.corner_deck("settle: the reference after start-up, then a step into NB", header, netlist, LOADS, top,
+                            fixture + "\n" + STEP_FIXTURE, step_control())
 
 
 def op_lines():
@@ -235,8 +280,8 @@ def corner(rows, level):
 
 def loop_figures(rows):
     """DC loop gain, the gain 1/(1 - L) that the loop applies to a disturbance of I0, its peak over
-    frequency, the phase of L, the frequency where |L| has fallen by 3 dB, and the time constant of
-    the closed loop's slow mode, 1/(1 - L) over the open loop's corner in rad/s."""
+    frequency, the phase of L, the frequency where |L| has fallen by 3 dB, and the slow mode's time
+    constant that a single open-loop pole would give, 1/(1 - L) over that corner in rad/s."""
     frequency, gain = rows[0]
     if abs(gain.imag) > 0.01 * abs(gain):
         raise MeasureError(f"L at {frequency:g} Hz is {gain:.4g}, not yet real")
@@ -250,8 +295,95 @@ def loop_figures(rows):
         "loop_amp_peak": max(amplification),
         "loop_phase_deg": math.degrees(cmath.phase(gain)),
         "loop_bw_hz": edge,
-        "loop_tau_ms": 1e3 / (1 - gain.real) / (2 * math.pi * edge),
+        "loop_tau_single_pole_ms": 1e3 / (1 - gain.real) / (2 * math.pi * edge),
     }
+
+
+def line_fit(times, values):
+    """Least-squares line through the samples, each weighted by the time that it stands for, because
+    ngspice's time points are not evenly spaced. Returns offset, slope and the weighted RMS residual."""
+    weights = [(times[min(k + 1, len(times) - 1)] - times[max(k - 1, 0)]) / 2 for k in range(len(times))]
+    total = sum(weights)
+    if not total > 0:
+        raise MeasureError("the fit's samples span no time")
+    mean_t = sum(w * t for w, t in zip(weights, times)) / total
+    mean_v = sum(w * v for w, v in zip(weights, values)) / total
+    spread = sum(w * (t - mean_t) ** 2 for w, t in zip(weights, times))
+    if not spread > 0:
+        raise MeasureError("the fit's samples span no time")
+    slope = sum(w * (t - mean_t) * (v - mean_v) for w, t, v in zip(weights, times, values)) / spread
+    offset = mean_v - slope * mean_t
+    error = sum(w * (v - offset - slope * t) ** 2 for w, t, v in zip(weights, times, values))
+    return offset, slope, math.sqrt(error / total)
+
+
+def half_drift(time, current, start, stop):
+    middle = (start + stop) / 2
+    return window_mean(time, current, middle, stop) - window_mean(time, current, start, middle)
+
+
+def first_below(shares, level, begin):
+    for index in range(begin, len(shares)):
+        if shares[index] < level:
+            return index
+    raise MeasureError(f"the loop current never came within {100 * level:g}% of its settled change")
+
+
+def step_figures(time, current):
+    """The loop current's recovery after the step into NB.
+
+    The remaining share of the change falls as exp(-t / tau) once the fast modes have died away. tau is
+    the slope of its logarithm from FIT_FROM down to FIT_TO, and the line is then checked against the
+    later tail down to CHECK_TO, which the fit never saw."""
+    if not time[0] < STEP_AT - BASELINE_WINDOW:
+        raise MeasureError(f"the trace starts at {time[0]:g} s, too late for the level before the step")
+    if not time[-1] - FINAL_WINDOW > STEP_AT:
+        raise MeasureError(f"the trace ends at {time[-1]:g} s, too early for the level after the step")
+    before = (STEP_AT - BASELINE_WINDOW, STEP_AT)
+    settled = (time[-1] - FINAL_WINDOW, time[-1])
+    baseline = window_mean(time, current, *before)
+    final = window_mean(time, current, *settled)
+    if not baseline > 0:
+        raise MeasureError(f"the loop current before the step is {baseline:.4g} A")
+    change = final - baseline
+    low, high = STEP_CHANGE
+    if not low <= change / baseline <= high:
+        raise MeasureError(f"the step moved the loop current by {100 * change / baseline:.4g}%, not by {100 * low:g} "
+                           f"to {100 * high:g}% up")
+    for where, (start, stop) in (("before the step", before), ("at the end of the run", settled)):
+        drift = half_drift(time, current, start, stop)
+        if abs(drift) > WINDOW_DRIFT_MAX * change:
+            raise MeasureError(f"the loop current drifts by {100 * abs(drift) / change:.3g}% of the step's change "
+                               f"{where}")
+
+    after = [k for k, t in enumerate(time) if t > STEP_AT]
+    times = [time[k] - STEP_AT for k in after]
+    shares = [(final - current[k]) / change for k in after]
+    fit_start = first_below(shares, FIT_FROM, 0)
+    fit_stop = first_below(shares, FIT_TO, fit_start)
+    check_stop = first_below(shares, CHECK_TO, fit_stop)
+    if fit_stop - fit_start < FIT_POINTS:
+        raise MeasureError(f"{fit_stop - fit_start} samples from {100 * FIT_FROM:g} to {100 * FIT_TO:g}% of the "
+                           f"change are too few for a fit")
+    if check_stop + 1 - fit_stop < CHECK_POINTS:
+        raise MeasureError(f"{check_stop + 1 - fit_stop} samples after the fit are too few to check it")
+
+    offset, slope, rms = line_fit(times[fit_start:fit_stop], [math.log(v) for v in shares[fit_start:fit_stop]])
+    if not slope < 0:
+        raise MeasureError(f"the remaining change grows with a slope of {slope:.4g} /s in its logarithm")
+    tau = -1 / slope
+    if rms > FIT_RMS_MAX:
+        raise MeasureError(f"the fit of {1e3 * tau:.4g} ms misses the tail by {100 * rms:.3g}% RMS, so the "
+                           f"recovery is not one exponential")
+    held_out = max(abs(shares[k] - math.exp(offset + slope * times[k])) for k in range(fit_stop, check_stop + 1))
+    if held_out > CHECK_ERROR_MAX:
+        raise MeasureError(f"the fit of {1e3 * tau:.4g} ms misses the later tail by {100 * held_out:.3g}% of the "
+                           f"change, so the recovery is not one exponential")
+    if time[-1] - FINAL_WINDOW - STEP_AT < FINAL_AFTER_TAU * tau:
+        raise MeasureError(f"the run ends before {FINAL_AFTER_TAU} time constants of {1e3 * tau:.4g} ms, so the "
+                           f"settled level is not yet reached")
+    return {"loop_tau_ms": 1e3 * tau, "loop_step_pct": 100 * change / baseline, "loop_fit_rms_pct": 100 * rms,
+            "loop_holdout_pct": 100 * held_out}
 
 
 def spectrum(path):
@@ -295,10 +427,16 @@ def bench(kind, environ, simulate=trim.run_ngspice):
     top = trim.top_block(TOP.read_text())
 
     settle = folder / "settle.sp"
-    settle.write_text(settle_deck(header, netlist, top))
+    settle.write_text(settle_deck(header, netlist, top, step=kind == "loop"))
     simulate_or_fail(settle, simulate)
-    nodes, idd_tran = settled_state(read_raw(folder / "settle.raw"))
+    vectors = read_raw(folder / "settle.raw")
+    if kind == "loop" and not vectors["time"][-1] < STEP_AT:
+        raise MeasureError(f"the settle window runs to {vectors['time'][-1]:g} s, past the step")
+    nodes, idd_tran = settled_state(vectors)
     check_running(idd_tran, "the settle window")
+    if kind == "loop":
+        trace = read_wrdata(folder / "step.txt", [LOOP_CURRENT])
+        step = step_figures(trace["time"], trace[LOOP_CURRENT])
 
     cells = netlist
     if kind == "loop":
@@ -315,6 +453,7 @@ def bench(kind, environ, simulate=trim.run_ngspice):
     idd_op = running_op(stdout, idd_tran, nodes)
     if kind == "loop":
         figures = loop_figures(read_complex(folder / "loop.txt", "v(xdut.nb)"))
+        figures.update(step)
     else:
         figures = noise_figures(spectrum(folder / "noise.txt"), stdout)
     figures["idd_na"] = idd_tran
