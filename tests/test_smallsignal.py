@@ -2,6 +2,7 @@ import cmath
 import io
 import math
 import pathlib
+import random
 import sys
 import tempfile
 import unittest
@@ -73,7 +74,7 @@ class LoopFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["loop_amp_peak"], 5.0, places=4)
         self.assertAlmostEqual(figures["loop_phase_deg"], 0.0, delta=0.01)
         self.assertAlmostEqual(figures["loop_bw_hz"], 1000, delta=10)
-        self.assertAlmostEqual(figures["loop_tau_ms"], 5 / (2 * math.pi), delta=0.01)
+        self.assertAlmostEqual(figures["loop_tau_single_pole_ms"], 5 / (2 * math.pi), delta=0.01)
 
     def test_single_pole_of_0_5(self):
         figures = smallsignal.loop_figures(single_pole(0.5, 300))
@@ -102,6 +103,202 @@ class LoopFigures(unittest.TestCase):
         rows = [(f, 0.8 + 0j) for f in frequencies()]
         with self.assertRaises(MeasureError):
             smallsignal.loop_figures(rows)
+
+
+def recovery(parts, base=2e-9, start=14e-3, stop=smallsignal.STEP_END, at=None, shape=None):
+    """Loop current after a step at the given time: each part is a change and its time constant, or
+    shape gives the share of the change reached after the step.
+
+    The time points alternate between 4 and 16 us, as unevenly as ngspice's."""
+    at = smallsignal.STEP_AT if at is None else at
+    time, current, t = [], [], start
+    while t <= stop:
+        time.append(t)
+        elapsed = max(t - at, 0.0)
+        if shape is None:
+            current.append(base * (1 + sum(change * (1 - math.exp(-elapsed / tau)) for change, tau in parts)))
+        else:
+            current.append(base * (1 + 0.01 * shape(elapsed)))
+        t += 4e-6 if len(time) % 2 else 16e-6
+    return time, current
+
+
+def write_step(path, time, current, name=smallsignal.LOOP_CURRENT):
+    lines = [f" time {name}"] + [f" {t:.10e} {value:.10e}" for t, value in zip(time, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# the slow mode of 0.55 ms with a fast mode of 20 us that cancels the jump at the edge
+SLOW_AND_FAST = [(0.012, 0.55e-3), (-0.002, 20e-6)]
+
+
+class StepFit(unittest.TestCase):
+    def figures(self, *arguments, **keywords):
+        return smallsignal.step_figures(*recovery(*arguments, **keywords))
+
+    def test_slow_mode_of_0_55_ms(self):
+        figures = self.figures(SLOW_AND_FAST)
+        self.assertAlmostEqual(figures["loop_tau_ms"], 0.55, delta=0.001)
+        self.assertAlmostEqual(figures["loop_step_pct"], 1.0, delta=0.001)
+        self.assertLess(figures["loop_fit_rms_pct"], 0.01)
+        self.assertLess(figures["loop_holdout_pct"], 0.01)
+
+    def test_slow_mode_of_0_3_ms(self):
+        figures = self.figures([(0.008, 0.3e-3)])
+        self.assertAlmostEqual(figures["loop_tau_ms"], 0.3, delta=0.001)
+        self.assertAlmostEqual(figures["loop_step_pct"], 0.8, delta=0.001)
+
+    def test_slow_mode_of_0_8_ms(self):
+        figures = self.figures([(0.006, 0.8e-3)])
+        self.assertAlmostEqual(figures["loop_tau_ms"], 0.8, delta=0.002)
+
+    def test_scale_of_the_current_does_not_matter(self):
+        figures = self.figures(SLOW_AND_FAST, base=0.5e-9)
+        self.assertAlmostEqual(figures["loop_tau_ms"], 0.55, delta=0.001)
+
+    def test_evenly_sampled_tail_gives_the_same_figure(self):
+        time = [14e-3 + k * 10e-6 for k in range(801)]
+        current = [2e-9 * (1 + 0.01 * (1 - math.exp(-max(t - smallsignal.STEP_AT, 0) / 0.55e-3))) for t in time]
+        self.assertAlmostEqual(smallsignal.step_figures(time, current)["loop_tau_ms"], 0.55, delta=0.001)
+
+    def test_falling_current_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not by"):
+            self.figures([(-0.01, 0.55e-3)])
+
+    def test_step_too_large_to_be_linear_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not by"):
+            self.figures([(0.05, 0.55e-3)])
+
+    def test_step_too_small_to_read_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not by"):
+            self.figures([(0.001, 0.55e-3)])
+
+    def test_flat_trace_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not by"):
+            self.figures([])
+
+    def test_edge_before_the_step_fails(self):
+        with self.assertRaisesRegex(MeasureError, "before the step"):
+            self.figures([(0.01, 0.55e-3)], at=smallsignal.STEP_AT - 0.3e-3)
+
+    def test_trace_that_ends_soon_after_the_step_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(SLOW_AND_FAST, stop=smallsignal.STEP_AT + 0.3e-3)
+
+    def test_trace_that_starts_at_the_step_fails(self):
+        with self.assertRaisesRegex(MeasureError, "too late"):
+            self.figures(SLOW_AND_FAST, start=smallsignal.STEP_AT - 0.1e-3)
+
+    def test_slow_mode_longer_than_the_run_fails(self):
+        with self.assertRaisesRegex(MeasureError, "at the end of the run"):
+            self.figures([(0.01, 1.5e-3)])
+
+    def test_slow_mode_just_too_long_for_the_run_fails(self):
+        with self.assertRaisesRegex(MeasureError, "before 8 time constants"):
+            self.figures([(0.01, 0.9e-3)])
+
+    def test_time_constants_of_0_3_and_3_ms_fail(self):
+        with self.assertRaisesRegex(MeasureError, "at the end of the run"):
+            self.figures([(0.005, 0.3e-3), (0.005, 3e-3)])
+
+    def test_time_constants_of_0_2_and_0_6_ms_fail(self):
+        with self.assertRaisesRegex(MeasureError, "not one exponential"):
+            self.figures([(0.003, 0.2e-3), (0.007, 0.6e-3)])
+
+    def test_time_constants_of_0_1_and_1_ms_fail(self):
+        with self.assertRaisesRegex(MeasureError, "not one exponential"):
+            self.figures([(0.005, 0.1e-3), (0.005, 0.7e-3)])
+
+    def test_ramp_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not one exponential"):
+            self.figures(None, shape=lambda t: min(t / 2e-3, 1.0))
+
+    def test_ringing_recovery_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not one exponential"):
+            self.figures(None, shape=lambda t: 1 - math.exp(-t / 0.5e-3) * math.cos(2 * math.pi * t / 4e-3))
+
+    def test_recovery_that_speeds_up_after_the_fit_fails_on_the_held_out_tail(self):
+        def shape(t):
+            if t < 1.3e-3:
+                return 1 - math.exp(-t / 0.55e-3)
+            return 1 - math.exp(-1.3e-3 / 0.55e-3 - (t - 1.3e-3) / 0.35e-3)
+        with self.assertRaisesRegex(MeasureError, "later tail"):
+            self.figures(None, shape=shape)
+
+    def test_noisy_trace_fails(self):
+        generator = random.Random(7)
+        time, current = recovery(SLOW_AND_FAST)
+        noisy = [value * (1 + 2e-4 * generator.gauss(0, 1)) for value in current]
+        with self.assertRaises(MeasureError):
+            smallsignal.step_figures(time, noisy)
+
+
+class StepTrace(unittest.TestCase):
+    # ngspice's trace of the loop bench at tt_3v6_27c, and a short trace written by hand
+    NGSPICE = ROOT / "tests" / "cases" / "loop_step_tt.txt"
+    GARBLED = ROOT / "tests" / "cases" / "loop_step_garbled.txt"
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def read(self, path):
+        trace = smallsignal.read_wrdata(path, [smallsignal.LOOP_CURRENT])
+        return smallsignal.step_figures(trace["time"], trace[smallsignal.LOOP_CURRENT])
+
+    def rewrite(self, change):
+        lines = self.NGSPICE.read_text().split("\n")
+        path = self.folder / "step.txt"
+        path.write_text("\n".join(change(lines)))
+        return path
+
+    def test_ngspice_trace_at_tt(self):
+        figures = self.read(self.NGSPICE)
+        self.assertAlmostEqual(figures["loop_tau_ms"], 0.5703, delta=0.0005)
+        self.assertAlmostEqual(figures["loop_step_pct"], 0.699, delta=0.001)
+        self.assertLess(figures["loop_fit_rms_pct"], 100 * smallsignal.FIT_RMS_MAX)
+        self.assertLess(figures["loop_holdout_pct"], 100 * smallsignal.CHECK_ERROR_MAX)
+
+    def test_garbled_trace_fails(self):
+        with self.assertRaisesRegex(MeasureError, "loop_step_garbled.txt:5"):
+            self.read(self.GARBLED)
+
+    def test_missing_trace_fails(self):
+        with self.assertRaises(MeasureError):
+            self.read(self.folder / "step.txt")
+
+    def test_trace_of_another_vector_fails(self):
+        path = self.folder / "step.txt"
+        write_step(path, *recovery(SLOW_AND_FAST), name="v(xdut.nb)")
+        with self.assertRaisesRegex(MeasureError, "no column"):
+            self.read(path)
+
+    def test_garbled_line_fails(self):
+        def garble(lines):
+            lines[300] = lines[300].replace("e-09", "e-0x")
+            return lines
+        with self.assertRaisesRegex(MeasureError, ":301"):
+            self.read(self.rewrite(garble))
+
+    def test_short_line_fails(self):
+        def shorten(lines):
+            lines[300] = lines[300].split()[0]
+            return lines
+        with self.assertRaisesRegex(MeasureError, ":301"):
+            self.read(self.rewrite(shorten))
+
+    def test_repeated_line_fails(self):
+        def repeat(lines):
+            return lines[:300] + lines[299:]
+        with self.assertRaisesRegex(MeasureError, "does not increase"):
+            self.read(self.rewrite(repeat))
+
+    def test_truncated_trace_fails(self):
+        with self.assertRaises(MeasureError):
+            self.read(self.rewrite(lambda lines: lines[:150]))
+
+    def test_trace_cut_after_the_fit_fails(self):
+        with self.assertRaises(MeasureError):
+            self.read(self.rewrite(lambda lines: lines[:350]))
 
 
 class Traces(unittest.TestCase):
@@ -272,6 +469,8 @@ class Bench(unittest.TestCase):
     def simulate(self, deck):
         if deck.name == "settle.sp":
             write_raw(deck.parent / "settle.raw", SETTLED)
+            if "ISTEP" in deck.read_text():
+                write_step(deck.parent / "step.txt", *recovery(SLOW_AND_FAST))
             return 0, "", ""
         write_complex(deck.parent / "loop.txt", single_pole(0.7, 800))
         return 0, "-i(vsup) = 3.0e-08\nv(vref1) = 1.2601\nv(xdut.nb) = 0.5917\n", ""
@@ -283,9 +482,46 @@ class Bench(unittest.TestCase):
         printed = dict(line.split(" = ") for line in out.getvalue().strip().split("\n"))
         self.assertAlmostEqual(float(printed["loop_amp"]), 1 / 0.3, places=4)
         self.assertAlmostEqual(float(printed["idd_na"]), 30.0, places=4)
+        self.assertAlmostEqual(float(printed["loop_tau_ms"]), 0.55, delta=0.002)
+        self.assertAlmostEqual(float(printed["loop_tau_single_pole_ms"]), 1e3 / 0.3 / (2 * math.pi * 800), delta=0.01)
+        settle = (self.folder / "settle.sp").read_text()
+        self.assertIn("ISTEP 0 xdut.nb pwl(0 0 0.0151 0 0.015101 2.5e-12)", settle)
+        self.assertLess(settle.index("write settle.raw"), settle.index("resume"))
         deck = (self.folder / "loop.sp").read_text()
         self.assertIn(".nodeset v(xdut.nb)=0.5917", deck)
         self.assertIn("NBX", (self.folder / "open_loop.spice").read_text())
+
+    def test_noise_bench_takes_no_step(self):
+        def simulate(deck):
+            if deck.name == "settle.sp":
+                write_raw(deck.parent / "settle.raw", SETTLED)
+                return 0, "", ""
+            rows = [(0.1 * 10 ** (k / 10), 1e-5) for k in range(61)]
+            (deck.parent / "noise.txt").write_text(" frequency onoise_spectrum\n" +
+                                                    "".join(f" {f:.10e} {v:.10e}\n" for f, v in rows))
+            return 0, "-i(vsup) = 3.0e-08\nv(vref1) = 1.2601\nv(xdut.nb) = 0.5917\nonoise_total = 1e-4\n", ""
+        status = smallsignal.main(["noise"], self.environ, simulate, out=io.StringIO(), err=io.StringIO())
+        self.assertEqual(status, 0)
+        self.assertNotIn("ISTEP", (self.folder / "settle.sp").read_text())
+
+    def test_missing_step_trace_fails(self):
+        def simulate(deck):
+            write_raw(deck.parent / "settle.raw", SETTLED)
+            return 0, "", ""
+        err = io.StringIO()
+        self.assertEqual(smallsignal.main(["loop"], self.environ, simulate, out=io.StringIO(), err=err), 1)
+        self.assertIn("step.txt", err.getvalue())
+
+    def test_settle_window_past_the_step_fails(self):
+        late = dict(SETTLED, time=[14e-3, 15e-3, 15.2e-3])
+
+        def simulate(deck):
+            write_raw(deck.parent / "settle.raw", late)
+            write_step(deck.parent / "step.txt", *recovery(SLOW_AND_FAST))
+            return 0, "", ""
+        err = io.StringIO()
+        self.assertEqual(smallsignal.main(["loop"], self.environ, simulate, out=io.StringIO(), err=err), 1)
+        self.assertIn("past the step", err.getvalue())
 
     def test_simulator_error_fails(self):
         def broken(deck):
