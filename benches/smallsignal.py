@@ -33,9 +33,9 @@ LOOP_HIGH_HZ = 1e6
 LOOP_CURRENT = "@m.xdut.xcs.xna1.msky130_fd_pr__nfet_g5v0d10v5[id]"
 STEP_AT = 15.1e-3
 STEP_EDGE = 1e-6
-STEP_CURRENT = 2.5e-12
+STEP_CURRENT = 1.25e-12
 STEP_END = 22e-3
-STEP_CHANGE = (0.003, 0.03)
+STEP_CHANGE = (0.002, 0.01)
 
 # windows before the step and at the end of the run, and the drift each may show as a share of the change
 BASELINE_WINDOW = 0.5e-3

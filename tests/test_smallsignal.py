@@ -118,7 +118,7 @@ def recovery(parts, base=2e-9, start=14e-3, stop=smallsignal.STEP_END, at=None, 
         if shape is None:
             current.append(base * (1 + sum(change * (1 - math.exp(-elapsed / tau)) for change, tau in parts)))
         else:
-            current.append(base * (1 + 0.01 * shape(elapsed)))
+            current.append(base * (1 + 0.005 * shape(elapsed)))
         t += 4e-6 if len(time) % 2 else 16e-6
     return time, current
 
@@ -129,7 +129,7 @@ def write_step(path, time, current, name=smallsignal.LOOP_CURRENT):
 
 
 # the slow mode of 0.55 ms with a fast mode of 20 us that cancels the jump at the edge
-SLOW_AND_FAST = [(0.012, 0.55e-3), (-0.002, 20e-6)]
+SLOW_AND_FAST = [(0.006, 0.55e-3), (-0.001, 20e-6)]
 
 
 class StepFit(unittest.TestCase):
@@ -139,17 +139,17 @@ class StepFit(unittest.TestCase):
     def test_slow_mode_of_0_55_ms(self):
         figures = self.figures(SLOW_AND_FAST)
         self.assertAlmostEqual(figures["loop_tau_ms"], 0.55, delta=0.001)
-        self.assertAlmostEqual(figures["loop_step_pct"], 1.0, delta=0.001)
+        self.assertAlmostEqual(figures["loop_step_pct"], 0.5, delta=0.001)
         self.assertLess(figures["loop_fit_rms_pct"], 0.01)
         self.assertLess(figures["loop_holdout_pct"], 0.01)
 
     def test_slow_mode_of_0_3_ms(self):
-        figures = self.figures([(0.008, 0.3e-3)])
+        figures = self.figures([(0.004, 0.3e-3)])
         self.assertAlmostEqual(figures["loop_tau_ms"], 0.3, delta=0.001)
-        self.assertAlmostEqual(figures["loop_step_pct"], 0.8, delta=0.001)
+        self.assertAlmostEqual(figures["loop_step_pct"], 0.4, delta=0.001)
 
     def test_slow_mode_of_0_8_ms(self):
-        figures = self.figures([(0.006, 0.8e-3)])
+        figures = self.figures([(0.004, 0.8e-3)])
         self.assertAlmostEqual(figures["loop_tau_ms"], 0.8, delta=0.002)
 
     def test_scale_of_the_current_does_not_matter(self):
@@ -158,16 +158,16 @@ class StepFit(unittest.TestCase):
 
     def test_evenly_sampled_tail_gives_the_same_figure(self):
         time = [14e-3 + k * 10e-6 for k in range(801)]
-        current = [2e-9 * (1 + 0.01 * (1 - math.exp(-max(t - smallsignal.STEP_AT, 0) / 0.55e-3))) for t in time]
+        current = [2e-9 * (1 + 0.005 * (1 - math.exp(-max(t - smallsignal.STEP_AT, 0) / 0.55e-3))) for t in time]
         self.assertAlmostEqual(smallsignal.step_figures(time, current)["loop_tau_ms"], 0.55, delta=0.001)
 
     def test_falling_current_fails(self):
         with self.assertRaisesRegex(MeasureError, "not by"):
-            self.figures([(-0.01, 0.55e-3)])
+            self.figures([(-0.005, 0.55e-3)])
 
     def test_step_too_large_to_be_linear_fails(self):
         with self.assertRaisesRegex(MeasureError, "not by"):
-            self.figures([(0.05, 0.55e-3)])
+            self.figures([(0.02, 0.55e-3)])
 
     def test_step_too_small_to_read_fails(self):
         with self.assertRaisesRegex(MeasureError, "not by"):
@@ -179,7 +179,7 @@ class StepFit(unittest.TestCase):
 
     def test_edge_before_the_step_fails(self):
         with self.assertRaisesRegex(MeasureError, "before the step"):
-            self.figures([(0.01, 0.55e-3)], at=smallsignal.STEP_AT - 0.3e-3)
+            self.figures([(0.005, 0.55e-3)], at=smallsignal.STEP_AT - 0.3e-3)
 
     def test_trace_that_ends_soon_after_the_step_fails(self):
         with self.assertRaises(MeasureError):
@@ -191,23 +191,23 @@ class StepFit(unittest.TestCase):
 
     def test_slow_mode_longer_than_the_run_fails(self):
         with self.assertRaisesRegex(MeasureError, "at the end of the run"):
-            self.figures([(0.01, 1.5e-3)])
+            self.figures([(0.005, 1.5e-3)])
 
     def test_slow_mode_just_too_long_for_the_run_fails(self):
         with self.assertRaisesRegex(MeasureError, "before 8 time constants"):
-            self.figures([(0.01, 0.9e-3)])
+            self.figures([(0.005, 0.9e-3)])
 
     def test_time_constants_of_0_3_and_3_ms_fail(self):
         with self.assertRaisesRegex(MeasureError, "at the end of the run"):
-            self.figures([(0.005, 0.3e-3), (0.005, 3e-3)])
+            self.figures([(0.0025, 0.3e-3), (0.0025, 3e-3)])
 
     def test_time_constants_of_0_2_and_0_6_ms_fail(self):
         with self.assertRaisesRegex(MeasureError, "not one exponential"):
-            self.figures([(0.003, 0.2e-3), (0.007, 0.6e-3)])
+            self.figures([(0.0015, 0.2e-3), (0.0035, 0.6e-3)])
 
-    def test_time_constants_of_0_1_and_1_ms_fail(self):
+    def test_time_constants_of_0_1_and_0_7_ms_fail(self):
         with self.assertRaisesRegex(MeasureError, "not one exponential"):
-            self.figures([(0.005, 0.1e-3), (0.005, 0.7e-3)])
+            self.figures([(0.0025, 0.1e-3), (0.0025, 0.7e-3)])
 
     def test_ramp_fails(self):
         with self.assertRaisesRegex(MeasureError, "not one exponential"):
@@ -485,7 +485,7 @@ class Bench(unittest.TestCase):
         self.assertAlmostEqual(float(printed["loop_tau_ms"]), 0.55, delta=0.002)
         self.assertAlmostEqual(float(printed["loop_tau_single_pole_ms"]), 1e3 / 0.3 / (2 * math.pi * 800), delta=0.01)
         settle = (self.folder / "settle.sp").read_text()
-        self.assertIn("ISTEP 0 xdut.nb pwl(0 0 0.0151 0 0.015101 2.5e-12)", settle)
+        self.assertIn("ISTEP 0 xdut.nb pwl(0 0 0.0151 0 0.015101 1.25e-12)", settle)
         self.assertLess(settle.index("write settle.raw"), settle.index("resume"))
         deck = (self.folder / "loop.sp").read_text()
         self.assertIn(".nodeset v(xdut.nb)=0.5917", deck)
