@@ -234,7 +234,7 @@ class StepFit(unittest.TestCase):
 
 
 class StepTrace(unittest.TestCase):
-    # ngspice's trace of the loop bench at tt_3v6_27c, and a short trace written by hand
+    # ngspice's trace of the loop bench at tt_3v6_27c (commit 46d00df), and a short trace written by hand
     NGSPICE = ROOT / "tests" / "cases" / "loop_step_tt.txt"
     GARBLED = ROOT / "tests" / "cases" / "loop_step_garbled.txt"
 
@@ -253,8 +253,8 @@ class StepTrace(unittest.TestCase):
 
     def test_ngspice_trace_at_tt(self):
         figures = self.read(self.NGSPICE)
-        self.assertAlmostEqual(figures["loop_tau_ms"], 0.5703, delta=0.0005)
-        self.assertAlmostEqual(figures["loop_step_pct"], 0.699, delta=0.001)
+        self.assertAlmostEqual(figures["loop_tau_ms"], 0.5765, delta=0.0005)
+        self.assertAlmostEqual(figures["loop_step_pct"], 0.351, delta=0.001)
         self.assertLess(figures["loop_fit_rms_pct"], 100 * smallsignal.FIT_RMS_MAX)
         self.assertLess(figures["loop_holdout_pct"], 100 * smallsignal.CHECK_ERROR_MAX)
 
