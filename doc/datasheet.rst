@@ -188,10 +188,10 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - kHz
      - extracted
    * - Time constant of the loop's slow mode
-     - 1/(1 - L) over the open-loop corner in rad/s
-     - 0.31
-     - 0.38
+     - fitted to the recovery from a 1.25 pA step into NB, from the loop bench at commit 46d00df
      - 0.46
+     - 0.58
+     - 0.69
      - ms
      - extracted
    * - Supply current

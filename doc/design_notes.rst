@@ -464,10 +464,10 @@ operating point is accepted only if its supply current lies within 2% of the tra
 NB within 1 mV, because an .op of a self-biased loop can land in its zero-current state. L is v(NB)
 over the drive. It prints L, the gain 1/(1 - L) that the loop applies to any disturbance of I0, the
 largest value of that gain from 0.01 Hz to 1 MHz, the phase of L, the frequency at which the magnitude of L has
-fallen by 3 dB (interpolated between the points of its grid), and the time constant of the closed
-loop's slow mode, 1/(1 - L) divided by that corner in rad/s. The supply carries no ac signal in this
-run, so L holds no path from the supply. From ``make check`` of commit 6aaf987, at the circuits of commit
-04d811f, which this section leaves unchanged:
+fallen by 3 dB (interpolated between the points of its grid), and, for comparison only, the time
+constant that a single open-loop pole would give the slow mode, 1/(1 - L) divided by that corner in
+rad/s. The supply carries no ac signal in this run, so L holds no path from the supply. From ``make
+check`` of commit 6aaf987, at the circuits of commit 04d811f, which this section leaves unchanged:
 
 .. list-table::
    :header-rows: 1
@@ -476,7 +476,7 @@ run, so L holds no path from the supply. From ``make check`` of commit 6aaf987, 
      - L
      - 1/(1 - L)
      - Open-loop corner
-     - Slow mode
+     - Single-pole slow mode
    * - tt_3v6_27c
      - 0.830
      - 5.89
@@ -500,15 +500,62 @@ without the loop closed, gave the same 1/(1 - L) within 0.1% up to 1 kHz and wit
 grid below -3 dB, up to 12% high, and drove the supply with the same ac signal as the break, which
 moved L by less than 1e-4 at low frequency but falsified it above about 5 kHz.
 
+The slow mode itself is measured in the time domain, because the open loop has more than one pole.
+The bench's settle run continues past its window, a current of 1.25 pA is stepped into NB at 15.1 ms
+with a 1 us edge, and the run ends at 22 ms. The drain current of XNA1 stands for the loop current.
+Its level before the step and its settled level are the means over the 0.5 ms before the step and
+the last 0.5 ms of the run, and the two halves of each window must agree to within 0.1% of the change.
+The change must lie between 0.2% and 1% of the loop current, so that the loop stays linear. The time
+constant is the slope of a least-squares line through the logarithm of the remaining share of the
+change, weighted by the time each sample stands for, from where that share first falls below 50% to
+where it first falls below 10%. The fit must leave an RMS residual below 1%. The line is then checked
+against the later tail down to a share of 2%, which the fit never saw, and the largest error there
+(``loop_holdout_pct``, in percent of the change) must stay below 0.2%. The end window must also lie
+at least eight time constants after the step. A trace that fails any of these checks fails the bench,
+which then prints no figure. The loop_slow_mode row judges this fitted figure (``loop_tau_ms``). From
+``signoff sim signoff/bgr.toml loop --corner CORNER --samples 0 -j 1`` at commit 46d00df:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Change of the loop current
+     - Slow mode
+     - Fit RMS residual
+     - Held-out error
+   * - tt_3v6_27c
+     - 0.35%
+     - 0.576 ms
+     - 0.03%
+     - 0.06%
+   * - ss_2v8_0c
+     - 0.45%
+     - 0.693 ms
+     - 0.09%
+     - 0.06%
+   * - ff_4v5_70c
+     - 0.26%
+     - 0.465 ms
+     - 0.04%
+     - 0.05%
+
+The measured slow mode is 1.50 to 1.51 times the single-pole figure at every corner. It shortens
+slightly as the step grows. At ss_2v8_0c a step of 2.5 pA gave 0.685 ms (same command at commit 3ff7544), and
+steps of 0.625 pA and 5 pA gave 0.691 and 0.673 ms (scratch runs with the step edited at that commit),
+so the 1.25 pA step lies within 0.3% of the smallest one.
+
 Two rows hold the loop at every corner, and both bounds come from the start-up budget. VREF1 moves by
 about 38 mV for an e-fold change of I0 (the core's response to an error of PB at low frequency is
 1.05 V/V, and I0 changes by 1/(n VT) = 1/36 mV per volt of that error), so VREF1 is within 1% once I0
 is within a third of an e-fold of its final value. Half of the 5 ms of the startup row is left to the
 loop's slow mode for three time constants, a 20-fold reduction of its error, which brings even a kick
 that leaves I0 a factor of two off well inside that band. The loop_slow_mode row therefore holds the
-slow mode's time constant to 0.83 ms. The slow mode's time constant is 1/(1 - L) over the open loop's
-corner in rad/s, so with the lowest corner found, 2.13 kHz at ss_2v8_0c, 1/(1 - L) may be at most
-2 pi x 2.13 kHz x 0.83 ms = 11.1, and the loop_amplification row holds its peak over frequency to 11.
+slow mode's time constant to 0.83 ms, and the measured 0.46 to 0.69 ms meets it. The
+loop_amplification row was derived from the single-pole figure. With the lowest corner found, 2.13 kHz
+at ss_2v8_0c, 1/(1 - L) may be at most 2 pi x 2.13 kHz x 0.83 ms = 11.1 by that figure, so the row
+holds the peak over frequency to 11. Because the measured slow mode is 1.5 times longer, a loop at
+that bound would, at the same ratio, have a slow mode near 1.2 ms. The bound on 1/(1 - L) therefore
+does not imply the slow mode's, which only the loop_slow_mode row holds.
 The line budget is looser. Today's line regulation, 0.072 %/V at 1/(1 - L) = 6.2, would reach the
 limit of 0.4 %/V only at about 34 even if all of it came through the loop. If the loop is changed so
 that its open-loop corner falls, the second bound must be derived again. In scratch runs at

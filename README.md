@@ -89,7 +89,7 @@ VREF2R, through a tester's loads.
 | Model against transistors, held-out codes, supplies and temperatures | at most 3 mV | 1.30 mV (ff_4v5_70c) | met |
 | PSRR at 1 kHz, stretch | at least 40 dB | 15.5 dB (ss_2v8_0c) | unmet |
 | Largest 1/(1 - L) of the current source's loop (own row) | at most 11 | 6.20 (ss_2v8_0c) | met |
-| Slow mode of that loop (own row) | at most 0.83 ms | 0.46 ms (ss_2v8_0c) | met |
+| Slow mode of that loop, fitted to a step (own row) | at most 0.83 ms | 0.69 ms (ss_2v8_0c, loop bench at commit 46d00df) | met |
 | VREF1 noise from 0.1 to 10 Hz, .noise estimate, stretch (own row) | at most 100 uV | 114.7 uV (ss_2v8_0c) | unmet |
 | VREF2 at the default code (own row) | 0.45 to 0.80 V | 0.536 to 0.677 V | met |
 | VREF2 sink against the unit current (own row) | at least 0.5 | 0.95 | met |
