@@ -85,11 +85,9 @@ XHC VSS H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=5 as=5 pd=21 ps=21
 XSH SU H shd VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XSHD shd shd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
-* supply coupling
-* R and PB follow a fast supply edge through these, rather than through their wells and gates
-* alone: R kept 0.75 V below NB on a 1 us ramp, and PB lagged a 0.5 V step by 39 mV
+* R follows a fast supply edge through XCR rather than through its well alone, which left it
+* 0.75 V below NB on a 1 us ramp
 XCR VDD R sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCPB VDD PB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wire estimates
 CWPB PB VSS 50f
