@@ -7,12 +7,18 @@ import os
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import junctions  # noqa: E402
+
 STUCK_NA = 10.0
 RESOLUTION = 1e-7
 VREF1_RANGE = (1.12, 1.30)
 VREF2R_IDLE_MAX = 0.05
 CURRENT_BAND = 0.05
 CURRENT_WINDOW = 0.1e-3
+SETTLE_BAND = 0.01
+FLAT_BAND = 2e-4
+JUNCTION_COLUMNS = ["junction_max", "junction_index"]
 
 
 class MeasureError(Exception):
@@ -228,7 +234,88 @@ def final_vref1(columns, run_ms):
     final = window_mean(time, columns["v(vref1)"], stop - 1e-3, stop)
     if not VREF1_RANGE[0] <= final <= VREF1_RANGE[1]:
         raise NeverSettled(f"stuck: VREF1 ends at {final:.4g} V, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V", run_ms)
+
+    # a trace still moving at the end gives a wrong final value, and a settle time against it can pass
+    drift = drift_pct(time, columns["v(vref1)"], stop - 1e-3, stop)
+    if not abs(drift) <= FLAT_BAND * 100:
+        raise NeverSettled(f"VREF1 still moves by {drift:.3g}% over the last ms, so it never settled in the run", run_ms)
     return final
+
+
+def drift_pct(time, values, start, stop):
+    """Change of the mean from the first to the second half of a window, in percent of the whole mean."""
+    middle = (start + stop) / 2
+    mean = window_mean(time, values, start, stop)
+    return (window_mean(time, values, middle, stop) - window_mean(time, values, start, middle)) / mean * 100
+
+
+def settled_before(columns, start, stop):
+    """VREF1 over a window before an event, which must find the reference running, in range and flat."""
+    time, vref1 = columns["time"], columns["v(vref1)"]
+    where = f"the ms before {stop:g} s"
+    check_running(supply_current_na(columns, start, stop), where)
+    level = window_mean(time, vref1, start, stop)
+    if not VREF1_RANGE[0] <= level <= VREF1_RANGE[1]:
+        raise MeasureError(f"VREF1 is {level:.4g} V over {where}, outside {VREF1_RANGE[0]} to {VREF1_RANGE[1]} V")
+    drift = drift_pct(time, vref1, start, stop)
+    if not abs(drift) <= FLAT_BAND * 100:
+        raise MeasureError(f"VREF1 still moves by {drift:.3g}% over {where}, so the event finds it unsettled")
+    return level
+
+
+def settle_after(time, values, start, final, tolerance=SETTLE_BAND):
+    """Time from start to the last entry into final +- tolerance * final, zero if the trace stays inside."""
+    after = [(t, v) for t, v in zip(time, values) if t >= start]
+    if len(after) < 2:
+        raise MeasureError(f"no trace after {start:g} s")
+    if all(abs(v - final) <= abs(final) * tolerance for _, v in after):
+        return 0.0
+    return settle_time([t for t, _ in after], [v for _, v in after], final, tolerance) - start
+
+
+def inside(time, values, start, stop):
+    chosen = [v for t, v in zip(time, values) if start <= t <= stop]
+    if not chosen:
+        raise MeasureError(f"no sample from {start:g} to {stop:g} s")
+    return chosen
+
+
+def overshoot_pct(time, vref1, start, final):
+    return (max(inside(time, vref1, start, time[-1])) - final) / final * 100
+
+
+def peak_current_ua(columns, start, stop):
+    return -min(inside(columns["time"], columns["i(vsup)"], start, stop)) * 1e6
+
+
+def junction_list(folder):
+    """The junctions that the run reduced, checked against the netlist in the deck that it simulated."""
+    try:
+        written = junctions.read_list(folder / "junctions.list")
+        derived = junctions.junctions(folder / "run.sp")
+    except junctions.NetlistError as error:
+        raise MeasureError(str(error)) from None
+    if written != derived:
+        raise MeasureError("the junctions that the run reduced differ from those of the netlist in run.sp")
+    return written
+
+
+def largest_junction(columns, listed, start, stop):
+    """Largest forward junction voltage from start to stop, with the junction and the time."""
+    samples = [(v, i, t) for t, v, i in zip(columns["time"], columns["junction_max"], columns["junction_index"])
+               if start <= t <= stop]
+    if not samples:
+        raise MeasureError(f"no junction sample from {start:g} to {stop:g} s")
+    voltage, index, when = max(samples)
+    number = round(index)
+    if abs(index - number) > 1e-6 or not 0 <= number < len(listed):
+        raise MeasureError(f"junction index {index:g} at {when:g} s is not one of the {len(listed)} junctions")
+    return voltage, listed[number], when
+
+
+def junction_report(label, found):
+    voltage, junction, when = found
+    return f"{label}: largest forward junction {voltage:.4f} V at {when * 1e3:.6g} ms, {junction.name}"
 
 
 def time_above(time, values, level):
@@ -244,39 +331,77 @@ def time_above(time, values, level):
     return total
 
 
-def bench_startup(folder):
-    columns = read_wrdata(folder / "startup.txt", ["v(vref1)", "i(vsup)"])
+def bench_startup(folder, ramp, report=print):
+    columns = read_wrdata(folder / "startup.txt", ["v(vref1)", "i(vsup)", *JUNCTION_COLUMNS])
     time, vref1 = columns["time"], columns["v(vref1)"]
+    if not time[0] <= ramp < time[-1] - 1e-3:
+        raise MeasureError(f"the ramp ends at {ramp:g} s, outside the trace or in its last ms")
     final = final_vref1(columns, time[-1] * 1e3)
+    listed = junction_list(folder)
+    rise = largest_junction(columns, listed, time[0], time[-1])
+    report(junction_report("rise", rise))
 
     # the overshoot reaches an error amplifier that follows VREF1, so the datasheet states it
     return {
         "settle_ms": settle_time(time, vref1, final) * 1e3,
+        "settle_top_ms": settle_after(time, vref1, ramp, final) * 1e3,
         "vref1_final_v": final,
         "vref1_peak_v": max(vref1),
+        "overshoot_pct": overshoot_pct(time, vref1, time[0], final),
         "above_range_us": time_above(time, vref1, VREF1_RANGE[1]) * 1e6,
+        "junction_v": rise[0],
+        "idd_peak_ua": peak_current_ua(columns, time[0], time[-1]),
     }
 
 
-def bench_brownout(folder, back):
-    columns = read_wrdata(folder / "brownout.txt", ["v(vref1)", "i(vsup)"])
+def bench_brownout(folder, down, back, edge, report=print):
+    columns = read_wrdata(folder / "brownout.txt", ["v(vref1)", "i(vsup)", *JUNCTION_COLUMNS])
     time, vref1 = columns["time"], columns["v(vref1)"]
     stop = time[-1]
-    if not time[0] < back < stop - 1e-3:
-        raise MeasureError(f"the supply returns at {back:g} s, outside the trace or in its last ms")
+    if not time[0] <= down < back:
+        raise MeasureError(f"the dip starts at {down:g} s, outside the trace or after the return at {back:g} s")
+    if not time[0] < back + edge < stop - 1e-3:
+        raise MeasureError(f"the supply returns from {back:g} s to {back + edge:g} s, outside the trace or in its last ms")
     final = final_vref1(columns, (stop - back) * 1e3)
     idd_final = supply_current_na(columns, stop - 1e-3, stop)
-    figures = {"vref1_final_v": final, "idd_final_na": idd_final}
-    after = [(t, v) for t, v in zip(time, vref1) if t >= back]
-    band = abs(final) * 0.01
-    if all(abs(v - final) <= band for _, v in after):
-        figures["recover_ms"] = 0.0
-    else:
-        settled = settle_time([t for t, _ in after], [v for _, v in after], final)
-        figures["recover_ms"] = (settled - back) * 1e3
+    listed = junction_list(folder)
+    fall = largest_junction(columns, listed, down, back)
+    rise = largest_junction(columns, listed, back, stop)
+    report(junction_report("fall", fall))
+    report(junction_report("return", rise))
     current = [-value * 1e9 for value in columns["i(vsup)"]]
-    figures["idd_recover_ms"] = (current_settle_time(time, current, back, idd_final) - back) * 1e3
-    return figures
+    return {
+        "vref1_final_v": final,
+        "idd_final_na": idd_final,
+        "recover_ms": settle_after(time, vref1, back, final) * 1e3,
+        "idd_recover_ms": (current_settle_time(time, current, back, idd_final) - back) * 1e3,
+        "settle_top_ms": settle_after(time, vref1, back + edge, final) * 1e3,
+        "overshoot_pct": overshoot_pct(time, vref1, back, final),
+        "junction_v": rise[0],
+        "junction_fall_v": fall[0],
+        "idd_peak_ua": peak_current_ua(columns, back, stop),
+    }
+
+
+def bench_step(folder, at, edge, report=print):
+    columns = read_wrdata(folder / "step.txt", ["v(vref1)", "i(vsup)", *JUNCTION_COLUMNS])
+    time, vref1 = columns["time"], columns["v(vref1)"]
+    stop = time[-1]
+    if not (time[0] + 1e-3 <= at and at + edge < stop - 1e-3):
+        raise MeasureError(f"the step from {at:g} s to {at + edge:g} s leaves no ms before it or after it")
+    before = settled_before(columns, at - 1e-3, at)
+    final = final_vref1(columns, (stop - at - edge) * 1e3)
+    listed = junction_list(folder)
+    step = largest_junction(columns, listed, at, stop)
+    report(junction_report("step", step))
+    return {
+        "vref1_before_v": before,
+        "vref1_final_v": final,
+        "excursion_pct": max(abs(v - before) for v in inside(time, vref1, at, stop)) / before * 100,
+        "settle_ms": settle_after(time, vref1, at + edge, final) * 1e3,
+        "junction_v": step[0],
+        "idd_peak_ua": peak_current_ua(columns, at, stop),
+    }
 
 
 def bench_line(folder, low_end, high_end, vdd_low, vdd_high):
@@ -316,18 +441,38 @@ def seconds(text):
     return float(text)
 
 
+def stuck_figures(arguments):
+    """Settle figures that a stuck run prints, each with the ms between its start and the run's."""
+    if arguments.bench == "brownout":
+        return {"recover_ms": 0.0, "idd_recover_ms": 0.0, "settle_top_ms": arguments.edge * 1e3}
+    if arguments.bench == "startup":
+        return {"settle_ms": 0.0, "settle_top_ms": arguments.ramp * 1e3}
+    return {"settle_ms": 0.0}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("vref")
-    benches.add_parser("startup")
+    startup = benches.add_parser("startup")
+    startup.add_argument(
+        "--ramp", type=seconds, default=os.environ.get("SIGNOFF_RAMP"),
+        help="time from 0 V to the top of the ramp (default: $SIGNOFF_RAMP)",
+    )
     brownout = benches.add_parser("brownout")
     brownout.add_argument("--down", type=seconds, required=True, help="time at which the dip starts")
     brownout.add_argument(
         "--hold", type=seconds, default=os.environ.get("SIGNOFF_HOLD"),
         help="time from the start of the dip to the start of the return (default: $SIGNOFF_HOLD)",
     )
+    brownout.add_argument(
+        "--edge", type=seconds, default=os.environ.get("SIGNOFF_EDGE"),
+        help="time that the return takes (default: $SIGNOFF_EDGE)",
+    )
+    step = benches.add_parser("step")
+    step.add_argument("--at", type=seconds, required=True, help="time at which the step starts")
+    step.add_argument("--edge", type=seconds, required=True, help="time that the step takes")
     line = benches.add_parser("line")
     line.add_argument("--low-end", type=seconds, required=True)
     line.add_argument("--high-end", type=seconds, required=True)
@@ -347,11 +492,17 @@ def main(argv=None):
         if arguments.bench == "vref":
             figures = bench_vref(folder)
         elif arguments.bench == "startup":
-            figures = bench_startup(folder)
+            if arguments.ramp is None:
+                raise MeasureError("the ramp time is given neither by --ramp nor by SIGNOFF_RAMP")
+            figures = bench_startup(folder, arguments.ramp)
         elif arguments.bench == "brownout":
             if arguments.hold is None:
                 raise MeasureError("the dip's hold time is given neither by --hold nor by SIGNOFF_HOLD")
-            figures = bench_brownout(folder, arguments.down + arguments.hold)
+            if arguments.edge is None:
+                raise MeasureError("the return's edge is given neither by --edge nor by SIGNOFF_EDGE")
+            figures = bench_brownout(folder, arguments.down, arguments.down + arguments.hold, arguments.edge)
+        elif arguments.bench == "step":
+            figures = bench_step(folder, arguments.at, arguments.edge)
         elif arguments.bench == "line":
             figures = bench_line(
                 folder, arguments.low_end, arguments.high_end, arguments.vdd_low, arguments.vdd_high
@@ -360,9 +511,8 @@ def main(argv=None):
             figures = bench_psrr(folder, arguments.frequency, arguments.start, arguments.cycles)
     except NeverSettled as error:
         # the run length is a lower bound of the settle time, and it fails the row as it should
-        names = ["recover_ms", "idd_recover_ms"] if arguments.bench == "brownout" else ["settle_ms"]
-        print(f"{arguments.bench}: {error}; {' and '.join(names)} set to the length of the run", file=sys.stderr)
-        figures = {name: error.run_ms for name in names}
+        figures = {name: error.run_ms - offset for name, offset in stuck_figures(arguments).items()}
+        print(f"{arguments.bench}: {error}; {' and '.join(figures)} set to the length of the run", file=sys.stderr)
     except MeasureError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "benches"))
+import junctions  # noqa: E402
 import measure  # noqa: E402
 
 MeasureError = measure.MeasureError
@@ -58,21 +59,49 @@ def write_vref(folder, current=lambda t: -(20e-9 + 1e-6 * t), vref2=0.6, sink=2e
     })
 
 
-def write_startup(folder, final=1.25, current=-25e-9, tau=1e-3, bump=0.0):
-    """A first-order rise to final, plus a triangle of height bump from 0.1 to 0.3 ms."""
+def write_netlist(folder):
+    """The schematic case as the deck that the run simulated, with the junction list that the run wrote."""
+    for name in ("junctions_schematic.sp", "junctions_cells.spice"):
+        (folder / name).write_text((CASES / name).read_text())
+    (folder / "run.sp").write_text((CASES / "junctions_schematic.sp").read_text())
+    junctions.write_list(junctions.junctions(folder / "run.sp"), folder / "junctions.list")
+
+
+def junction_columns(times, bumps):
+    """Largest forward voltage of -0.05 V on junction 0, with triangles (centre, half-width, height, index)."""
+    largest, index = [], []
+    for t in times:
+        value, number = -0.05, 0
+        for centre, width, height, junction in bumps:
+            bump = height * (1 - abs(t - centre) / width)
+            if abs(t - centre) < width and bump > value:
+                value, number = bump, junction
+        largest.append(value)
+        index.append(number)
+    return {"junction_max": largest, "junction_index": index}
+
+
+def write_startup(folder, final=1.25, current=-25e-9, tau=1e-3, bump=0.0, junction=0.45):
+    """A first-order rise to final, plus a triangle of height bump from 0.1 to 0.3 ms; a forward junction
+    of the given height (none with None) peaks on junction 2 at 50 us, and the current has a spike of
+    40 uA at 20 us."""
     times = sample(20e-3, 5e-6)
+    write_netlist(folder)
     write_trace(folder / "startup.txt", {
         "time": times,
         "v(vref1)": [final * (1 - math.exp(-t / tau)) + bump * max(0.0, 1 - abs(t - 0.2e-3) / 0.1e-3) for t in times],
-        "i(vsup)": [current] * len(times),
+        "i(vsup)": [-40e-6 if abs(t - 20e-6) < 1e-9 else current for t in times],
+        **junction_columns(times, [] if junction is None else [(50e-6, 30e-6, junction, 2)]),
     })
 
 
-def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3, current_tau=None):
+def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3, current_tau=None, overshoot=0.0):
     """Settled until the dip, down by dip volts at 8 ms, back from 9.01 ms with time constant tau.
 
     With current_tau, the supply current is a fifth of its final value from the dip on and comes back from
-    9.01 ms with that time constant, under a ringing of +-4 times its value from one sample to the next."""
+    9.01 ms with that time constant, under a ringing of +-4 times its value from one sample to the next.
+    With overshoot, VREF1 returns from that many volts above final instead. Junction 4 is forward by
+    0.6 V at 8.5 ms, on the fall, and junction 8 by 0.2 V at 9.1 ms, on the return."""
     times = sample(20e-3, 5e-6)
     values, currents = [], []
     for number, t in enumerate(times):
@@ -80,6 +109,8 @@ def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3, curr
             values.append(final)
         elif t < 9.01e-3:
             values.append(final - dip)
+        elif overshoot:
+            values.append(final + overshoot * math.exp(-(t - 9.01e-3) / tau))
         else:
             values.append(final - dip * math.exp(-(t - 9.01e-3) / tau))
         if current_tau is None or t < 8e-3:
@@ -89,7 +120,32 @@ def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3, curr
         else:
             level = current * (1 - 0.8 * math.exp(-(t - 9.01e-3) / current_tau))
         currents.append(level * (1 + (4 if number % 2 else -4)) if current_tau else level)
-    write_trace(folder / "brownout.txt", {"time": times, "v(vref1)": values, "i(vsup)": currents})
+    write_netlist(folder)
+    write_trace(folder / "brownout.txt", {
+        "time": times, "v(vref1)": values, "i(vsup)": currents,
+        **junction_columns(times, [(8.5e-3, 50e-6, 0.6, 4), (9.1e-3, 50e-6, 0.2, 8)]),
+    })
+
+
+def write_step(folder, before=1.25, after=1.255, excursion=0.03, tau=0.4e-3, current=-25e-9, late=0.0):
+    """Settled at before, then over the step from 8 to 8.01 ms a jump of excursion volts that decays to after
+    with time constant tau; junction 5 peaks at 0.12 V at 8.02 ms. With late, VREF1 still climbs by that
+    many volts a ms in the ms before the step."""
+    times = sample(13.01e-3, 5e-6)
+    values = []
+    for t in times:
+        if t <= 8e-3:
+            values.append(before + late * 1e3 * (t - 7.5e-3) * (t > 7e-3))
+        elif t < 8.01e-3 - 1e-12:
+            values.append(before + excursion * (t - 8e-3) / 10e-6)
+        else:
+            values.append(after + (before + excursion - after) * math.exp(-(t - 8.01e-3) / tau))
+    write_netlist(folder)
+    write_trace(folder / "step.txt", {
+        "time": times, "v(vref1)": values,
+        "i(vsup)": [-2e-6 if abs(t - 8.005e-3) < 1e-9 else current for t in times],
+        **junction_columns(times, [(8.02e-3, 20e-6, 0.12, 5)]),
+    })
 
 
 def write_line(folder, current_low=-25e-9, current_high=-25e-9):
@@ -397,29 +453,43 @@ class BenchVrefTest(TraceFolder):
 
 
 class BenchStartupTest(TraceFolder):
+    def measure(self, ramp=0.1e-3):
+        self.reports = []
+        return measure.bench_startup(self.folder, ramp, report=self.reports.append)
+
     def test_settle_time_and_final_value(self):
         write_startup(self.folder, 1.25)
-        figures = measure.bench_startup(self.folder)
+        figures = self.measure()
         self.assertAlmostEqual(figures["settle_ms"], math.log(100), delta=0.005)
+        self.assertAlmostEqual(figures["settle_top_ms"], math.log(100) - 0.1, delta=0.005)
         self.assertAlmostEqual(figures["vref1_final_v"], 1.25, places=6)
+
+    def test_settled_before_top_of_ramp_gives_zero(self):
+        write_startup(self.folder, 1.25)
+        self.assertEqual(self.measure(ramp=5e-3)["settle_top_ms"], 0.0)
 
     def test_final_vref1_outside_range_is_stuck(self):
         for final in [1.10, 1.32]:
             with self.subTest(final=final):
                 write_startup(self.folder, final)
                 with self.assertRaisesRegex(MeasureError, "stuck: VREF1 ends"):
-                    measure.bench_startup(self.folder)
+                    self.measure()
 
     def test_low_supply_current_is_stuck(self):
         write_startup(self.folder, 1.25, current=-2e-9)
         with self.assertRaisesRegex(MeasureError, "stuck"):
-            measure.bench_startup(self.folder)
+            self.measure()
+
+    def test_trace_still_moving_never_settled(self):
+        write_startup(self.folder, 1.25, tau=4e-3)
+        with self.assertRaisesRegex(measure.NeverSettled, "still moves"):
+            self.measure()
 
     def test_known_overshoot(self):
         # at 0.2 ms the rise stands at 1.25 (1 - exp(-0.2)) = 0.2266 V, so a bump of 1.2 V peaks at 1.4266 V;
         # the time above 1.30 V runs between the roots of the trace on either side of the peak
         write_startup(self.folder, 1.25, bump=1.2)
-        figures = measure.bench_startup(self.folder)
+        figures = self.measure()
 
         def trace(t):
             return 1.25 * (1 - math.exp(-t / 1e-3)) + 1.2 * max(0.0, 1 - abs(t - 0.2e-3) / 0.1e-3)
@@ -435,40 +505,127 @@ class BenchStartupTest(TraceFolder):
 
         expected = root(0.2e-3, 0.3e-3) - root(0.1e-3, 0.2e-3)
         self.assertAlmostEqual(figures["vref1_peak_v"], trace(0.2e-3), places=6)
+        self.assertAlmostEqual(figures["overshoot_pct"], (trace(0.2e-3) - 1.25) / 1.25 * 100, delta=1e-4)
         self.assertAlmostEqual(figures["above_range_us"], expected * 1e6, delta=0.05)
 
     def test_no_overshoot_spends_no_time_above(self):
         write_startup(self.folder, 1.25)
-        figures = measure.bench_startup(self.folder)
+        figures = self.measure()
         self.assertEqual(figures["above_range_us"], 0.0)
         self.assertLessEqual(figures["vref1_peak_v"], 1.25)
+        self.assertAlmostEqual(figures["overshoot_pct"], 0.0, delta=1e-4)
+
+    def test_largest_junction_and_its_name(self):
+        write_startup(self.folder, 1.25, junction=0.45)
+        figures = self.measure()
+        self.assertAlmostEqual(figures["junction_v"], 0.45, places=9)
+        self.assertEqual(self.reports, [
+            "rise: largest forward junction 0.4500 V at 0.05 ms, xdut.na to xdut.tail (p+ junction of xdut.xp1)"
+        ])
+
+    def test_reverse_junctions_give_their_negative_figure(self):
+        write_startup(self.folder, 1.25, junction=None)
+        self.assertAlmostEqual(self.measure()["junction_v"], -0.05, places=9)
+
+    def test_peak_supply_current(self):
+        write_startup(self.folder, 1.25)
+        self.assertAlmostEqual(self.measure()["idd_peak_ua"], 40.0, places=9)
+
+    def test_junction_list_unlike_the_netlist_fails(self):
+        write_startup(self.folder, 1.25)
+        listed = junctions.read_list(self.folder / "junctions.list")
+        junctions.write_list(listed[:-1], self.folder / "junctions.list")
+        with self.assertRaisesRegex(MeasureError, "differ from those of the netlist in run.sp"):
+            self.measure()
+
+    def test_missing_junction_list_fails(self):
+        write_startup(self.folder, 1.25)
+        (self.folder / "junctions.list").unlink()
+        with self.assertRaisesRegex(MeasureError, "no junction list"):
+            self.measure()
+
+    def test_junction_index_outside_list_fails(self):
+        write_startup(self.folder, 1.25)
+        trace = self.folder / "startup.txt"
+        columns = measure.read_wrdata(trace, ["v(vref1)", "i(vsup)", "junction_max", "junction_index"])
+        columns["junction_index"] = [9 if index == 2 else index for index in columns["junction_index"]]
+        write_trace(trace, columns)
+        with self.assertRaisesRegex(MeasureError, "junction index 9 .* not one of the 9 junctions"):
+            self.measure()
+
+    def test_trace_without_junction_columns_fails(self):
+        write_startup(self.folder, 1.25)
+        trace = self.folder / "startup.txt"
+        columns = measure.read_wrdata(trace, ["v(vref1)", "i(vsup)"])
+        write_trace(trace, {name: columns[name] for name in ("time", "v(vref1)", "i(vsup)")})
+        with self.assertRaisesRegex(MeasureError, "no column for junction_max, junction_index"):
+            self.measure()
+
+    def test_ramp_past_trace_fails(self):
+        write_startup(self.folder, 1.25)
+        with self.assertRaisesRegex(MeasureError, "ramp ends"):
+            self.measure(ramp=19.5e-3)
 
 
 class BenchBrownoutTest(TraceFolder):
+    def measure(self, back=9.01e-3, edge=10e-6):
+        self.reports = []
+        return measure.bench_brownout(self.folder, 8e-3, back, edge, report=self.reports.append)
+
     def test_known_recovery(self):
         write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
-        figures = measure.bench_brownout(self.folder, 9.01e-3)
+        figures = self.measure()
         # back within 1% when 0.3 exp(-t / tau) falls to 12.5 mV
         self.assertAlmostEqual(figures["recover_ms"], 0.5 * math.log(0.3 / 0.0125), delta=0.005)
+        self.assertAlmostEqual(figures["settle_top_ms"], 0.5 * math.log(0.3 / 0.0125) - 0.01, delta=0.005)
 
     def test_recovery_counts_from_the_return(self):
         write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
-        early = measure.bench_brownout(self.folder, 9.01e-3)["recover_ms"]
-        late = measure.bench_brownout(self.folder, 10.01e-3)["recover_ms"]
+        early = self.measure(9.01e-3)["recover_ms"]
+        late = self.measure(10.01e-3)["recover_ms"]
         self.assertAlmostEqual(early - late, 1.0, delta=1e-6)
+
+    def test_settle_counts_from_the_top_of_the_return(self):
+        write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
+        short = self.measure(edge=10e-6)["settle_top_ms"]
+        long = self.measure(edge=0.51e-3)["settle_top_ms"]
+        self.assertAlmostEqual(short - long, 0.5, delta=1e-6)
+
+    def test_known_overshoot_on_the_return(self):
+        write_brownout(self.folder, 1.25, overshoot=0.25)
+        self.assertAlmostEqual(self.measure()["overshoot_pct"], 20.0, delta=1e-4)
+
+    def test_return_from_below_has_no_overshoot(self):
+        write_brownout(self.folder, 1.25, dip=0.3)
+        self.assertAlmostEqual(self.measure()["overshoot_pct"], 0.0, delta=1e-4)
+
+    def test_junctions_on_the_fall_and_on_the_return(self):
+        write_brownout(self.folder)
+        figures = self.measure()
+        self.assertAlmostEqual(figures["junction_fall_v"], 0.6, places=9)
+        self.assertAlmostEqual(figures["junction_v"], 0.2, places=9)
+        self.assertEqual(self.reports, [
+            "fall: largest forward junction 0.6000 V at 8.5 ms, vref to xdut.tail (p+ junction of xdut.xp2)",
+            "return: largest forward junction 0.2000 V at 9.1 ms, xdut.pb to vdd (p+ junction of xdut.xb.xd)",
+        ])
 
     def test_known_current_recovery_under_ringing(self):
         # the current comes back as 1 - 0.8 exp(-t / 0.3 ms); over the window from 0.7 to 0.8 ms after the
         # return its mean misses the final value by 0.8 * 3 (exp(-7/3) - exp(-8/3)) = 6.6%, over the next one
         # by 4.7%, so the last window outside 5% ends at 0.8 ms, and the ringing cancels in each window
         write_brownout(self.folder, current_tau=0.3e-3)
-        figures = measure.bench_brownout(self.folder, 9.01e-3)
+        figures = self.measure()
         self.assertAlmostEqual(figures["idd_recover_ms"], 0.8, delta=1e-6)
         self.assertAlmostEqual(figures["idd_final_na"], 25.0, delta=0.01)
 
+    def test_peak_current_is_taken_on_the_return(self):
+        # the ringing peaks at 5 times the final current, 125 nA, and only after the return
+        write_brownout(self.folder, current_tau=0.3e-3)
+        self.assertAlmostEqual(self.measure()["idd_peak_ua"], 0.125, delta=1e-4)
+
     def test_steady_current_needs_no_recovery(self):
         write_brownout(self.folder)
-        self.assertEqual(measure.bench_brownout(self.folder, 9.01e-3)["idd_recover_ms"], 0.0)
+        self.assertEqual(self.measure()["idd_recover_ms"], 0.0)
 
     def test_current_that_ends_outside_its_band_fails(self):
         times = sample(20e-3, 5e-6)
@@ -478,22 +635,72 @@ class BenchBrownoutTest(TraceFolder):
 
     def test_shallow_dip_needs_no_recovery(self):
         write_brownout(self.folder, 1.25, dip=0.005)
-        self.assertEqual(measure.bench_brownout(self.folder, 9.01e-3)["recover_ms"], 0.0)
+        figures = self.measure()
+        self.assertEqual(figures["recover_ms"], 0.0)
+        self.assertEqual(figures["settle_top_ms"], 0.0)
 
     def test_stuck_after_dip_never_settles(self):
         for kwargs in ({"current": -2e-9}, {"final": 1.05}):
             with self.subTest(**kwargs):
                 write_brownout(self.folder, **kwargs)
                 with self.assertRaises(measure.NeverSettled) as raised:
-                    measure.bench_brownout(self.folder, 9.01e-3)
+                    self.measure()
                 self.assertAlmostEqual(raised.exception.run_ms, 10.99, delta=1e-6)
 
     def test_return_outside_trace_fails(self):
         write_brownout(self.folder)
-        for back in (-1e-3, 19.5e-3, 25e-3):
-            with self.subTest(back=back):
-                with self.assertRaisesRegex(MeasureError, "returns at"):
-                    measure.bench_brownout(self.folder, back)
+        for back, edge in ((7e-3, 10e-6), (19.5e-3, 10e-6), (25e-3, 10e-6), (9.01e-3, 10.5e-3)):
+            with self.subTest(back=back, edge=edge):
+                with self.assertRaisesRegex(MeasureError, "dip starts|returns from"):
+                    self.measure(back, edge)
+
+
+class BenchStepTest(TraceFolder):
+    def measure(self):
+        self.reports = []
+        return measure.bench_step(self.folder, 8e-3, 10e-6, report=self.reports.append)
+
+    def test_known_excursion_and_settle(self):
+        # the jump of 30 mV decays to 1.255 V as 0.025 exp(-t / 0.4 ms), inside 12.55 mV after 0.4 ln 2 ms
+        write_step(self.folder)
+        figures = self.measure()
+        self.assertAlmostEqual(figures["vref1_before_v"], 1.25, places=9)
+        self.assertAlmostEqual(figures["vref1_final_v"], 1.255, delta=1e-6)
+        self.assertAlmostEqual(figures["excursion_pct"], 0.03 / 1.25 * 100, delta=1e-6)
+        self.assertAlmostEqual(figures["settle_ms"], 0.4 * math.log(0.025 / 0.01255), delta=0.005)
+
+    def test_downward_excursion_counts_too(self):
+        write_step(self.folder, excursion=-0.05)
+        self.assertAlmostEqual(self.measure()["excursion_pct"], 4.0, delta=1e-6)
+
+    def test_small_step_needs_no_settling(self):
+        write_step(self.folder, excursion=0.004, after=1.251)
+        self.assertEqual(self.measure()["settle_ms"], 0.0)
+
+    def test_junction_and_current_after_the_step(self):
+        write_step(self.folder)
+        figures = self.measure()
+        self.assertAlmostEqual(figures["junction_v"], 0.12, places=9)
+        self.assertAlmostEqual(figures["idd_peak_ua"], 2.0, places=9)
+        self.assertEqual(self.reports, [
+            "step: largest forward junction 0.1200 V at 8.02 ms, 0 to xdut.na (n+ junction of xdut.xm1)"
+        ])
+
+    def test_unsettled_before_the_step_fails(self):
+        write_step(self.folder, late=0.01)
+        with self.assertRaisesRegex(MeasureError, "still moves .* before 0.008 s"):
+            self.measure()
+
+    def test_stuck_before_the_step_fails(self):
+        write_step(self.folder, current=-5e-9)
+        with self.assertRaisesRegex(MeasureError, "stuck: .* before 0.008 s"):
+            self.measure()
+
+    def test_stuck_after_the_step_never_settles(self):
+        write_step(self.folder, after=1.0, excursion=-0.25)
+        with self.assertRaises(measure.NeverSettled) as raised:
+            self.measure()
+        self.assertAlmostEqual(raised.exception.run_ms, 5.0, delta=1e-6)
 
 
 class BenchLineTest(TraceFolder):
@@ -576,7 +783,7 @@ class MainTest(TraceFolder):
         self.assertIn("line_reg_pct_per_v = 0.1664309", lines)
 
     def test_measure_error_exits_one_naming_bench(self):
-        code, lines, errors = self.run_main(["--folder", str(self.folder), "startup"])
+        code, lines, errors = self.run_main(["--folder", str(self.folder), "startup", "--ramp", "1u"])
         self.assertEqual(code, 1)
         self.assertEqual(lines, [])
         self.assertEqual(len(errors), 1)
@@ -584,35 +791,78 @@ class MainTest(TraceFolder):
 
     def test_stuck_startup_prints_run_length(self):
         write_startup(self.folder, 1.25, current=-2e-9)
-        code, lines, errors = self.run_main(["--folder", str(self.folder), "startup"])
+        code, lines, errors = self.run_main(["--folder", str(self.folder), "startup", "--ramp", "1m"])
         self.assertEqual(code, 0)
-        self.assertEqual(lines, ["settle_ms = 20"])
-        self.assertRegex(errors[0], r"^startup: stuck: .*length of the run")
+        self.assertEqual(lines, ["settle_ms = 20", "settle_top_ms = 19"])
+        self.assertRegex(errors[0], r"^startup: stuck: .*settle_ms and settle_top_ms set to the length of the run")
+
+    def test_startup_prints_junction_line_before_figures(self):
+        write_startup(self.folder, 1.25)
+        code, lines, _ = self.run_main(["--folder", str(self.folder), "startup", "--ramp", "10u"])
+        self.assertEqual(code, 0)
+        self.assertRegex(lines[0], r"^rise: largest forward junction 0.4500 V")
+        self.assertIn("junction_v = 0.45", lines)
+
+    def test_startup_ramp_comes_from_signoff_ramp(self):
+        write_startup(self.folder, 1.25)
+        with mock.patch.dict(os.environ, {"SIGNOFF_RAMP": "1m"}):
+            code, lines, _ = self.run_main(["--folder", str(self.folder), "startup"])
+        self.assertEqual(code, 0)
+        printed = dict(line.split(" = ") for line in lines if " = " in line)
+        self.assertAlmostEqual(float(printed["settle_top_ms"]), math.log(100) - 1, delta=0.005)
+
+    def test_startup_without_ramp_exits_one(self):
+        write_startup(self.folder, 1.25)
+        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_RAMP"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            code, lines, errors = self.run_main(["--folder", str(self.folder), "startup"])
+        self.assertEqual(code, 1)
+        self.assertEqual(lines, [])
+        self.assertRegex(errors[0], "^startup: the ramp time is given neither")
 
     def test_stuck_brownout_prints_run_length(self):
         write_brownout(self.folder, current=-2e-9)
-        argv = ["--folder", str(self.folder), "brownout", "--down", "8m", "--hold", "1.01m"]
+        argv = ["--folder", str(self.folder), "brownout", "--down", "8m", "--hold", "1.01m", "--edge", "10u"]
         code, lines, errors = self.run_main(argv)
         self.assertEqual(code, 0)
-        self.assertEqual(lines, ["recover_ms = 10.99", "idd_recover_ms = 10.99"])
-        self.assertRegex(errors[0], r"^brownout: stuck: .*recover_ms and idd_recover_ms set to the length of the run")
+        self.assertEqual(lines, ["recover_ms = 10.99", "idd_recover_ms = 10.99", "settle_top_ms = 10.98"])
+        self.assertRegex(errors[0], r"^brownout: stuck: .*recover_ms and idd_recover_ms and settle_top_ms set to")
 
-    def test_brownout_hold_comes_from_signoff_hold(self):
+    def test_brownout_hold_and_edge_come_from_signoff(self):
         write_brownout(self.folder, 1.25, dip=0.3, tau=0.5e-3)
-        with mock.patch.dict(os.environ, {"SIGNOFF_HOLD": "1.01m"}):
+        with mock.patch.dict(os.environ, {"SIGNOFF_HOLD": "1.01m", "SIGNOFF_EDGE": "0.11m"}):
             code, lines, _ = self.run_main(["--folder", str(self.folder), "brownout", "--down", "8m"])
         self.assertEqual(code, 0)
-        printed = dict(line.split(" = ") for line in lines)
+        printed = dict(line.split(" = ") for line in lines if " = " in line)
         self.assertAlmostEqual(float(printed["recover_ms"]), 0.5 * math.log(0.3 / 0.0125), delta=0.005)
+        self.assertAlmostEqual(float(printed["settle_top_ms"]), 0.5 * math.log(0.3 / 0.0125) - 0.11, delta=0.005)
 
-    def test_brownout_without_hold_exits_one(self):
+    def test_brownout_without_hold_or_edge_exits_one(self):
         write_brownout(self.folder)
-        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_HOLD"}
-        with mock.patch.dict(os.environ, environment, clear=True):
-            code, lines, errors = self.run_main(["--folder", str(self.folder), "brownout", "--down", "8m"])
-        self.assertEqual(code, 1)
-        self.assertEqual(lines, [])
-        self.assertRegex(errors[0], "^brownout: the dip's hold time is given neither")
+        for left_out, message in (("SIGNOFF_HOLD", "dip's hold time"), ("SIGNOFF_EDGE", "return's edge")):
+            with self.subTest(left_out=left_out):
+                environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+                environment |= {"SIGNOFF_HOLD": "1.01m", "SIGNOFF_EDGE": "10u"}
+                del environment[left_out]
+                with mock.patch.dict(os.environ, environment, clear=True):
+                    code, lines, errors = self.run_main(["--folder", str(self.folder), "brownout", "--down", "8m"])
+                self.assertEqual(code, 1)
+                self.assertEqual(lines, [])
+                self.assertRegex(errors[0], f"^brownout: the {message} is given neither")
+
+    def test_step_prints_its_figures(self):
+        write_step(self.folder)
+        code, lines, _ = self.run_main(["--folder", str(self.folder), "step", "--at", "8m", "--edge", "10u"])
+        self.assertEqual(code, 0)
+        self.assertEqual([line.split(" = ")[0] for line in lines[1:]], [
+            "vref1_before_v", "vref1_final_v", "excursion_pct", "settle_ms", "junction_v", "idd_peak_ua",
+        ])
+
+    def test_stuck_step_prints_run_length(self):
+        write_step(self.folder, after=1.0, excursion=-0.25)
+        code, lines, _ = self.run_main(["--folder", str(self.folder), "step", "--at", "8m", "--edge", "10u"])
+        self.assertEqual(code, 0)
+        self.assertEqual(lines, ["settle_ms = 5"])
 
     def test_fraction_of_cycle_exits_one(self):
         write_psrr(self.folder)
@@ -631,9 +881,12 @@ class SignoffPostTest(TraceFolder):
     writers = {
         "vref": write_vref,
         "startup": write_startup,
+        "brownout": write_brownout,
+        "supply_step": write_step,
         "line": write_line,
         "psrr": write_psrr,
     }
+    conditions = {"SIGNOFF_RAMP": "10u", "SIGNOFF_HOLD": "1.01m", "SIGNOFF_EDGE": "10u"}
 
     def test_post_commands_print_every_judged_figure(self):
         config = tomllib.loads((ROOT / "signoff" / "bgr.toml").read_text())
@@ -646,7 +899,7 @@ class SignoffPostTest(TraceFolder):
                 self.writers[bench["name"]](self.folder)
                 command = shlex.split(bench["post"])
                 command[0] = sys.executable
-                environment = dict(os.environ, SIGNOFF_DIR=str(self.folder), PYTHONDONTWRITEBYTECODE="1")
+                environment = dict(os.environ, SIGNOFF_DIR=str(self.folder), PYTHONDONTWRITEBYTECODE="1", **self.conditions)
                 result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
                 self.assertEqual(result.returncode, 0, result.stderr)
                 printed = {line.split(" = ")[0] for line in result.stdout.splitlines()}
