@@ -128,8 +128,11 @@ def current_settle_time(time, current, start, final, tolerance=CURRENT_BAND, wid
     last = start
     for number in range(count):
         low = start + number * width
-        if abs(window_mean(time, current, low, low + width) - final) > band:
-            last = low + width
+
+        # the last window may end a rounding error past the trace
+        high = min(low + width, time[-1])
+        if abs(window_mean(time, current, low, high) - final) > band:
+            last = high
     if last >= start + count * width - 1e-12:
         raise MeasureError("the supply current ends outside its band")
     return last

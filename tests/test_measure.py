@@ -633,6 +633,13 @@ class BenchBrownoutTest(TraceFolder):
         with self.assertRaisesRegex(MeasureError, "ends outside its band"):
             measure.current_settle_time(times, [-c * 1e9 for c in current], 9.01e-3, 25.0)
 
+    def test_windows_that_fill_the_trace_to_its_end(self):
+        # 0.008 + 0.2 is 0.20800000000000002, and 300 windows of 0.1 ms from there end just past 0.238 s
+        times = [0.0, *(round(0.2 + k * 50e-6, 9) for k in range(761))]
+        current = [25.0] * len(times)
+        back = measure.seconds("8m") + measure.seconds("200m")
+        self.assertEqual(measure.current_settle_time(times, current, back, 25.0), back)
+
     def test_shallow_dip_needs_no_recovery(self):
         write_brownout(self.folder, 1.25, dip=0.005)
         figures = self.measure()
