@@ -4,7 +4,7 @@ CONFIGS := signoff/bgr.toml signoff/bgr_core.toml
 
 PYTHON_LAYOUT ?= $(PYTHON)
 
-.PHONY: check typical netlists test model-test layout signoff pending crossings brownout psrr-sweep plots
+.PHONY: check typical netlists test model-test layout signoff pending crossings brownout transients psrr-sweep plots
 
 check: netlists test model-test layout signoff pending
 
@@ -41,6 +41,10 @@ crossings: layout
 
 brownout: layout
 	$(SIGNOFF) sim benches/crossings.toml brownout --samples 0
+
+# outside CI: 100 ms ramps and 200 ms dips at the corners of the specification, 34 runs of 0.1 to 0.24 s each
+transients: layout
+	$(SIGNOFF) sim benches/crossings.toml slow_ramp long_dip --samples 0
 
 # outside CI: PSRR of VREF1 from 30 Hz to 10 kHz, a sine fit at each frequency
 PSRR_CORNERS := tt_3v6_27c ss_2v8_0c ff_4v5_70c

@@ -4,7 +4,7 @@ brownout: VREF1, the supply current and the junctions through a supply dip to {d
 
 * up at 100 us, down in 10 us at 8 ms, back from 8 ms + {hold} over {edge}, 10 ohm source;
 * the post script takes the dip's times from the same hold and edge (SIGNOFF_HOLD, SIGNOFF_EDGE)
-.param edge=10u hold=1m
+.param edge=10u hold=1m after=8m
 VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} {8m + hold} {dip} {8m + hold + edge} {vdd})
 RSUP sup vdd 10
 
@@ -13,8 +13,8 @@ RSUP sup vdd 10
 XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
 XLOADS vref1 vref2 vref2r 0 bgr_loads
 
-* 8 ms after the top of the return, so that a settle time past 5 ms is still read
-.tran 5u {hold + edge + 16m}
+* {after} past the top of the return, so that a settle time past 5 ms is still read
+.tran 5u {hold + edge + 8m + after}
 
 .control
 shell python3 $ROOT/benches/junctions.py run.sp
