@@ -64,6 +64,8 @@ The reference at typical, with its core drawn and extracted, is run with
 which draws the core (`make layout`), runs the `vref` bench at tt_3v6_27c and prints VREF1, VREF2 and
 the supply current. While designing, one bench at one corner is run with
 `signoff sim signoff/bgr.toml BENCH --corner tt_3v6_27c` after `make layout`.
+The slow supply transients, ramps of 100 ms and dips of 200 ms at the three corners, take 34 runs
+of 0.1 to 0.24 s of circuit time and are run outside CI with `make transients`.
 
 ## Results
 
@@ -117,7 +119,7 @@ at 1 kHz after three recorded attempts and the noise from 0.1 to 10 Hz.
 | `circuits/` | one subcircuit a block, `bgr_top.spice`, the script that types out the core's finger arrays |
 | `layout/` | `bgr_core.py`, which draws the core with klayout.db (`make layout` writes `build/gds/bgr_core.gds`) |
 | `model/` | the real-number SystemVerilog model, its testbench and driver, the bench that fits its parameters, and the parameters of tt_3v6_27c that it wrote |
-| `benches/` | ngspice decks, the trim command bench, the loop and noise command bench at the running operating point, and the measurement script |
+| `benches/` | ngspice decks, the trim command bench, the loop and noise command bench at the running operating point, the measurement script, and the junction list that the transient decks take from the netlist they simulate |
 | `signoff/` | the configurations, the locked limits and `pending` |
 | `tests/` | tests of the scripts, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
 | `doc/` | the datasheet, design notes, the design review, and the datasheet's plots with `plots.py`, which draws them from the last `make check` and the model (`make plots`, needs matplotlib) |
