@@ -2,9 +2,9 @@ supply_step: VREF1, the supply current and the junctions through a supply step o
 .include ../circuits/bgr_top.spice
 .include loads.spice
 
-* up to the first level in 100 us, then a step to the second at 8 ms in 10 us, 10 ohm source;
-* a rising step starts at {low}, a falling one ends there, and the post script takes the step's
-* time and edge from its own arguments
+* up to the first level in 100 us, then a step to the second at 8 ms in 10 us, 10 ohm source
+* A rising step starts at {low} and a falling one ends there. The post script is given the step's
+* time and edge in its own arguments.
 .param low=2.8 size=0.5 rising=1
 VSUP sup 0 pwl(0 0 100u {low + (rising > 0.5 ? 0 : size)} 8m {low + (rising > 0.5 ? 0 : size)} 8.01m {low + (rising > 0.5 ? size : 0)})
 RSUP sup vdd 10
