@@ -125,7 +125,7 @@ def device_junctions(kind, nodes, device):
     raise NetlistError(f"{device}: device {kind} has junctions that the list does not know")
 
 
-def junctions(path, top="0"):
+def junctions(path):
     """Every distinct junction of the deck's circuit, by flattened node names as ngspice saves them."""
     cards, subcircuits = read_netlist(path)
     found = {}
