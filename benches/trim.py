@@ -587,8 +587,10 @@ def check_log(log, vdd):
     }
     for bit, drift in drifts.items():
         figures[f"drift_bit{bit}_mv"] = drift * 1e3
-    for bit, error in drift_errors(nulls).items():
+    errors = drift_errors(nulls)
+    for bit, error in errors.items():
         figures[f"drift_err_bit{bit}_mv"] = error * 1e3
+    figures["drift_err_mv"] = max(abs(error) for error in errors.values()) * 1e3
     return figures
 
 

@@ -214,6 +214,8 @@ class KnownAnswers(unittest.TestCase):
                 found = self.with_hot_offset(sign * 0.5e-3)
                 for bit in trim.BITS:
                     self.assertAlmostEqual(found[f"drift_err_bit{bit}_mv"], sign * 0.5, delta=0.2)
+                largest = max(abs(found[f"drift_err_bit{bit}_mv"]) for bit in trim.BITS)
+                self.assertEqual(found["drift_err_mv"], largest)
 
     def test_drift_error_without_offset_is_within_the_tolerance(self):
         found = figures(log_6())
