@@ -7,6 +7,7 @@ import collections
 import math
 import os
 import pathlib
+import random
 import re
 import subprocess
 import sys
@@ -38,6 +39,20 @@ LEVEL_HOLD = 1e-3
 READ_WINDOW = 0.2e-3
 MAX_LEVELS = 6
 NULL_END = NULL_START + (MAX_LEVELS - 1) * LEVEL_HOLD
+
+# noisy tester
+# a reading's error is taken over the band from the 10 minutes between the cold and hot reads up to the
+# noise bandwidth of the 0.2 ms average, and the largest sigma of the end codes applies to every reading
+CODES = tuple(range(8))
+SEEDS = tuple(range(200))
+READ_SPACING_S = 600.0
+READ_BAND = (1 / READ_SPACING_S, 1 / (2 * READ_WINDOW))
+NOISE_SWEEP = (1e-3, 1e4)
+NOISE_POINTS_PER_DECADE = 20
+NOISE_TOTAL_TOLERANCE = 0.03
+NOISE_STATES = ((0, COLD), (0, HOT), (7, COLD), (7, HOT))
+SETTLED_FROM = 14e-3
+SETTLED_TO = 15e-3
 
 # pad and probe leakage at 70 C, from each pin to VSS, in amperes on VREF2 and VREF2R
 LEAKAGE = 1e-9
@@ -105,6 +120,8 @@ CHOSEN_LINE = re.compile(r"trim: chosen case=(\S+) code=(\S+)")
 STOP_LINE = re.compile(r"trim: stop, (.*)")
 MISSED_LINE = re.compile(r"trim: missed case=(\S+) code=(\S+) celsius=(\S+)")
 VALUE_LINE = re.compile(r"(\w+) = (\S+)")
+TOTAL_LINE = re.compile(r"^onoise_total = (\S+)\s*$", re.M)
+SOLVER_LINE = re.compile(r"Using (.+) as Direct Linear Solver")
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
@@ -223,10 +240,10 @@ def search_lines(case):
     return lines + [f'echo "trim: chosen case={case} code=$&code"', ""]
 
 
-def sweep_lines():
-    """VREF1 in the application, VTEST at VSS, over temperature with the code that the search left."""
+def sweep_lines(temperatures=(*SWEEP, ROOM)):
+    """VREF1 in the application, VTEST at VSS, over temperature with the code in the vector code."""
     lines = ["* sweep with the chosen code"]
-    for celsius in (*SWEEP, ROOM):
+    for celsius in temperatures:
         lines += [
             *restart_lines(celsius, 0, 0.0, 0.0),
             f"tran 5u {RUN_END:g}",
@@ -262,6 +279,19 @@ def control(leakage):
         lines += search_lines(case)
     if not leakage:
         lines += sweep_lines()
+    return "\n".join([*lines, 'echo "trim: done"', ".endc"])
+
+
+def grid_control(codes=None):
+    """A null at every code at 0 and 70 C or, given codes, VREF1 over temperature at each of them."""
+    lines = [".control", "save v(vref1) v(vref2) v(vref2r) v(vdd) i(vsup)", "set numdgt=10"]
+    lines += [f"let {name} = 0" for name in VECTORS]
+    if codes is None:
+        for code in CODES:
+            lines += ["", f"let code = {code}", *null_lines("none", COLD), *null_lines("none", HOT)]
+    else:
+        for code in codes:
+            lines += ["", f"let code = {code}", *sweep_lines(SWEEP)]
     return "\n".join([*lines, 'echo "trim: done"', ".endc"])
 
 
@@ -631,6 +661,213 @@ def analysed(log):
     return [level.celsius for level in log.levels] + [run.celsius for run in log.runs]
 
 
+def check_grid(log, vdd):
+    """The reading at every code at 0 and 70 C, and the nulls that gave them."""
+    check_start(log)
+    if log.missed is not None:
+        case, code, celsius = log.missed
+        raise MeasureError(f"no null at code {code}, {celsius:g} C, so the tester fails the part there")
+    if log.steps or log.chosen or log.runs:
+        raise MeasureError("the grid log has steps of a search or sweep runs")
+    nulls = group_nulls(log.levels, vdd)
+    due = [(code, celsius) for code in CODES for celsius in (COLD, HOT)]
+    found = [(null.code, null.celsius) for null in nulls]
+    if found != due:
+        raise MeasureError(f"nulls at {found}, {due} expected")
+    return {(null.code, null.celsius): null.reading for null in nulls}, nulls
+
+
+def check_sweeps(log, vdd, codes):
+    """VREF1 over temperature at each of the codes, in the order of the deck."""
+    check_start(log)
+    if log.levels or log.steps or log.chosen or log.missed is not None:
+        raise MeasureError("the sweep log has nulls or steps of a search")
+    for run in log.runs:
+        check_run(run, vdd)
+    due = [(code, celsius) for code in codes for celsius in SWEEP]
+    found = [(run.code, run.celsius) for run in log.runs]
+    if found != due:
+        raise MeasureError(f"sweep runs at {found}, {due} expected")
+    plots = [run.plot for run in log.runs]
+    if len(set(plots)) != len(plots):
+        raise MeasureError("two runs share a plot, so a tran made no new one")
+    return {code: [run.vref1 for run in log.runs if run.code == code] for code in codes}
+
+
+def check_readings(readings):
+    for code in CODES:
+        for celsius in (COLD, HOT):
+            value = readings.get((code, celsius))
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MeasureError(f"no reading at code {code}, {celsius} C")
+
+
+def search(readings, error=lambda: 0.0):
+    """The code that the tester's rule picks when each reading, cold then hot, MSB first, is off by error().
+    A reading lands on the tester's grid of levels, so a tie clears the bit as on the tester."""
+    check_readings(readings)
+    code = 0
+    for bit in BITS:
+        trial = code | 1 << bit
+        cold = rounded(readings[(trial, COLD)] + error())
+        hot = rounded(readings[(trial, HOT)] + error())
+        if hot < cold:
+            code = trial
+    return code
+
+
+def noisy_codes(readings, sigma, seeds=SEEDS):
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise MeasureError(f"the reading sigma is {sigma:g} V")
+    codes = []
+    for seed in seeds:
+        draws = random.Random(seed)
+        codes.append(search(readings, lambda: draws.gauss(0.0, sigma)))
+    return codes
+
+
+def worst_tc(codes, sweeps):
+    """The largest box coefficient over the codes, and its code."""
+    if not codes:
+        raise MeasureError("no codes to judge")
+    coefficients = {}
+    for code in sorted(set(codes)):
+        if code not in sweeps:
+            raise MeasureError(f"no sweep of VREF1 at code {code}")
+        if len(sweeps[code]) != len(SWEEP):
+            raise MeasureError(f"the sweep at code {code} has {len(sweeps[code])} points, not {len(SWEEP)}")
+        coefficients[code] = box_tc_ppm(list(SWEEP), sweeps[code])
+    worst = max(coefficients, key=coefficients.get)
+    return coefficients[worst], worst
+
+
+def band_rms(rows, low, high):
+    """RMS of a noise density in V/sqrt(Hz) from low to high in Hz, each interval taken as a power law,
+    as ngspice integrates it."""
+    if not 0 < low < high:
+        raise MeasureError(f"no band from {low:g} to {high:g} Hz")
+    if len(rows) < 2:
+        raise MeasureError("a noise density needs two or more frequencies")
+    for (f0, d0), (f1, d1) in zip(rows, rows[1:]):
+        if not f1 > f0 > 0:
+            raise MeasureError(f"the noise frequencies do not rise at {f0:g} and {f1:g} Hz")
+    for frequency, density in rows:
+        if not (math.isfinite(density) and density > 0):
+            raise MeasureError(f"the noise density at {frequency:g} Hz is {density:g}")
+    if low < rows[0][0] * (1 - 1e-9) or high > rows[-1][0] * (1 + 1e-9):
+        raise MeasureError(f"the noise run spans {rows[0][0]:g} to {rows[-1][0]:g} Hz, not {low:g} to {high:g} Hz")
+    power = 0.0
+    for (f0, d0), (f1, d1) in zip(rows, rows[1:]):
+        start, stop = max(f0, low), min(f1, high)
+        if stop <= start:
+            continue
+        slope = 2 * math.log(d1 / d0) / math.log(f1 / f0)
+        at_start = d0 * d0 * (start / f0) ** slope
+        if abs(slope + 1) < 1e-9:
+            power += at_start * start * math.log(stop / start)
+        else:
+            power += at_start * start / (slope + 1) * ((stop / start) ** (slope + 1) - 1)
+    return math.sqrt(power)
+
+
+def raw_name(state):
+    code, celsius = state
+    return f"settle_code{code}_{celsius}c.raw"
+
+
+def spectrum_name(state):
+    code, celsius = state
+    return f"noise_code{code}_{celsius}c.txt"
+
+
+def settle_control(levels):
+    """Test mode at each state, VTEST held at its null from power-up, every node saved at the end."""
+    lines = [".control", "set filetype=ascii", "let code = 0", "let pin = 0"]
+    for state, level in levels.items():
+        code, celsius = state
+        lines += [
+            "",
+            f"let code = {code}",
+            *restart_lines(celsius, f"{level:.9g}", 0.0, 0.0),
+            f"tran 10u {SETTLED_TO:g} {SETTLED_FROM:g}",
+            f"write {raw_name(state)}",
+        ]
+    return "\n".join([*lines, ".endc"])
+
+
+def small_signal():
+    # smallsignal imports this module, so it is imported once this one is loaded
+    import smallsignal
+
+    return smallsignal
+
+
+def noise_fixture(nodes):
+    """The trim fixture with the supply at DC, the ac input on the tester's VTEST source, and the
+    operating point seeded from the end of the settle run."""
+    text = FIXTURE
+    for old, new in (("VSUP sup 0 pwl(0 0 100u {vdd})", "VSUP sup 0 dc {vdd}"), ("VT vtsrc 0 dc 0", "VT vtsrc 0 dc 0 ac 1")):
+        if text.count(old) != 1:
+            raise MeasureError(f"the trim fixture has no single line '{old}'")
+        text = text.replace(old, new)
+    return "\n".join([text, TESTER, small_signal().nodesets(nodes), ""])
+
+
+def noise_control(state, level):
+    """.noise of VREF2 - VREF2R at the null's operating point, with its gain from the tester's VTEST source."""
+    code, celsius = state
+    low, high = NOISE_SWEEP
+    return "\n".join([
+        ".control",
+        "set numdgt=10",
+        "let pin = 0",
+        f"let code = {code}",
+        *restart_lines(celsius, f"{level:.9g}", 0.0, 0.0),
+        *small_signal().op_lines(),
+        f"noise v(vref2,vref2r) vt dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {spectrum_name(state)} onoise_spectrum inoise_spectrum",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+    ])
+
+
+def check_sparse(stdout):
+    # KLU gives wrong .noise results, so every analysis must report Sparse
+    solvers = SOLVER_LINE.findall(stdout)
+    if not solvers or any(not solver.startswith("SPARSE") for solver in solvers):
+        raise MeasureError(f"the noise run used {sorted(set(solvers)) or 'no named'} solver, not Sparse alone")
+
+
+def noise_total(stdout):
+    found = TOTAL_LINE.findall(stdout)
+    if len(found) != 1:
+        raise MeasureError(f"the noise run printed {len(found)} lines 'onoise_total = ...', not one")
+    return number(found[0], "onoise_total")
+
+
+def reading_error(rows):
+    """Sigma of the null's level, the noise of VREF2 - VREF2R over the read band divided by the gain from VTEST.
+    The gain is taken at the lowest frequency, because the tester moves VTEST by the averaged gap over
+    the DC gain, and the input-referred density would grow wherever the followers roll off."""
+    output = [(frequency, onoise) for frequency, onoise, _ in rows]
+    frequency, onoise, inoise = rows[0]
+    if not (math.isfinite(inoise) and inoise > 0 and onoise > 0):
+        raise MeasureError(f"no gain from VTEST at {frequency:g} Hz: onoise {onoise:g}, inoise {inoise:g}")
+    return band_rms(output, *READ_BAND) / (onoise / inoise), output
+
+
+def check_total(rows, total):
+    """The density read back, integrated over the whole sweep, against ngspice's own total."""
+    own = band_rms(rows, rows[0][0], rows[-1][0])
+    if not abs(own - total) <= NOISE_TOTAL_TOLERANCE * total:
+        raise MeasureError(f"the noise density integrates to {own:.4g} V, ngspice's total is {total:.4g} V")
+    return own
+
+
 def run_ngspice(deck):
     try:
         done = subprocess.run(
@@ -663,7 +900,94 @@ def existing(environ, name):
     return path
 
 
-def bench(environ, simulate=run_ngspice, leakage=False):
+def simulated(deck, simulate):
+    returncode, stdout, stderr = simulate(deck)
+    stops = [match[1] for match in map(STOP_LINE.fullmatch, stdout.split("\n")) if match]
+    if stops:
+        raise MeasureError(f"ngspice stopped: {stops[0]}")
+    check_ngspice(returncode, stdout, stderr)
+    return stdout
+
+
+def reading_sigma(folder, cells, top, state, level, simulate):
+    """Sigma of one reading at a code and temperature, from .noise at the running operating point in test mode."""
+    smallsignal = small_signal()
+    header, netlist = cells
+    code, celsius = state
+    where = f"code {code}, {celsius} C"
+    nodes, idd_tran = smallsignal.settled_state(smallsignal.read_raw(folder / raw_name(state)))
+    if not idd_tran >= STUCK_NA:
+        raise MeasureError(f"stuck: the settle run at {where} draws {idd_tran:.4g} nA")
+    deck = folder / f"trim_noise_code{code}_{celsius}c.sp"
+    deck.write_text(corner_deck(f"trim: reading noise in test mode at {where}", header, netlist, LOADS, top,
+                                noise_fixture(nodes), noise_control(state, level)))
+    stdout = simulated(deck, simulate)
+    check_sparse(stdout)
+    check_temperatures(stdout, [float(celsius)] * 2)
+    smallsignal.running_op(stdout, idd_tran, nodes)
+    rows = smallsignal.read_table(folder / spectrum_name(state), ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    sigma, output = reading_error(rows)
+    check_total(output, noise_total(stdout))
+    return sigma
+
+
+def noisy_figures(readings, sweeps, nulls, sigmas, codes):
+    sigma = max(sigmas.values())
+    code = search(readings)
+    worst, worst_code = worst_tc(codes, sweeps)
+    return {
+        "code": code,
+        "tc_ppm": box_tc_ppm(list(SWEEP), sweeps[code]),
+        "tc_worst_ppm": worst,
+        "code_worst": worst_code,
+        "code_low": min(codes),
+        "code_high": max(codes),
+        "codes_distinct": len(set(codes)),
+        "codes_moved": sum(noisy != code for noisy in codes),
+        "seeds": len(codes),
+        "sigma_mv": sigma * 1e3,
+        "sigma_least_mv": min(sigmas.values()) * 1e3,
+        "null_err_mv": null_error_mv(nulls),
+    }
+
+
+def noisy_bench(folder, cells, vdd, top, simulate):
+    """Readings at every code, their noise at the end codes, the search again for each seed, and VREF1
+    over temperature at the codes that the seeds chose."""
+    header, netlist = cells
+    bench_fixture = FIXTURE + "\n" + TESTER
+
+    # noiseless readings
+    deck = folder / "trim_noise.sp"
+    deck.write_text(corner_deck("trim: a null at every code at 0 and 70 C", header, netlist, LOADS, top,
+                                bench_fixture, grid_control()))
+    stdout = simulated(deck, simulate)
+    log = parse_log(stdout)
+    readings, nulls = check_grid(log, vdd)
+    check_temperatures(stdout, analysed(log))
+
+    # reading noise at the end codes
+    levels = {state: readings[state] for state in NOISE_STATES}
+    settle = folder / "trim_settle.sp"
+    settle.write_text(corner_deck("trim: test mode after start-up", header, netlist, LOADS, top, bench_fixture,
+                                  settle_control(levels)))
+    check_temperatures(simulated(settle, simulate), [float(celsius) for _, celsius in NOISE_STATES])
+    sigmas = {state: reading_sigma(folder, cells, top, state, level, simulate) for state, level in levels.items()}
+
+    # seeds, then VREF1 at their codes
+    codes = noisy_codes(readings, max(sigmas.values()))
+    swept = sorted(set(codes) | {search(readings)})
+    deck = folder / "trim_noise_sweep.sp"
+    deck.write_text(corner_deck("trim: VREF1 over temperature at the codes of the noisy search", header, netlist,
+                                LOADS, top, bench_fixture, grid_control(swept)))
+    stdout = simulated(deck, simulate)
+    log = parse_log(stdout)
+    sweeps = check_sweeps(log, vdd, swept)
+    check_temperatures(stdout, analysed(log))
+    return noisy_figures(readings, sweeps, nulls, sigmas, codes)
+
+
+def bench(environ, simulate=run_ngspice, leakage=False, noise=False):
     folder = pathlib.Path(required(environ, "SIGNOFF_DIR")).resolve()
     header = existing(environ, "SIGNOFF_HEADER")
     netlist = existing(environ, "SIGNOFF_NETLIST")
@@ -673,15 +997,12 @@ def bench(environ, simulate=run_ngspice, leakage=False):
             raise MeasureError(f"{path} is missing")
     if not folder.is_dir():
         raise MeasureError(f"$SIGNOFF_DIR: {folder} is no folder")
+    if noise:
+        return noisy_bench(folder, (header, netlist), vdd, top_block(TOP.read_text()), simulate)
 
     deck = folder / ("trim_leakage.sp" if leakage else "trim.sp")
     deck.write_text(build_deck(header, netlist, LOADS, top_block(TOP.read_text()), leakage))
-    returncode, stdout, stderr = simulate(deck)
-
-    stops = [match[1] for match in map(STOP_LINE.fullmatch, stdout.split("\n")) if match]
-    if stops:
-        raise MeasureError(f"ngspice stopped: {stops[0]}")
-    check_ngspice(returncode, stdout, stderr)
+    stdout = simulated(deck, simulate)
     log = parse_log(stdout)
     figures = check_leakage_log(log, vdd) if leakage else check_log(log, vdd)
     check_temperatures(stdout, analysed(log))
@@ -690,10 +1011,12 @@ def bench(environ, simulate=run_ngspice, leakage=False):
 
 def main(argv=None, environ=None, simulate=run_ngspice, out=sys.stdout, err=sys.stderr):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--leakage", action="store_true", help="search with and without pad leakage at 70 C")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--leakage", action="store_true", help="search with and without pad leakage at 70 C")
+    modes.add_argument("--noise", action="store_true", help="search over seeded reading noise from .noise")
     arguments = parser.parse_args(argv)
     try:
-        figures = bench(os.environ if environ is None else environ, simulate, arguments.leakage)
+        figures = bench(os.environ if environ is None else environ, simulate, arguments.leakage, arguments.noise)
     except MeasureError as error:
         print(f"trim: {error}", file=err)
         return 1
