@@ -619,5 +619,224 @@ class Bench(unittest.TestCase):
                 self.assertIn(name, err)
 
 
+# the noisy tester's cases: nulls at every code with drifts of -10 mV at code 4, +10 mV at code 6 and none
+# at code 5, so the noiseless search picks code 4 and the noise decides bit 0 alone; sweeps at codes 4
+# and 5; an output density squared of 1e-9 V^2 / f up to 10 Hz and 1e-10 V^2/Hz above, 0.75 V/V from VTEST
+CASES = ROOT / "tests" / "cases"
+SWEEP_5 = (1.2040, 1.2060, 1.2075, 1.2085, 1.2090, 1.2085, 1.2070, 1.2050)
+DENSITY_K = 1e-9
+READ_GAIN = 0.75
+SPECTRUM_TOTAL = math.sqrt(DENSITY_K * math.log(1e4) + DENSITY_K / 10 * (1e4 - 10))
+READ_SIGMA = math.sqrt(DENSITY_K * math.log(10 * 600) + DENSITY_K / 10 * (2500 - 10)) / READ_GAIN
+SETTLE_LINES = "-i(vsup) = 6.0000000000e-08\nv(vref1) = 1.2205000000e+00\nv(xdut.nb) = 6.4200000000e-01\n"
+
+
+def case_text(name):
+    return (CASES / name).read_text()
+
+
+def case_readings(name="trim_noise_nulls.log"):
+    return trim.check_grid(trim.parse_log(case_text(name)), 3.6)[0]
+
+
+def spectrum_rows(name="trim_noise_spectrum.txt"):
+    return trim.small_signal().read_table(CASES / name, ["frequency", "onoise_spectrum", "inoise_spectrum"])
+
+
+def box_tc(values):
+    return (max(values) - min(values)) / (sum(values) / len(values) * 70) * 1e6
+
+
+class NoisyKnownAnswers(unittest.TestCase):
+    def test_readings_at_every_code(self):
+        readings = case_readings()
+        self.assertEqual(sorted(readings), [(code, celsius) for code in range(8) for celsius in (0, 70)])
+        self.assertEqual(readings[(5, 0)], readings[(5, 70)])
+        self.assertAlmostEqual(readings[(4, 70)] - readings[(4, 0)], -10e-3, delta=0.3e-3)
+        self.assertEqual(trim.search(readings), 4)
+
+    def test_decks(self):
+        nulls = trim.grid_control()
+        self.assertEqual(nulls.count("* null, case none"), 16)
+        self.assertNotIn("* sweep", nulls)
+        sweeps = trim.grid_control([4, 5])
+        self.assertEqual(sweeps.count("* sweep"), 2)
+        self.assertEqual(sweeps.count("tran 5u"), 16)
+        self.assertNotIn("* null", sweeps)
+
+    def test_read_band(self):
+        self.assertAlmostEqual(trim.READ_BAND[0], 1 / 600)
+        self.assertAlmostEqual(trim.READ_BAND[1], 2500)
+
+    def test_sigma_of_the_spectrum(self):
+        sigma, output = trim.reading_error(spectrum_rows())
+        self.assertAlmostEqual(sigma / READ_SIGMA, 1, places=9)
+        self.assertAlmostEqual(trim.check_total(output, SPECTRUM_TOTAL) / SPECTRUM_TOTAL, 1, places=9)
+
+    def test_total_off_by_five_percent_fails(self):
+        _, output = trim.reading_error(spectrum_rows())
+        with self.assertRaises(MeasureError):
+            trim.check_total(output, 1.05 * SPECTRUM_TOTAL)
+
+    def test_no_noise_leaves_every_seed_at_the_code(self):
+        self.assertEqual(set(trim.noisy_codes(case_readings(), 0.0)), {4})
+
+    def test_tie_splits_the_seeds(self):
+        # only bit 0 rests on a drift within a few sigma, so about half the seeds set it
+        codes = trim.noisy_codes(case_readings(), READ_SIGMA)
+        self.assertEqual(len(codes), 200)
+        self.assertEqual(set(codes), {4, 5})
+        self.assertTrue(70 <= codes.count(5) <= 130, codes.count(5))
+        self.assertEqual(codes, trim.noisy_codes(case_readings(), READ_SIGMA))
+
+    def test_worst_tc_over_the_codes(self):
+        sweeps = trim.check_sweeps(trim.parse_log(case_text("trim_noise_sweep.log")), 3.6, [4, 5])
+        worst, code = trim.worst_tc([4, 5, 4], sweeps)
+        self.assertEqual(code, 5)
+        self.assertAlmostEqual(worst, box_tc(SWEEP_5), places=9)
+        self.assertAlmostEqual(trim.worst_tc([4], sweeps)[0], 800 / 21, places=9)
+
+
+class NoisyOrders(unittest.TestCase):
+    def test_one_level_step_either_way(self):
+        for drift, code in ((-trim.LEVEL_RESOLUTION, 7), (trim.LEVEL_RESOLUTION, 0)):
+            with self.subTest(drift=drift):
+                readings = {(trial, celsius): 1.2 + (drift if celsius == 70 else 0.0)
+                            for trial in trim.CODES for celsius in (0, 70)}
+                self.assertEqual(trim.search(readings), code)
+
+    def test_every_code_from_its_drifts(self):
+        for target in trim.CODES:
+            with self.subTest(code=target):
+                readings = {}
+                for trial in trim.CODES:
+                    lowest = trial & -trial
+                    drift = -1e-3 if target & lowest else 1e-3
+                    readings[(trial, 0)], readings[(trial, 70)] = 1.2, 1.2 + drift
+                self.assertEqual(trim.search(readings), target)
+
+    def test_largest_sigma_either_way(self):
+        sweeps = trim.check_sweeps(trim.parse_log(case_text("trim_noise_sweep.log")), 3.6, [4, 5])
+        readings, nulls = trim.check_grid(trim.parse_log(case_text("trim_noise_nulls.log")), 3.6)
+        for hot in (False, True):
+            with self.subTest(largest_hot=hot):
+                sigmas = {state: 0.4e-3 for state in trim.NOISE_STATES}
+                sigmas[(7, 70 if hot else 0)] = 0.6e-3
+                codes = trim.noisy_codes(readings, max(sigmas.values()))
+                found = trim.noisy_figures(readings, sweeps, nulls, sigmas, codes)
+                self.assertAlmostEqual(found["sigma_mv"], 0.6)
+                self.assertAlmostEqual(found["sigma_least_mv"], 0.4)
+
+
+class NoisyGarbled(unittest.TestCase):
+    def test_garbled_null_log(self):
+        with self.assertRaises(MeasureError):
+            trim.check_grid(trim.parse_log(case_text("trim_noise_nulls_garbled.log")), 3.6)
+
+    def test_garbled_spectrum(self):
+        with self.assertRaises(MeasureError):
+            trim.reading_error(spectrum_rows("trim_noise_spectrum_garbled.txt"))
+
+    def test_missing_null(self):
+        text = case_text("trim_noise_nulls.log")
+        cut = text.index("trim: level case=none code=7 celsius=70")
+        log = trim.parse_log(text[:cut] + "trim: done\n")
+        with self.assertRaises(MeasureError):
+            trim.check_grid(log, 3.6)
+
+    def test_missing_reading(self):
+        readings = case_readings()
+        del readings[(6, 70)]
+        with self.assertRaises(MeasureError):
+            trim.search(readings)
+
+    def test_bad_sigma(self):
+        for sigma in (math.nan, -1e-3, math.inf):
+            with self.subTest(sigma=sigma), self.assertRaises(MeasureError):
+                trim.noisy_codes(case_readings(), sigma)
+
+    def test_sweep_at_other_codes(self):
+        log = trim.parse_log(case_text("trim_noise_sweep.log"))
+        with self.assertRaises(MeasureError):
+            trim.check_sweeps(log, 3.6, [4, 6])
+
+    def test_band_outside_the_sweep(self):
+        _, output = trim.reading_error(spectrum_rows())
+        with self.assertRaises(MeasureError):
+            trim.band_rms(output[20:], *trim.READ_BAND)
+
+
+class NoisyBench(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name)
+        for name in ("header.spice", "cells.spice"):
+            (self.path / name).write_text("* stand-in\n")
+        self.environ = {
+            "SIGNOFF_DIR": str(self.path),
+            "SIGNOFF_HEADER": str(self.path / "header.spice"),
+            "SIGNOFF_NETLIST": str(self.path / "cells.spice"),
+            "SIGNOFF_VDD": "3.6",
+        }
+        self.nulls, self.scales, self.swept = "trim_noise_nulls.log", {}, []
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def simulate(self, deck):
+        if deck.name == "trim_noise.sp":
+            return 0, case_text(self.nulls), ""
+        if deck.name == "trim_settle.sp":
+            for state in trim.NOISE_STATES:
+                (self.path / trim.raw_name(state)).write_text(case_text("trim_settle_raw.txt"))
+            temperatures = [f"Doing analysis at TEMP = {celsius:f} and TNOM = 27.000000" for _, celsius in trim.NOISE_STATES]
+            return 0, "\n".join(temperatures) + "\n", ""
+        if deck.name == "trim_noise_sweep.sp":
+            # the first is the vector's own set-up
+            self.swept = [int(line.split()[-1]) for line in deck.read_text().split("\n") if line.startswith("let code = ")][1:]
+            return 0, case_text("trim_noise_sweep.log"), ""
+        state = next(state for state in trim.NOISE_STATES if deck.name == f"trim_noise_code{state[0]}_{state[1]}c.sp")
+        scale = self.scales.get(state, 1.0)
+        rows = [" ".join(f"{value * (scale if column else 1):.10e}" for column, value in enumerate(row))
+                for row in spectrum_rows()]
+        (self.path / trim.spectrum_name(state)).write_text(
+            "\n".join(["frequency onoise_spectrum inoise_spectrum", *rows, ""]))
+        celsius = f"Doing analysis at TEMP = {state[1]:f} and TNOM = 27.000000\n"
+        solver = "Using SPARSE 1.3 as Direct Linear Solver\n"
+        stdout = solver + celsius + SETTLE_LINES + solver + celsius + f"onoise_total = {SPECTRUM_TOTAL * scale:.10e}\n"
+        return 0, stdout, ""
+
+    def main(self):
+        out, err = io.StringIO(), io.StringIO()
+        code = trim.main(["--noise"], self.environ, self.simulate, out, err)
+        return code, dict(line.split(" = ") for line in out.getvalue().strip().split("\n") if line), err.getvalue()
+
+    def test_figures(self):
+        code, lines, err = self.main()
+        self.assertEqual((code, err), (0, ""))
+        self.assertEqual(self.swept, [4, 5])
+        self.assertEqual((lines["code"], lines["code_low"], lines["code_high"], lines["code_worst"]), ("4", "4", "5", "5"))
+        self.assertEqual((lines["codes_distinct"], lines["seeds"]), ("2", "200"))
+        self.assertTrue(70 <= int(lines["codes_moved"]) <= 130)
+        self.assertAlmostEqual(float(lines["tc_ppm"]), 800 / 21, places=4)
+        self.assertAlmostEqual(float(lines["tc_worst_ppm"]), box_tc(SWEEP_5), places=3)
+        self.assertAlmostEqual(float(lines["sigma_mv"]), READ_SIGMA * 1e3, places=5)
+
+    def test_largest_sigma_either_way(self):
+        for state in ((0, 0), (7, 70)):
+            with self.subTest(state=state):
+                self.scales = {state: 1.5}
+                code, lines, err = self.main()
+                self.assertEqual((code, err), (0, ""))
+                self.assertAlmostEqual(float(lines["sigma_mv"]), 1.5 * READ_SIGMA * 1e3, places=5)
+                self.assertAlmostEqual(float(lines["sigma_least_mv"]), READ_SIGMA * 1e3, places=5)
+
+    def test_garbled_log_prints_nothing(self):
+        self.nulls = "trim_noise_nulls_garbled.log"
+        code, lines, err = self.main()
+        self.assertEqual((code, lines), (1, {}))
+        self.assertIn("not a number", err)
+
+
 if __name__ == "__main__":
     unittest.main()
