@@ -935,7 +935,7 @@ def noisy_figures(readings, sweeps, nulls, sigmas, codes):
     sigma = max(sigmas.values())
     code = search(readings)
     worst, worst_code = worst_tc(codes, sweeps)
-    return {
+    figures = {
         "code": code,
         "tc_ppm": box_tc_ppm(list(SWEEP), sweeps[code]),
         "tc_worst_ppm": worst,
@@ -949,6 +949,8 @@ def noisy_figures(readings, sweeps, nulls, sigmas, codes):
         "sigma_least_mv": min(sigmas.values()) * 1e3,
         "null_err_mv": null_error_mv(nulls),
     }
+    figures.update((f"seeds_code{value}", codes.count(value)) for value in CODES)
+    return figures
 
 
 def noisy_bench(folder, cells, vdd, top, simulate):

@@ -818,6 +818,8 @@ class NoisyBench(unittest.TestCase):
         self.assertEqual((lines["code"], lines["code_low"], lines["code_high"], lines["code_worst"]), ("4", "4", "5", "5"))
         self.assertEqual((lines["codes_distinct"], lines["seeds"]), ("2", "200"))
         self.assertTrue(70 <= int(lines["codes_moved"]) <= 130)
+        self.assertEqual(lines["seeds_code5"], lines["codes_moved"])
+        self.assertEqual(int(lines["seeds_code4"]) + int(lines["seeds_code5"]), 200)
         self.assertAlmostEqual(float(lines["tc_ppm"]), 800 / 21, places=4)
         self.assertAlmostEqual(float(lines["tc_worst_ppm"]), box_tc(SWEEP_5), places=3)
         self.assertAlmostEqual(float(lines["sigma_mv"]), READ_SIGMA * 1e3, places=5)
