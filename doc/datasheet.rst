@@ -70,14 +70,18 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6aaf987 on
+Figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6aaf987 on
 2026-12-24 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
 ff_4v5_70c (low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column
 Source says what was simulated: *extracted* means the PTAT generator and the duplicator from their
 extracted layout (capacitance only) with the current source, the VEB branch and the buffer from their
 schematics with estimated wire loads; *model* means the real-number model. Minimum and maximum are over
 the three corners, not over production spread, which only the mismatch figures estimate. Figures in
-test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
+test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R. The rows of the null
+over mismatch samples come from ``signoff sim signoff/bgr.toml trim --corner tt_3v6_27c --samples 50
+-j 2`` on commit cc23d3d, and the rows of the noisy tester from ``signoff sim signoff/bgr.toml
+trim_noise --corner tt_3v6_27c,ss_2v8_0c,ff_4v5_70c --samples 0 -j 2`` on commit ec3527f, both with the
+core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +127,20 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - 
      - 26.1
      - ppm/C
+     - extracted
+   * - Temperature coefficient after trim, noisy tester
+     - worst over 200 seeds of reading noise
+     - 32.6
+     - 34.9
+     - 34.9
+     - ppm/C
+     - extracted
+   * - Reading noise of the null
+     - 1/(600 s) to 2.5 kHz, largest of codes 000 and 111 at 0 and 70 C
+     - 0.579
+     - 0.590
+     - 0.597
+     - mV rms
      - extracted
    * - VREF1 sigma/mean before trim
      - tt_3v6_27c, 50 mismatch samples
@@ -257,6 +275,20 @@ test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R.
      - +0.071
      - mV
      - extracted
+   * - VTEST at the null less VREF1, mismatch
+     - tt_3v6_27c, 50 samples, largest of each sample's six nulls, magnitude
+     - 0.11
+     - 
+     - 4.56
+     - mV
+     - extracted
+   * - Drift of the reading less the drift of VREF1, mismatch
+     - tt_3v6_27c, 50 samples, largest of the three decisions, magnitude
+     - 0.008
+     - 
+     - 0.122
+     - mV
+     - extracted
    * - VREF1 at code 000 / 111
      - 2.8 V, corner temperature
      - 1.211 / 1.285
@@ -343,7 +375,15 @@ A tester that runs the trim:
 #. ties VTEST to VSS for the application.
 
 In ``make check`` of commit 6aaf987 the null needed three or four levels, and VTEST at the null lay
-within 0.05 to 0.13 mV of VREF1 at the three corners.
+within 0.05 to 0.13 mV of VREF1 at the three corners. Over the 50 mismatch samples at tt_3v6_27c the
+largest distance of a sample's nulls from VREF1 is 0.11 to 4.56 mV, and more than 1 mV on 32 samples,
+because the two followers do not match. The reading is therefore not VREF1 itself, but its drift from
+0 C to 70 C follows that of VREF1 within 0.122 mV on every sample, and only the drift sets the code
+(run named under the electrical characteristics).
+
+A tester's reading of the null carries 0.46 to 0.60 mV rms over the three corners. With that noise
+on every reading the search lands on 011, 100 or 101 rather than always on 100, and the temperature
+coefficient after trim stays within 34.9 ppm/C over 200 seeds at each corner.
 
 Start-up and supply disturbances
 --------------------------------
