@@ -144,10 +144,56 @@ test current the same shift was 0.57 mV at tt_3v6_27c in a scratch run (see the 
 
 On the 50 mismatch samples at tt_3v6_27c the search picks code 011 twelve times, 100 32 times and
 101 six times. After trim VREF1 at 27 C lies within 1.2325 to 1.2860 V and the temperature coefficient
-within 2.0 to 26.1 ppm/C. The mismatch of the two followers puts VTEST at the null up to 4.6 mV away
-from VREF1, a constant offset that cancels in the decisions. In a scratch run of the same samples
+within 2.0 to 26.1 ppm/C. The mismatch of the two followers moves VTEST at the null away from VREF1,
+and the largest distance of a sample's nulls is 0.11 to 4.56 mV, more than 1 mV on 32 of the 50
+samples. This offset is nearly constant over temperature, so it cancels in the decisions, and only its
+drift from 0 C to 70 C enters them. That
+drift, taken as the drift of the reading less the drift of VREF1 between the same two nulls, is at
+most 0.122 mV in magnitude over the samples and the three decisions, against the 0.7 mV that the
+trim_drift_error_mismatch row allows (a quarter of one step's change of VREF1 over 70 C). These
+figures, and the codes and ranges above, come from ``signoff sim signoff/bgr.toml trim --corner
+tt_3v6_27c --samples 50 -j 2`` on commit cc23d3d (core extracted). In a scratch run of the same samples
 before the last change of the buffer's sinks, both readings of bit 0 landed on the same 10 uV level in
 one sample, and the rule then clears the bit, because the reading does not fall.
+
+A tester's reading is noisy, and the ``trim_noise`` bench repeats the search against that noise. It
+nulls VREF1 once at every code at 0 C and 70 C, in one ngspice process. At codes 000 and 111 and both
+temperatures it then holds VTEST at its null from power-up and runs .noise of VREF2 - VREF2R at the
+running operating point, seeded from the end of that transient. The output noise is integrated from
+1/(600 s), the ten minutes between the cold and hot reads, to 2.5 kHz, the noise bandwidth of the
+0.2 ms average, and divided by the gain from VTEST at the lowest frequency, because the tester moves
+VTEST by the averaged gap over that gain. The largest of the four sigmas is added to every reading as
+a seeded Gaussian error, the search is repeated in Python for seeds 0 to 199, and VREF1 is swept over
+0 to 70 C at each code that a seed chose.
+
+In ``signoff sim signoff/bgr.toml trim_noise --corner tt_3v6_27c,ss_2v8_0c,ff_4v5_70c --samples 0 -j 2``
+on commit ec3527f (core extracted) the sigma of a reading is 0.46 to 0.60 mV over the four states, and
+the largest is 0.590 mV at tt_3v6_27c, 0.597 mV at ss_2v8_0c and 0.579 mV at ff_4v5_70c. The noiseless
+readings give code 100 at every corner, as the ``trim`` bench does. Because the drift with TRIM2 set is
+only -0.52 to -0.74 mV, the seeds spread over codes 011, 100 and 101 at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of a reading
+     - Seeds on 011 / 100 / 101
+     - Worst TC after trim
+   * - tt_3v6_27c
+     - 0.590 mV
+     - 42 / 140 / 18
+     - 34.9 ppm/C
+   * - ss_2v8_0c
+     - 0.597 mV
+     - 49 / 141 / 10
+     - 32.6 ppm/C
+   * - ff_4v5_70c
+     - 0.579 mV
+     - 60 / 131 / 9
+     - 34.9 ppm/C
+
+The worst coefficient falls at code 011 at each corner and meets both the 120 ppm/C row and the
+60 ppm/C stretch row. The bench took 105 to 116 s a corner, with two corners running at a time.
 
 Mismatch
 --------
