@@ -127,24 +127,24 @@ def write_brownout(folder, final=1.25, dip=0.3, current=-25e-9, tau=0.5e-3, curr
     })
 
 
-def write_step(folder, before=1.25, after=1.255, excursion=0.03, tau=0.4e-3, current=-25e-9, late=0.0):
-    """Settled at before, then over the step from 8 to 8.01 ms a jump of excursion volts that decays to after
-    with time constant tau; junction 5 peaks at 0.12 V at 8.02 ms. With late, VREF1 still climbs by that
-    many volts a ms in the ms before the step."""
-    times = sample(13.01e-3, 5e-6)
+def write_step(folder, before=1.25, after=1.255, excursion=0.03, tau=0.4e-3, current=-25e-9, late=0.0, at=8e-3):
+    """Settled at before, then over the step from at to at + 10 us a jump of excursion volts that decays to
+    after with time constant tau; junction 5 peaks at 0.12 V 20 us after the step. With late, VREF1 still
+    climbs by that many volts a ms in the ms before the step."""
+    times = sample(at + 5.01e-3, 5e-6)
     values = []
     for t in times:
-        if t <= 8e-3:
-            values.append(before + late * 1e3 * (t - 7.5e-3) * (t > 7e-3))
-        elif t < 8.01e-3 - 1e-12:
-            values.append(before + excursion * (t - 8e-3) / 10e-6)
+        if t <= at:
+            values.append(before + late * 1e3 * (t - at + 0.5e-3) * (t > at - 1e-3))
+        elif t < at + 10e-6 - 1e-12:
+            values.append(before + excursion * (t - at) / 10e-6)
         else:
-            values.append(after + (before + excursion - after) * math.exp(-(t - 8.01e-3) / tau))
+            values.append(after + (before + excursion - after) * math.exp(-(t - at - 10e-6) / tau))
     write_netlist(folder)
     write_trace(folder / "step.txt", {
         "time": times, "v(vref1)": values,
-        "i(vsup)": [-2e-6 if abs(t - 8.005e-3) < 1e-9 else current for t in times],
-        **junction_columns(times, [(8.02e-3, 20e-6, 0.12, 5)]),
+        "i(vsup)": [-2e-6 if abs(t - at - 5e-6) < 1e-9 else current for t in times],
+        **junction_columns(times, [(at + 20e-6, 20e-6, 0.12, 5)]),
     })
 
 
@@ -889,7 +889,7 @@ class SignoffPostTest(TraceFolder):
         "vref": write_vref,
         "startup": write_startup,
         "brownout": write_brownout,
-        "supply_step": write_step,
+        "supply_step": lambda folder: write_step(folder, at=12e-3),
         "line": write_line,
         "psrr": write_psrr,
     }
