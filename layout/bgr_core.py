@@ -640,7 +640,7 @@ def build_blocks():
     # the strings of the first stage tail turn their first unit over, so that each string's middle node
     # stays on the far side and only the cascodes' sources cross to the near side
     units = [unit("t3m"), unit("VDD", "t1a"), unit("t1m", "t1a"), unit("tbma"), unit("tam"), unit("t2m"), unit("tbmb"),
-             unit("t1m", "t1c"), unit("VDD", "t1c"), unit("t4m"), unit("ST")]
+             unit("t1m", "t1c"), unit("VDD", "t1c"), unit("t4m"), unit("ST"), unit("kb")]
     cascodes = [cascode("t3m", "S3"), cascode("tbma", "SB"), cascode("tam", "SA"), cascode("t1m", "S1"),
                 cascode("t2m", "S2"), cascode("tbmb", "SB"), cascode("t4m", "S4")]
     cascode_row = Row([dummy_finger(4, "VDD"), *cascodes, dummy_finger(4, "VDD")], 1)
@@ -659,8 +659,8 @@ def build_blocks():
         middle = f"t{bit}{string}"
         trims += [Finger(6.5, 20, middle, f"t{bit}", "NA"), Finger(6.5, 20, middle, "VSS", "NA")]
     switches = [Finger(1, 1, "NA", f"t{bit}", f"TRIM{bit}") for bit in range(3)]
-    switches += [Finger(12, 2, "ST", "VSS", "NG"), Finger(1, 4, "V3", "VSS", "ST"), Finger(1, 4, "V4", "VSS", "ST"),
-                 Finger(1, 4, "VREF1", "VSS", "ST")]
+    switches += [Finger(20, 2, "ST", "VSS", "NG"), Finger(1, 4, "V3", "VSS", "ST"), Finger(1, 4, "V4", "VSS", "ST"),
+                 Finger(1, 4, "VREF1", "VSS", "ST"), Finger(1, 4, "kb", "NBD", "ST"), Finger(5, 5, "VSS", "VSS", "kb")]
     trim_row = Row([dummy_finger(20, "VSS"), *trims, dummy_finger(20, "VSS"), *switches], -1)
     blocks["nmos"] = Block("nmos", NFET, "VSS", [mirror_row, "channel", "bar", "channel", trim_row, "channel"])
     return blocks
