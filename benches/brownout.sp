@@ -4,7 +4,7 @@ brownout: VREF1, the supply current and the junctions through a supply dip to {d
 
 * up at 100 us, down in 10 us at 8 ms, back from 8 ms + {hold} over {edge}, 10 ohm source
 * The post script takes the dip's times from the same hold and edge (SIGNOFF_HOLD, SIGNOFF_EDGE).
-.param edge=10u hold=1m after=8m
+.param edge=10u hold=1m after=12m
 VSUP sup 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m {dip} {8m + hold} {dip} {8m + hold + edge} {vdd})
 RSUP sup vdd 10
 

@@ -33,6 +33,9 @@ TIMEOUT_S = 1800
 FIRST_LEVEL = 1.2
 FOLLOWER_GAIN = 0.7
 NULL_TOLERANCE = 0.1e-3
+# the log prints VREF2 and VREF2R to 7 digits, so a gap read back from it is known to 0.2 uV, and a
+# gap that close to the tolerance was decided by the deck on values this script does not see
+GAP_RESOLUTION = 0.2e-6
 LEVEL_RESOLUTION = 1e-5
 NULL_START = 10e-3
 LEVEL_HOLD = 1e-3
@@ -475,11 +478,11 @@ def group_nulls(levels, vdd, missed=None):
             # ngspice and this script may round a level apart by one step of the resolution
             if not abs(level.vtest - expected) <= LEVEL_RESOLUTION * 1.01:
                 raise MeasureError(f"level {step} of {where}: VTEST is {level.vtest:.7g} V, the rule gives {expected:.7g} V")
-        if any(abs(gap) <= NULL_TOLERANCE for gap in gaps[:-1]):
+        if any(abs(gap) <= NULL_TOLERANCE - GAP_RESOLUTION for gap in gaps[:-1]):
             raise MeasureError(f"{where}: the tester went on after a null")
         if len(group) > MAX_LEVELS:
             raise MeasureError(f"{where}: {len(group)} levels, more than {MAX_LEVELS}")
-        nulled = abs(gaps[-1]) <= NULL_TOLERANCE
+        nulled = abs(gaps[-1]) <= NULL_TOLERANCE + GAP_RESOLUTION
         if not nulled:
             said = index == len(levels) and missed == (first.case, first.code, first.celsius)
             if not (said and len(group) == MAX_LEVELS):

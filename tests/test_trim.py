@@ -437,6 +437,14 @@ class BadLogs(unittest.TestCase):
         with self.assertRaises(MeasureError):
             trim.group_nulls([level, extra], 3.6)
 
+    def test_gap_at_the_tolerance_as_printed(self):
+        # the deck saw this gap just above 0.1 mV and went on; seven printed digits show it at 0.1 mV
+        gap = trim.NULL_TOLERANCE
+        first = trim.Level("none", 4, 0, 0, "tran1", trim.FIRST_LEVEL, 0.5 + gap, 0.5, 1.2001, 60, 3.6, trim.NULL_START)
+        level = trim.rounded(trim.FIRST_LEVEL + gap / trim.FOLLOWER_GAIN)
+        second = first._replace(step=1, vtest=level, vref2=0.5, vref2r=0.5, time=trim.NULL_START + trim.LEVEL_HOLD)
+        self.assertTrue(trim.group_nulls([first, second], 3.6)[0].nulled)
+
     def test_stale_plot(self):
         self.assertFailsWith("plot=tran9\n", "plot=tran8\n")
 
