@@ -221,52 +221,133 @@ was not simulated on its own.
 Start-up and settling
 ---------------------
 
-The start-up capacitor couples SU up with the supply, and XS0 pushes current into NB until the loop
-holds itself. SU also drives three injectors in the core, which lift the mirror gates NA, NBD and NG,
-so the sinks hold VM, V2, V3, V4 and VREF1 low while the kick lasts. XS1 empties SU with a mirror of
-half the loop current, copied from the PMOS side through SD, so the kick ends at the same share of
-the operating current at every corner, and the pair outputs then rise from below. Once SU is at 0 V,
-XS0 and the injectors sit at negative VGS and XS1 at zero VDS.
+The current source is kicked, the core is held. At power-up the MIM capacitor XCS (1.5 pF) couples SU
+up with the supply, and XS0 pushes current into NB. XS1 empties SU with a copy of about 0.57 I0 taken
+from the PMOS side through SD, so the kick lasts until the loop has carried a fixed charge of its own.
+Once the loop runs, H stands at VDD, because its PMOS unit outweighs the half unit that NB sinks from
+it, and XSH shorts SU to VSS through the diode XSHD. That hold is static: a supply step with the loop
+running finds SU shorted and fires no kick. On the steps of the ``supply_step`` bench SU stays at VSS
+when the supply rises and goes 0.28 V below it when the supply falls. On a dip H follows the supply down. XSHD lifts the hold's threshold to about two
+gate-source voltages, so that after a dip to 1 V, where the loop still runs weakly and H sits at the
+supply, the return kicks the loop again. XCR (1 pF) lets R, the n-well of the degenerated pair, follow
+a fast ramp. Without it R lagged the supply and NB stood 0.75 V above R on a 1 us ramp.
 
-The ``startup`` bench gives, counted from the start of the ramp to the last entry of VREF1 into 1% of
-its final value:
+The core carries no kick from the supply. Its slowest node is NG, the gate of the Ib mirror, whose
+840 um2 of gates only Ib (240 to 380 pA) charges. Until NG is up, the outputs V3, V4 and VREF1 are
+pulled down by too little current and float up towards their tails. The comparator XSTP and XSTN holds
+them at VSS instead. ST is lifted by one unit of I0 and pulled down by XSTN, which copies NG's diode
+with a width ratio of 20. While Ib is below about I0 / 20, ST is high and XCL3, XCL4 and XCLR hold V3,
+V4 and VREF1 at VSS, and XKBP pushes one unit into NBD, which pulls V2 down from its overshoot so that
+Ib reaches NG early. When Ib passes the threshold, ST falls, NBD settles from above, V2 and Ib from
+below, and the outputs rise from below to their final values. At the operating point Ib is 0.12 to
+0.17 I0 and ST stays within 0.06 V of VSS in scratch runs at the three corners. XSTN is short, so it copies less than its width ratio. A
+12 um device held VREF1 at VSS for good at ss, 10 C, 4.5 V and code 111 (the ``model`` bench's
+held-out point in the CI run of commit b805389 read 0.15 mV against 1.288 V), 14 um was the narrowest
+that let go at ss_2v8_0c, 4.5 V and code 111 in scratch runs, and 20 um leaves a margin of about 1.4. XKBC takes the channel charge that XKBN dumps on kb when ST falls, which
+otherwise left kb 0.48 V below VSS.
+
+The hold and the comparator of H carry current while the loop runs: one unit through XSTP, sunk by
+XSTN, and half a unit through XHN. The supply current at tt_3v6_27c rose from 26.7 to 30.6 nA.
+
+The figures below are the worst over the three corners of the CI run of commit
+cc816a1 (``make check`` through ``.ci/run`` in a fresh clone, core extracted), against those of the
+earlier start-up with injectors from VDD into NA, NBD and NG (the ``startup``, ``brownout`` and
+``supply_step`` benches on commit 36a1fdd, core extracted). Settle times count from the top of the
+ramp, return or step.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - 10 us ramp
-     - 1 ms ramp
-   * - tt_3v6_27c
-     - 1.62 ms
-     - 2.58 ms
-   * - ss_2v8_0c
-     - 1.75 ms
-     - 2.77 ms
-   * - ff_4v5_70c
-     - 1.49 ms
-     - 2.38 ms
+   * - Case
+     - Injectors from VDD
+     - Hold and static kick
+   * - Overshoot, 1 us ramp to 3.6 V at tt_3v6_27c
+     - 90.4%
+     - 0.0%
+   * - Overshoot, ramps of 1 us, 10 us and 1 ms to the corner supply
+     - 158.1% (ff_4v5_70c, 1 us)
+     - 0.59% (ff_4v5_70c, 1 ms)
+   * - Overshoot, the same ramps to 4.5 V
+     - 152.3% (tt_3v6_27c, 1 us)
+     - 2.89% (ss_2v8_0c, 1 us)
+   * - Settle after the top, corner supply and 4.5 V
+     - 1.84 ms
+     - 3.63 ms (ss_2v8_0c, 1 us to 4.5 V)
+   * - Locked startup row, 10 us and 1 ms to 2.8 V, from the start of the ramp
+     - 2.77 ms (commit 6aaf987)
+     - 4.31 ms (ss_2v8_0c, 1 ms)
+   * - The same at codes 000 and 111
+     - 2.79 ms (commit 6aaf987)
+     - 4.63 ms (ss_2v8_0c, 1 ms, 111)
+   * - Largest forward junction on ramps
+     - 0.913 V (NBD against SB)
+     - 0.402 V (ss_2v8_0c, 1 us to 4.5 V, B4 against R)
+   * - Peak supply current, 1 us ramp to 4.5 V
+     - 299 uA (tt_3v6_27c)
+     - 168 uA (ss_2v8_0c)
+   * - Overshoot after 5 ms dips, returns of 10 us and 10 ms
+     - 63.8%
+     - 23.4% (ff_4v5_70c, dip to 2.5 V, 10 us)
+   * - Settle after the top of the return
+     - 4.33 ms
+     - 6.52 ms (ss_2v8_0c, dip to 1.0 V, 10 ms; the run of 12 ms past the top on commit 3ed7443)
+   * - Largest forward junction on the fall of a dip (stated)
+     - 0.79 V
+     - 0.662 V (ss_2v8_0c, dip to 0 V, S1 against VDD)
 
-These figures come from ``make check`` of commit 6896ccd, with the core extracted and the start-up
-capacitor of 1.5 pF; with 1 pF the 1 ms ramp took 2.47 ms at ss_2v8_0c. The code hardly matters: at
-code 000 and code 111 the worst case is 2.79 ms (ss_2v8_0c, 1 ms ramp, code 111), although Ib is 12%
-lower at the top code.
+On the ramps the hold meets the overshoot and settle rows at every corner, with the locked startup
+row at 4.31 ms against 5 ms. What is left is a forward junction on the fastest ramps and the returns
+and steps with the loop running. On the 1 us ramp the kick drives the tails into strong inversion for
+about a microsecond. SB, the well of the second pair, rises faster than SA and couples VM above its own
+well through the gate of XPB1 (0.394 V at ff_4v5_70c), and on the ramp to 4.5 V the inner node B4 of
+the degenerated pair rises above R (0.402 V at ss_2v8_0c). The 1 ms ramps stay below 0.25 V. After a
+dip to 0 V R is left up to 0.51 V above the supply when the return begins, because XCR pulls it down
+with the supply and only its junction discharges it. A 10 ms return from 1.0 V at ss_2v8_0c takes
+6.5 ms, because the loop runs weakly through the dip and neither the kick nor the hold acts on the slow
+return, and returns over 10 us are supply steps with the loop running (see Supply steps).
 
-On the 10 us ramp VREF1 overshoots while the supply rises: it peaks at 1.65 to 1.73 V and stays above
-1.30 V for 2.6 to 3.6 us over the three corners and codes 000, 100 and 111 (1.66 V and 3.3 us at
-ss_2v8_0c, code 100), and at the five crossings it peaks at 1.65 to 1.73 V for at most 3.7 us. On the
-1 ms ramp VREF1 never rises above its final value by more than 1 mV at the three corners, and by at most
-38 mV at the crossings (ss_2v8_0c_low_rc, code 000, to 1.252 V), never above 1.30 V. The ``startup`` bench prints
-the peak and the time above 1.30 V of every run. After the kick V1 stands about 45 mV high and
-then comes down over some 3 ms with the current source, and VREF1 follows it from below.
+Three further changes were tried on uncommitted copies of the circuits of commit 36eb599 and later, in
+scratch decks of the schematic and in ``signoff sim`` runs with the core extracted, at the three
+corners on 1 us, 10 us and 1 ms ramps:
 
-The slowest node of the core is V2, which carries the eight weak fingers of the first duplicator stage (1600 um2,
-about 3.5 pF) and is pulled down only by the second pair's sink (1.16 nA at ss_2v8_0c). The outputs
-V3, V4 and VREF1 (0.6 to 0.8 pF each) are pulled down only by Ib, so any overshoot of V2 costs
-Ib-limited time on every later node.
+- Two PMOS capacitors from VM to SA (200 um2) lowered the VM junction to 0.17 to 0.44 V but slowed the
+  1 ms ramp at ss_2v8_0c to 5.5 to 5.9 ms.
+- One unit pushed into NA while the hold lasts settled the 1 ms ramp at ss_2v8_0c in 2.96 ms, but left
+  0.26 to 0.59 V on VM, put the switch's drain 0.59 V below VSS, and overshot by 17% at tt_3v6_27c.
+- NG's four mirror devices at 5 um x 10 um (200 um2 instead of 800 um2) settled the same ramp in 2.97
+  ms (core extracted), but the short comparator then held VREF1 at VSS at ss_2v8_0c and 4.5 V. Shortening only the three
+  copies moved VREF1 by 21 mV and the trimmed temperature coefficient to 239 to 263 ppm/C, because the
+  copies at 10 um carry more than NG's diode at 20 um, and more so when hot.
+
+A capacitor on ST, and kicks into NG gated by ST or by SU, with and without a separate weak finger to
+sense Ib, overshot by 18 to 161% on some ramp in the same scratch runs.
+
+Supply steps
+------------
+
+The ``supply_step`` bench steps the supply by 0.5 and 1.7 V in 10 us, up and down within 2.8 to 4.5 V,
+12 ms after power-up. The kick stays off on every step, but the reference moves. On a step up PB lags
+the supply by about 39 mV for 0.5 V (tt_3v6_27c, scratch run), so every tail carries about three times
+its current until the loop catches up, VEB rises, and the pairs' diodes lag. VREF1 moves by 7.8 to
+8.6% on 0.5 V steps and by 25.8 to 27.6% on 1.7 V steps down and at ff up, and is back within 1% after
+0.59 to 3.0 ms (CI run of commit cc816a1). On a 1.7 V step up at tt_3v6_27c and ss_2v8_0c the boost of
+I0 outruns Ib long enough to set the hold, and VREF1 falls to VSS for 2 to 3 ms. The largest forward
+junction on a step is SU below VSS on a falling step, 0.284 V.
+
+Three attempts at the step rows were recorded. Holding the kick statically (the design above) removed
+the re-fired kick, and the 0.5 V step up at tt_3v6_27c still moved VREF1 by 11.4% in a scratch run. A
+2 pF MIM capacitor from PB to VDD brought that to 6.8% and the 0.5 V step down from 16.5% to 8.3%, but
+lengthened the current source's slow mode to 0.80 ms at ss_2v8_0c against 0.83 ms, and was removed. A
+latch on ST that keeps the hold released held the 1.7 V step up to 35% instead of 100%, but latched
+the hold on after the initial ramp of the dip decks and kept VREF1 at VSS, and a capacitor on ST left
+the hold set on the same step while slowing the ramps. The rows stay in ``signoff/pending``. The
+plan's quiet rail feeds the core from a regulated line, on which these steps arrive attenuated.
 
 Crossings and brown-out
 -----------------------
+
+The figures of this section come from the start-up with injectors from VDD into the core, before the
+hold described above. ``make crossings`` and ``make brownout`` were not run on the present circuits.
 
 ``make crossings`` runs the ``vref``, ``startup`` and ``trim`` benches of ``benches/crossings.toml``
 at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
@@ -388,7 +469,7 @@ and the first duplicator stage are rows with the strong finger in the middle of 
 each of these rows has a dummy at both ends. Stages 2 to 4 sit in three wells drawn alike. Each pair
 has its own n-well whose n-tap ring is its common source, the tails share one n-well at VDD, and the
 NMOS mirror is one interdigitated row of 13 fingers with two dummies. The trim strings, switches and
-injectors sit in a second NMOS row, and a p-tap bar between the two rows keeps the latch-up
+start-up devices sit in a second NMOS row, and a p-tap bar between the two rows keeps the latch-up
 distances. One thick-oxide marker covers the cell, and the ports are labelled on met3 at its edge.
 Two details differ from the plan: the tails' cascodes are a second row in the tail well rather than
 part of the common-centroid row, and the trim strings are not in the mirror row.
@@ -596,7 +677,8 @@ about 38 mV for an e-fold change of I0 (the core's response to an error of PB at
 is within a third of an e-fold of its final value. Half of the 5 ms of the startup row is left to the
 loop's slow mode for three time constants, a 20-fold reduction of its error, which brings even a kick
 that leaves I0 a factor of two off well inside that band. The loop_slow_mode row therefore holds the
-slow mode's time constant to 0.83 ms, and the measured 0.46 to 0.69 ms meets it. The
+slow mode's time constant to 0.83 ms, and the measured 0.47 to 0.70 ms meets it (CI run of commit
+cc816a1, with H's comparator and XCR in the current source; the table above is from commit 46d00df). The
 loop_amplification row was derived from the single-pole figure. With the lowest corner found, 2.13 kHz
 at ss_2v8_0c, 1/(1 - L) may be at most 2 pi x 2.13 kHz x 0.83 ms = 11.1 by that figure, so the row
 holds the peak over frequency to 11. Because the measured slow mode is 1.5 times longer, a loop at
@@ -724,6 +806,32 @@ should average its readings. The noise_stretch row compares it with 100 uV.
 
 Design failures
 ---------------
+
+**Start-up injectors from VDD.** SU drove three NMOS followers from VDD into NA, NBD and NG, so the
+kick scaled with the ramp rate. A 1 us ramp lifted VREF1 to 2.40 V at tt_3v6_27c (90%) and 3.26 V at
+ff_4v5_70c, and the injectors forward-biased NBD against SB by up to 0.91 V. The core now has no kick
+from the supply, and a comparator on NG holds its outputs at VSS until Ib arrives (see Start-up and
+settling).
+
+**A kick that a supply step fires again.** SU was emptied only by about 0.57 I0, so a 1.7 V step with
+the loop running coupled it up and fired XS0 for 0.33 to 0.57 ms. H now shorts SU while the loop runs.
+Its first version held SU through XSH alone, and then H, left at the supply after a dip to 1.0 V,
+kept the return from kicking the loop, which had not recovered 8 ms after a 10 us return (scratch
+run, tt_3v6_27c). XSHD lifts the threshold above the supply of such a dip.
+
+**A hold comparator that never lets go.** XSTN of 12 um x 2 um, nominally twelve times NG's diode,
+held VREF1 at VSS at ss, 10 C, 4.5 V and code 111, because the short device copies less than its
+width ratio there. The ``model`` bench found it at a held-out point (CI run of commit b805389). XSTN
+is now 20 um wide.
+
+**Supply step before the start-up had settled.** The supply-step deck stepped at 8 ms, before the
+slower start-up with the hold had settled at ss_2v8_0c, and its post script correctly refused the
+runs. The step is now at 12 ms.
+
+**A null gap read at the tolerance.** On one mismatch sample the gap at a level was 0.1 mV to the
+seven digits of the log, and the trim script, which re-derives the tester's decisions, called the
+deck's next level a step past a null. The deck had decided on the full value. A gap within 0.2 uV of
+the tolerance is now taken as the deck decided it.
 
 **Current source with an NMOS step.** The first current source took its PTAT step across an NMOS pair
 with a degenerated side. That step stayed at 65 to 67 mV from 0 to 70 C, so the current fell by 42%

@@ -9,6 +9,9 @@ VREF1 for the trim, and the later sections of the plan on supply rejection and t
 reviewed the same way (R17 to R20), and three cases filed from a second reading of the plan are kept
 as R21 to R23. A filter capacitor on VREF1, proposed for supply rejection together with the benches
 of the loop and of the noise, was reviewed the same way (R24 to R26), and the capacitor was withdrawn.
+The review of the quiet rail, the current outputs and the start-up transients gave R27 to R33. R29
+and R30 concern the start-up and are answered below. R27, R28 and R31 to R33 concern the rail and the
+current outputs, which are not built yet, and get their rows with them.
 Each finding below was shown with a failing case and changed the plan or the circuit as
 stated. No limit of the specification was eased. The last column names the row or run that covers the
 finding and whether it has been run on the circuit yet. The figures come from ``make check`` of commit
@@ -154,7 +157,8 @@ otherwise.
      - A fast supply step after start-up (1.7 V in 1 us, 2.8 to 4.5 V) couples SU up to 1.66 V and
        fires the kick again for 0.33 to 0.57 ms; no row covers it.
      - minor
-     - Recovery after steps of 0.9, 1.2 and 1.7 V in 1 us is run and recorded in the design notes.
+     - Recovery after steps of 0.9, 1.2 and 1.7 V in 1 us is run and recorded in the design notes. The
+       kick is now held off statically while the loop runs, and the steps have rows (R29).
      - scratch runs at ff_2v8_70c, tt_3v6_27c, ss_2v8_0c and ss_2v8_0c_low_rc with the core extracted
        (run: 0.74 to 2.58 ms with the start-up capacitor of 1.5 pF).
    * - R17
@@ -197,7 +201,8 @@ otherwise.
      - A loop bench breaks the loop at the running operating point and prints 1/(1 - L) and the phase
        at each corner, held to a bound taken from the line and settling budgets.
      - loop_amplification and loop_slow_mode at every corner (run: L = 0.82 to 0.84, 1/(1 - L) = 5.54
-       to 6.20 against 11, slow mode 0.31 to 0.46 ms against 0.83 ms), the tests of the loop bench.
+       to 6.20 against 11, slow mode fitted to a step 0.47 to 0.70 ms against 0.83 ms in the CI run of
+       commit cc816a1), the tests of the loop bench.
    * - R21
      - A dead VREF2 buffer passed every row: a copy with the sink's gates at VSS gave SIGNOFF PASS with
        VREF2 at 0.80 V at tt, because VREF1 and the supply current hardly move.
@@ -263,3 +268,29 @@ otherwise.
      - The corner is interpolated between the grid points, the bound is derived from 2.13 kHz, and the
        slow mode's time constant has a row of its own (at most 0.83 ms).
      - loop_slow_mode and loop_amplification (run), the tests of the loop bench.
+   * - R29
+     - A kick coupled from VDD and emptied by about 1 nA of loop current fires again on a supply step
+       with the loop running: a 1.7 V step in 10 us puts about 2.5 pC into the kick capacitor, and the
+       loop removes 10 fC in the edge. On the landed core a 1.7 V step in 1 us lifted VREF1 to 1.85 V.
+     - serious
+     - The core's injectors from VDD are gone. H, lifted to VDD by the loop's own current, shorts SU
+       through XSH and XSHD while the loop runs, a static condition. The start-up hold in the core is
+       set and released by Ib against I0, not by time. With no rail yet the kick capacitor stays on
+       VDD, the blocks' supply; it moves to the rail with the rail.
+     - step_excursion_small, step_excursion_large, step_settle and step_junction at every corner (run
+       of commit cc816a1: SU stays at VSS on rising steps and goes 0.28 V below it on falling ones, so
+       the kick does not fire; VREF1 still moves by 7.8 to 8.6% on 0.5 V steps, and the 1.7 V step up
+       sets the core's hold at tt_3v6_27c and ss_2v8_0c; the rows stand in ``signoff/pending``).
+   * - R30
+     - On a fast dip below the blocks' supply the charge of the core's nodes and of a rail's capacitor
+       must go somewhere, and the junction printout did not look at every diffusion: a rail's pass
+       device would be forward-biased by about 0.71 V at its drain on VQ.
+     - serious
+     - The startup, brown-out and supply-step decks take every junction of the reference from the
+       netlist that the run simulates (every MOS diffusion against its body, every n-well against the
+       substrate, the pnp's collector) and print the largest forward voltage on the rise and on the
+       fall. The 0.3 V limit holds on every ramp, return and step, and the fall is stated. The pass
+       device and its well switch come with the rail.
+     - startup_junction, startup_junction_4v5, dip_junction and step_junction at every corner, with the
+       fall printed (run of commit cc816a1: 0.39 to 0.40 V on 1 us ramps and 0.51 V at the start of the
+       return from 0 V, in ``signoff/pending``; 0.28 V on steps; 0.17 to 0.66 V on falls, stated).
