@@ -2,7 +2,7 @@ docnanoref datasheet
 ====================
 
 docnanoref is an always-on bandgap reference for SKY130 that runs directly from a Li-ion cell. It
-gives VREF1 of 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C with 27 nA of supply current, and no
+gives VREF1 of 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C with 31 nA of supply current, and no
 resistor. VREF1 is the emitter-base voltage of a pnp_05v5 plus four PTAT steps, each the gate-voltage
 difference of a PMOS pair in weak inversion, copied by a voltage duplicator of four stacked pairs. A
 source follower gives a level-shifted copy, VREF2, for test, and a matched replica follower on the
@@ -70,18 +70,15 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 6aaf987 on
+Figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 33d94be on
 2026-12-24 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
 ff_4v5_70c (low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column
 Source says what was simulated: *extracted* means the PTAT generator and the duplicator from their
 extracted layout (capacitance only) with the current source, the VEB branch and the buffer from their
 schematics with estimated wire loads; *model* means the real-number model. Minimum and maximum are over
 the three corners, not over production spread, which only the mismatch figures estimate. Figures in
-test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R. The rows of the null
-over mismatch samples come from ``signoff sim signoff/bgr.toml trim --corner tt_3v6_27c --samples 50
--j 2`` on commit cc23d3d, and the rows of the noisy tester from ``signoff sim signoff/bgr.toml
-trim_noise --corner tt_3v6_27c,ss_2v8_0c,ff_4v5_70c --samples 0 -j 2`` on commit ec3527f, both with the
-core extracted.
+test are taken with a tester's inputs of 1 Gohm and 20 pF on VREF2 and VREF2R. The mismatch rows are
+over the 50 samples at tt_3v6_27c of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +94,7 @@ core extracted.
      - code 100, 27 C at tt, corner temperature elsewhere
      - 1.2609
      - 1.2617
-     - 1.2624
+     - 1.2623
      - V
      - extracted
    * - VREF1 after trim
@@ -109,43 +106,43 @@ core extracted.
      - extracted
    * - Temperature coefficient after trim
      - 0 to 70 C, box method
-     - 6.7
-     - 7.9
-     - 7.9
+     - 7.2
+     - 8.9
+     - 8.9
      - ppm/C
      - extracted
    * - VREF1 after trim, mismatch
      - tt_3v6_27c, 50 samples, 27 C
-     - 1.2325
+     - 1.2319
      - 
-     - 1.2860
+     - 1.2879
      - V
      - extracted
    * - Temperature coefficient after trim, mismatch
      - tt_3v6_27c, 50 samples
-     - 2.0
+     - 0.9
      - 
-     - 26.1
+     - 26.5
      - ppm/C
      - extracted
    * - Temperature coefficient after trim, noisy tester
      - worst over 200 seeds of reading noise
-     - 32.6
-     - 34.9
-     - 34.9
+     - 33.6
+     - 35.9
+     - 36.0
      - ppm/C
      - extracted
    * - Reading noise of the null
      - 1/(600 s) to 2.5 kHz, largest of codes 000 and 111 at 0 and 70 C
-     - 0.579
-     - 0.590
-     - 0.597
+     - 0.561
+     - 0.572
+     - 0.580
      - mV rms
      - extracted
    * - VREF1 sigma/mean before trim
      - tt_3v6_27c, 50 mismatch samples
      - 
-     - 0.94
+     - 0.93
      - 
      - %
      - extracted
@@ -158,9 +155,9 @@ core extracted.
      - extracted
    * - PSRR
      - 1 kHz, 50 mV on VDD
-     - 15.4
-     - 15.8
-     - 16.7
+     - 14.5
+     - 14.9
+     - 15.9
      - dB
      - extracted
    * - Output noise density
@@ -172,9 +169,9 @@ core extracted.
      - extracted
    * - Output noise density
      - 1 kHz, .noise estimate
-     - 7.7
-     - 9.2
-     - 11.5
+     - 7.2
+     - 8.6
+     - 10.8
      - uV/sqrt(Hz)
      - extracted
    * - Output noise
@@ -189,63 +186,61 @@ core extracted.
      - 0.819
      - 0.830
      - 0.839
-     -
      - extracted
    * - Gain 1/(1 - L) on a disturbance of I0
      - largest over 0.01 Hz to 1 MHz, which is its DC value
      - 5.54
      - 5.89
      - 6.20
-     -
      - extracted
    * - Open-loop corner of the loop
      - 3 dB below its DC gain
-     - 2.13
-     - 2.44
-     - 2.86
+     - 2.10
+     - 2.38
+     - 2.77
      - kHz
      - extracted
    * - Time constant of the loop's slow mode
-     - fitted to the recovery from a 1.25 pA step into NB, from the loop bench at commit 46d00df
-     - 0.46
+     - fitted to the recovery from a 1.25 pA step into NB
+     - 0.47
      - 0.58
-     - 0.69
+     - 0.70
      - ms
      - extracted
    * - Supply current
      - code 100, VTEST at VSS
-     - 21.9
-     - 26.7
-     - 34.0
+     - 25.0
+     - 30.6
+     - 39.1
      - nA
      - extracted
    * - Supply current in test
      - VTEST near VREF1, 0 to 70 C
-     - 104
-     - 124
-     - 151
+     - 107
+     - 128
+     - 156
      - nA
      - extracted
    * - Settling of VREF1 to 1%
      - ramp of 10 us or 1 ms to 2.8 V, from the start of the ramp, codes 000, 100 and 111
-     - 1.47
-     - 2.58
-     - 2.79
+     - 1.54
+     - 3.25
+     - 4.63
      - ms
      - extracted
-   * - Peak of VREF1 during start-up
-     - ramp of 10 us to 2.8 V, codes 000, 100 and 111
-     - 1.65
-     - 1.70
-     - 1.73
-     - V
+   * - VREF1 above its final value during start-up
+     - ramps of 1 us, 10 us and 1 ms to the corner supply, and to 4.5 V
+     - 0.19
+     - 0.19
+     - 2.9
+     - %
      - extracted
-   * - Time of VREF1 above 1.30 V during start-up
-     - ramp of 10 us to 2.8 V, codes 000, 100 and 111; none on the 1 ms ramp
-     - 2.6
-     - 3.2
-     - 3.6
-     - us
+   * - Largest forward junction during start-up
+     - the same ramps, every diffusion against its body and every well against the substrate
+     - 0.36
+     - 0.36
+     - 0.40
+     - V
      - extracted
    * - VREF2
      - code 100, VTEST at VSS
@@ -263,50 +258,50 @@ core extracted.
      - extracted
    * - VTEST at the null less VREF1
      - trim, no leakage, magnitude
-     - 0.05
-     - 0.13
-     - 0.13
+     - 0.086
+     - 0.086
+     - 0.128
      - mV
      - extracted
    * - Drift of the reading less the drift of VREF1
      - trim, each of the three decisions, 0 to 70 C
-     - -0.105
-     - -0.084
-     - +0.071
+     - -0.103
+     - -0.090
+     - +0.031
      - mV
      - extracted
    * - VTEST at the null less VREF1, mismatch
      - tt_3v6_27c, 50 samples, largest of each sample's six nulls, magnitude
-     - 0.11
+     - 0.18
      - 
-     - 4.56
+     - 6.07
      - mV
      - extracted
    * - Drift of the reading less the drift of VREF1, mismatch
      - tt_3v6_27c, 50 samples, largest of the three decisions, magnitude
-     - 0.008
+     - 0.042
      - 
-     - 0.122
+     - 0.198
      - mV
      - extracted
    * - VREF1 at code 000 / 111
      - 2.8 V, corner temperature
      - 1.211 / 1.285
-     - 1.218 / 1.288
+     - 1.217 / 1.288
      - 1.221 / 1.291
      - V
      - extracted
    * - Model against transistors
      - every code at 2.8 and 4.5 V, temperatures between the fit points
-     - 0.79
-     - 1.07
-     - 1.30
+     - 0.76
+     - 1.09
+     - 1.27
      - mV
      - extracted and model
    * - Area of the core
      - PTAT generator and duplicator
      - 
-     - 0.0202
+     - 0.0207
      - 
      - mm2
      - layout
@@ -358,7 +353,7 @@ Test mode
 VTEST above about half of VREF1 puts the buffer in test mode. The replica follower then drives VREF2R
 from VTEST, and switches on VTEST add a sink of about twenty unit currents to each follower, so that
 a tester's input and pad leakage of a few nA load both pins alike and move the null little. In test
-the supply current rises to 104 to 151 nA over the three corners and 0 to 70 C (``trim`` bench), and
+the supply current rises to 107 to 156 nA over the three corners and 0 to 70 C (``trim`` bench), and
 with VTEST at VSS the replica, its sink and the test sinks add 0.05 nA at ff_4v5_70c (scratch run,
 design notes). The tester's inputs on VREF2 and VREF2R (1 Gohm and 20 pF) draw about 0.5 nA in test,
 against roughly 40 nA or more in each follower (half the rise of the supply current in test). VREF1 itself carries no tester load at any time.
@@ -374,38 +369,72 @@ A tester that runs the trim:
    search of the Trim section;
 #. ties VTEST to VSS for the application.
 
-In ``make check`` of commit 6aaf987 the null needed three or four levels, and VTEST at the null lay
-within 0.05 to 0.13 mV of VREF1 at the three corners. Over the 50 mismatch samples at tt_3v6_27c the
-largest distance of a sample's nulls from VREF1 is 0.11 to 4.56 mV, and more than 1 mV on 32 samples,
+In ``make check`` of commit 33d94be the null needed three or four levels, and VTEST at the null lay
+within 0.09 to 0.13 mV of VREF1 at the three corners. Over the 50 mismatch samples at tt_3v6_27c the
+largest distance of a sample's nulls from VREF1 is 0.18 to 6.07 mV, and more than 1 mV on 34 samples,
 because the two followers do not match. The reading is therefore not VREF1 itself, but its drift from
-0 C to 70 C follows that of VREF1 within 0.122 mV on every sample, and only the drift sets the code
-(run named under the electrical characteristics).
+0 C to 70 C follows that of VREF1 within 0.198 mV on every sample, and only the drift sets the code.
 
-A tester's reading of the null carries 0.46 to 0.60 mV rms over the three corners. With that noise
-on every reading the search lands on 011, 100 or 101 rather than always on 100, and the temperature
-coefficient after trim stays within 34.9 ppm/C over 200 seeds at each corner.
+A tester's reading of the null carries 0.44 to 0.58 mV rms over the three corners and the four
+states read. With that noise on every reading the search lands on 011, 100 or 101 rather than always
+on 100, and the temperature coefficient after trim stays within 36.0 ppm/C over 200 seeds at each
+corner (same run).
 
 Start-up and supply disturbances
 --------------------------------
 
-A MIM capacitor of 1.5 pF couples the start-up node up with the supply, which kicks the current source
-and holds the core's outputs low until the loop carries current; the start-up then draws no current.
-During a fast supply ramp VREF1 overshoots: on a 10 us ramp to 2.8 V it peaks at 1.65 to 1.73 V and
-stays above 1.30 V for 2.6 to 3.6 us, at the three corners and codes 000, 100 and 111 (``make check``
-of commit 6aaf987), and at the five crossings of ``make crossings`` for at most 3.7 us. On a 1 ms ramp
-it does not rise above 1.30 V. An error amplifier that follows VREF1 carries the overshoot to its
-output, so a regulator built on it should hold its output off for the first 10 us after a fast ramp
-or tolerate the overshoot.
+A MIM capacitor of 1.5 pF couples the start-up node up with the supply and kicks the current source.
+The loop's own current then holds the kick off, so a supply step with the reference running fires
+none. The core holds VREF1 at VSS until the weak-side current of its first duplicator stage has
+arrived, and VREF1 then rises from below. Both draw current only while the loop runs, about 4 nA
+of the supply current.
 
-Outside CI (``make brownout`` on the circuits of commit 6aaf987, core extracted), after a 1 ms dip to 0,
-0.5, 1.0 or 1.5 V with returns over 10 us and 1 ms, at the three corners and five crossings, VREF1 came
-back within 1% 1.10 to 2.77 ms after the start of the return, and the supply current within 5% after
-1.0 to 3.3 ms. After a 5 ms dip to 1.8, 2.0, 2.2 or 2.5 V at ss and 0 C, with either passive corner,
-the times were at most 2.21 ms and 2.2 ms. The slowest case is a long dip that the loop survives at a
-starved level: after 20 ms at 1.2 to 1.5 V, at codes 000, 100 and 111, VREF1 overshoots on the return
-and was back within 1% after 4.15 ms at most, the supply current after 3.6 ms. Supply steps of 0.9 to
-1.7 V up in 1 us from 2.8 V lift VREF1 to as much as 1.85 V and disturb it for 0.74 to 2.58 ms (scratch
-runs at four corners, core extracted, circuits of commit 6896ccd, design notes).
+Figures from ``make check`` through ``.ci/run`` in a fresh clone of commit 33d94be (core
+extracted), worst over the three corners, with settle times from the top of the ramp, return or step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - VREF1 above its final value
+     - Back within 1%
+     - Largest forward junction
+     - Peak supply current
+   * - Ramp of 1 us, 10 us or 1 ms to the corner supply
+     - 0.59%
+     - 3.31 ms
+     - 0.394 V
+     - 148 uA
+   * - The same ramps to 4.5 V
+     - 2.89%
+     - 3.63 ms
+     - 0.402 V
+     - 168 uA
+   * - Dip to 0, 1.0, 1.8 or 2.5 V for 5 ms, return over 10 us or 10 ms
+     - 23.4%
+     - 6.52 ms
+     - 0.514 V (fall 0.662 V)
+     - 39.6 uA
+   * - Supply step of 0.5 V in 10 us, up or down
+     - 8.59% (excursion)
+     - 0.86 ms
+     - 0.194 V
+     - 0.117 uA
+   * - Supply step of 1.7 V in 10 us, up or down
+     - 100.3% (excursion)
+     - 3.00 ms
+     - 0.284 V
+     - 0.629 uA
+
+The ramps meet the specification's 5% and 5 ms. Returns over 10 us and supply steps are not met: the
+tails follow a step of the supply with a lag, every current of the core moves with them, and VREF1
+moves by about 8% for a 0.5 V step. A 1.7 V step up at tt and ss sets the start-up hold and takes
+VREF1 to VSS for 2 to 3 ms. The fastest ramps forward-bias a pair's diffusion against its well by up
+to 0.40 V for about a microsecond. A system that steps the cell's supply by more than 0.5 V with the
+reference running should hold the regulators that follow VREF1 for 3 ms afterwards. The earlier
+start-up, with injectors from VDD into the core, overshot by up to 158% on a 1 us ramp (design notes).
+Outside CI, ``make transients`` on the same circuits meets every row on 100 ms ramps. After a 200 ms
+dip to 1.0 V with a 10 ms return VREF1 overshoots by 30% and takes 7.9 ms at ss and 0 C (design notes).
 
 Model
 -----

@@ -250,7 +250,7 @@ The hold and the comparator of H carry current while the loop runs: one unit thr
 XSTN, and half a unit through XHN. The supply current at tt_3v6_27c rose from 26.7 to 30.6 nA.
 
 The figures below are the worst over the three corners of the CI run of commit
-cc816a1 (``make check`` through ``.ci/run`` in a fresh clone, core extracted), against those of the
+33d94be (``make check`` through ``.ci/run`` in a fresh clone, core extracted), against those of the
 earlier start-up with injectors from VDD into NA, NBD and NG (the ``startup``, ``brownout`` and
 ``supply_step`` benches on commit 36a1fdd, core extracted). Settle times count from the top of the
 ramp, return or step.
@@ -290,7 +290,7 @@ ramp, return or step.
      - 23.4% (ff_4v5_70c, dip to 2.5 V, 10 us)
    * - Settle after the top of the return
      - 4.33 ms
-     - 6.52 ms (ss_2v8_0c, dip to 1.0 V, 10 ms; the run of 12 ms past the top on commit 3ed7443)
+     - 6.52 ms (ss_2v8_0c, dip to 1.0 V, 10 ms)
    * - Largest forward junction on the fall of a dip (stated)
      - 0.79 V
      - 0.662 V (ss_2v8_0c, dip to 0 V, S1 against VDD)
@@ -322,6 +322,26 @@ corners on 1 us, 10 us and 1 ms ramps:
 A capacitor on ST, and kicks into NG gated by ST or by SU, with and without a separate weak finger to
 sense Ib, overshot by 18 to 161% on some ramp in the same scratch runs.
 
+Slow supply transients
+----------------------
+
+``make transients`` runs 100 ms ramps to 2.8, 3.6 and 4.5 V and 200 ms dips to 0, 1.0, 1.8 and 2.5 V
+with returns over 10 us and 10 ms at the three corners, and the 200 ms dip to 1.0 V with a 10 ms return
+at ss_2v8_0c_low_rc. The figures come from ``signoff sim benches/crossings.toml slow_ramp long_dip
+--samples 0 -j 8`` in the clone of commit 33d94be after its CI run (core extracted, 3.3 minutes on 8
+cores).
+
+The 100 ms ramps meet every row: VREF1 is within 1% before the top of the ramp, 41 to 74 ms after its
+start, it rises above its final value by at most 0.056%, and no junction is forward-biased by more than
+0.013 V. The 200 ms dips miss three rows. The dip to 1.0 V with a 10 ms return takes 7.72 ms from the
+top of the return at ss_2v8_0c and 7.93 ms at ss_2v8_0c_low_rc, against 5 ms, and overshoots by 29.8%.
+The loop runs weakly through the dip, so the kick does not fire, Ib stays above the hold's threshold,
+and on the slow return the outputs float up while NG lags, as with the earlier start-up (6.26 ms and
+31.7% at ss_2v8_0c_low_rc in the same bench on the circuits of commit 36a1fdd). The 10 us returns from 1.8 and 2.5 V overshoot by 4.9 to 23.4%, the same
+as the 5 ms dips of CI, because they are supply steps with the loop running. The return from 0 V
+starts with R up to 0.42 V above the supply. On the falls the largest forward junction is 0.17 to
+0.66 V, S1 or R above the falling supply. These rows are listed in ``signoff/pending``.
+
 Supply steps
 ------------
 
@@ -330,7 +350,7 @@ The ``supply_step`` bench steps the supply by 0.5 and 1.7 V in 10 us, up and dow
 the supply by about 39 mV for 0.5 V (tt_3v6_27c, scratch run), so every tail carries about three times
 its current until the loop catches up, VEB rises, and the pairs' diodes lag. VREF1 moves by 7.8 to
 8.6% on 0.5 V steps and by 25.8 to 27.6% on 1.7 V steps down and at ff up, and is back within 1% after
-0.59 to 3.0 ms (CI run of commit cc816a1). On a 1.7 V step up at tt_3v6_27c and ss_2v8_0c the boost of
+0.59 to 3.0 ms (CI run of commit 33d94be). On a 1.7 V step up at tt_3v6_27c and ss_2v8_0c the boost of
 I0 outruns Ib long enough to set the hold, and VREF1 falls to VSS for 2 to 3 ms. The largest forward
 junction on a step is SU below VSS on a falling step, 0.284 V.
 
@@ -678,7 +698,7 @@ is within a third of an e-fold of its final value. Half of the 5 ms of the start
 loop's slow mode for three time constants, a 20-fold reduction of its error, which brings even a kick
 that leaves I0 a factor of two off well inside that band. The loop_slow_mode row therefore holds the
 slow mode's time constant to 0.83 ms, and the measured 0.47 to 0.70 ms meets it (CI run of commit
-cc816a1, with H's comparator and XCR in the current source; the table above is from commit 46d00df). The
+33d94be, with H's comparator and XCR in the current source; the table above is from commit 46d00df). The
 loop_amplification row was derived from the single-pole figure. With the lowest corner found, 2.13 kHz
 at ss_2v8_0c, 1/(1 - L) may be at most 2 pi x 2.13 kHz x 0.83 ms = 11.1 by that figure, so the row
 holds the peak over frequency to 11. Because the measured slow mode is 1.5 times longer, a loop at

@@ -202,7 +202,7 @@ otherwise.
        at each corner, held to a bound taken from the line and settling budgets.
      - loop_amplification and loop_slow_mode at every corner (run: L = 0.82 to 0.84, 1/(1 - L) = 5.54
        to 6.20 against 11, slow mode fitted to a step 0.47 to 0.70 ms against 0.83 ms in the CI run of
-       commit cc816a1), the tests of the loop bench.
+       commit 33d94be), the tests of the loop bench.
    * - R21
      - A dead VREF2 buffer passed every row: a copy with the sink's gates at VSS gave SIGNOFF PASS with
        VREF2 at 0.80 V at tt, because VREF1 and the supply current hardly move.
@@ -278,7 +278,7 @@ otherwise.
        set and released by Ib against I0, not by time. With no rail yet the kick capacitor stays on
        VDD, the blocks' supply; it moves to the rail with the rail.
      - step_excursion_small, step_excursion_large, step_settle and step_junction at every corner (run
-       of commit cc816a1: SU stays at VSS on rising steps and goes 0.28 V below it on falling ones, so
+       of commit 33d94be: SU stays at VSS on rising steps and goes 0.28 V below it on falling ones, so
        the kick does not fire; VREF1 still moves by 7.8 to 8.6% on 0.5 V steps, and the 1.7 V step up
        sets the core's hold at tt_3v6_27c and ss_2v8_0c; the rows stand in ``signoff/pending``).
    * - R30
@@ -292,5 +292,5 @@ otherwise.
        fall. The 0.3 V limit holds on every ramp, return and step, and the fall is stated. The pass
        device and its well switch come with the rail.
      - startup_junction, startup_junction_4v5, dip_junction and step_junction at every corner, with the
-       fall printed (run of commit cc816a1: 0.39 to 0.40 V on 1 us ramps and 0.51 V at the start of the
+       fall printed (run of commit 33d94be: 0.39 to 0.40 V on 1 us ramps and 0.51 V at the start of the
        return from 0 V, in ``signoff/pending``; 0.28 V on steps; 0.17 to 0.66 V on falls, stated).

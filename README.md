@@ -1,11 +1,91 @@
 # docnanoref
 
 docnanoref is an always-on, resistor-less nanoamp bandgap reference in SKY130 (sky130A) that runs
-directly from a Li-ion cell. It gives VREF1 of about 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C,
-and a buffered, level-shifted test copy VREF2. VREF1 is the emitter-base voltage of a pnp_05v5 plus four
-PTAT steps, each the gate-voltage difference of a PMOS pair in weak inversion, so the design needs no
-resistor. Every device on the battery is a g5v0d10v5 transistor, and each pair sits in its own n-well
-tied to its common source.
+directly from a Li-ion cell. It gives VREF1 of about 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C
+with 31 nA of supply current, and a buffered, level-shifted test copy VREF2. VREF1 is the
+emitter-base voltage of a pnp_05v5 plus four PTAT steps, each the gate-voltage difference of a PMOS
+pair in weak inversion, so the design needs no resistor. Every device on the battery is a g5v0d10v5
+transistor, and each pair sits in its own n-well tied to its common source. A 3-bit code on pins
+trims the PTAT step at production test, through the test pins alone.
+
+```
+ VDD (2.8 to 4.5 V) supplies every block, VSS is common
+
+ +-------------------------------+
+ | bgr_current_source            |
+ | self-biased loop, start-up    |
+ | kick held off by loop current |
+ +---+-----------------------+---+
+     | PB (every tail)       | NB
+     +-----------+           +----------------------------------+
+     v           v                                              v
+ +--------+  +-------------------------+       +--------------------------------+
+ | bgr_   |V1| bgr_core (drawn)        | VREF1 | bgr_buffer                     |
+ | veb_   |->| PTAT generator, trim,   |------>| VREF2 follower, replica        |--> VREF2
+ | branch |  | duplicator and its      |   |   | follower on VTEST, test sinks  |--> VREF2R
+ +--------+  | start-up hold           |   |   +--------------------------------+
+             +-------------------------+   +--> VREF1               ^
+                  ^                                                 |
+               TRIM2..0                                           VTEST
+```
+
+## Results
+
+From `make check` through `.ci/run` in a fresh clone of commit 33d94be with an empty HOME, on
+2026-12-24 (signoff 1.6c). CI took 10.9 minutes on 8 cores. `signoff/bgr_core.toml` ends in
+`SIGNOFF PASS`, and `signoff/bgr.toml` in `SIGNOFF OPEN`: every row of the specification is met, and
+the project's own rows on forward junctions, returns from dips and supply steps that are not met stand
+in `signoff/pending`. In `signoff/bgr.toml` the core is simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics with estimated wire loads. Rows are held
+at tt_3v6_27c, ss_2v8_0c and ff_4v5_70c, and the value given is the worst of the three. The trim
+decides only on VTEST, VREF2 and VREF2R, through a tester's loads.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| VREF1 at 27 C after trim | 1.12 to 1.30 V | 1.2608 to 1.2627 V | met |
+| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 8.9 ppm/C | met |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 8.9 ppm/C | met |
+| Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
+| Supply current at 3.6 V, 27 C, tt | at most 80 nA | 30.6 nA | met |
+| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 4.31 ms (ss_2v8_0c, 1 ms) | met |
+| The same at trim codes 000 and 111 (own row) | at most 5 ms | 4.63 ms (ss_2v8_0c, 1 ms, 111) | met |
+| VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.93% | met |
+| VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2617 V | met |
+| VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2609 to 1.2623 V | met |
+| Model against transistors, held-out codes, supplies and temperatures | at most 3 mV | 1.27 mV (ff_4v5_70c) | met |
+| PSRR at 1 kHz, stretch | at least 40 dB | 14.5 dB (ss_2v8_0c) | unmet |
+| Overshoot on ramps of 1 us, 10 us and 1 ms to the corner supply (own row) | at most 5% (2%) | 0.59% (ff_4v5_70c, 1 ms) | met, stretch met |
+| The same to 4.5 V (own row) | at most 5% (2%) | 2.89% (ss_2v8_0c, 1 us) | met, stretch unmet |
+| Settling after the top of those ramps (own rows) | at most 5 ms (2 ms) | 3.31 ms, 3.63 ms to 4.5 V (ss_2v8_0c) | met, stretch unmet |
+| Largest forward junction on those ramps (own rows) | at most 0.3 V | 0.394 V (ff_4v5_70c), 0.402 V to 4.5 V (ss_2v8_0c), 1 us ramps | unmet |
+| Settling after 5 ms dips to 0 to 2.5 V, returns of 10 us and 10 ms (own row) | at most 5 ms (2 ms) | 6.52 ms (ss_2v8_0c, 1.0 V, 10 ms) | unmet |
+| Overshoot after those dips (own row) | at most 5% (2%) | 23.4% (ff_4v5_70c, 2.5 V, 10 us) | unmet |
+| Largest forward junction on the returns (own row) | at most 0.3 V | 0.514 V (ss_2v8_0c, from 0 V) | unmet |
+| VREF1 excursion on 0.5 V supply steps in 10 us (own row) | at most 2% | 8.59% (ff_4v5_70c, up) | unmet |
+| VREF1 excursion on 1.7 V supply steps in 10 us (own row) | at most 5% | 100.3% (tt_3v6_27c, up) | unmet |
+| Back within 1% after those steps (own row) | at most 2 ms | 3.0 ms (ss_2v8_0c, 1.7 V up) | unmet |
+| Largest forward junction on those steps (own row) | at most 0.3 V | 0.284 V (ff_4v5_70c, 1.7 V down) | met |
+| Largest 1/(1 - L) of the current source's loop (own row) | at most 11 | 6.20 (ss_2v8_0c) | met |
+| Slow mode of that loop, fitted to a step (own row) | at most 0.83 ms | 0.70 ms (ss_2v8_0c) | met |
+| VREF1 noise from 0.1 to 10 Hz, .noise estimate, stretch (own row) | at most 100 uV | 114.7 uV (ss_2v8_0c) | unmet |
+| VREF2 at the default code (own row) | 0.45 to 0.80 V | 0.536 to 0.677 V | met |
+| VREF2 sink against the unit current (own row) | at least 0.5 | 0.95 | met |
+| VTEST at the null against VREF1 (own row) | at most 1 mV | 0.13 mV | met |
+| Trim codes moved by 1 nA of pad leakage at 70 C (own row) | none | none | met |
+| Temperature coefficient after trim, worst of 200 seeds of tester noise (own row) | at most 120 ppm/C (60) | 36.0 ppm/C (ff_4v5_70c) | met, stretch met |
+| VREF1 after trim, 50 mismatch samples at tt (own row) | 1.12 to 1.30 V | 1.2319 to 1.2879 V | met |
+| Temperature coefficient after trim, 50 samples (own row) | at most 120 ppm/C (60) | 26.5 ppm/C | met, stretch met |
+| Drift of the null error from 0 to 70 C, 50 samples (own row) | at most 0.7 mV | 0.198 mV | met |
+| VREF1 with the core extracted (`bgr_core.toml`) | 1.12 to 1.30 V | 1.2609 to 1.2623 V | met |
+
+`bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0207 mm2.
+The five planted circuit faults (start-up capacitor, start-up hold released early, small pnp, dead
+VREF2 sink, replica switch on VSS) and the planted layout fault are caught. `make crossings`,
+`make brownout` and `make psrr-sweep` were last run on the circuits of commit 6aaf987, before the
+present start-up, and are described in the design notes with that run. `make transients` (100 ms
+ramps and 200 ms dips, outside CI) ran on the clone of commit 33d94be: the ramps meet every row, and the
+200 ms dip to 1.0 V with a 10 ms return takes 7.93 ms at ss_2v8_0c_low_rc against 5 ms and overshoots by
+29.8% (design notes, Slow supply transients).
 
 The datasheet is `doc/datasheet.rst`. The design is described in `doc/design_notes.rst`, the review of
 its plan in `doc/design_review.rst`.
@@ -31,10 +111,10 @@ and moving it until VREF2 and VREF2R agree.
 
 | Cell | File | Function |
 |---|---|---|
-| bgr_current_source | `circuits/bgr_current_source.spice` | self-biased loop with a triode PMOS resistor, self-cascoded mirrors and capacitor-coupled start-up; bias lines PB and NB for the unit current I0 of about 2 nA, start-up line SU |
+| bgr_current_source | `circuits/bgr_current_source.spice` | self-biased loop with a triode PMOS resistor and self-cascoded mirrors, a capacitor-coupled kick into NB that the loop's own current holds off while it runs; bias lines PB and NB for the unit current I0 of about 2 nA |
 | bgr_veb_branch | `circuits/bgr_veb_branch.spice` | cascoded copy of I0 into a pnp_05v5, gives V1 |
-| bgr_ptat_generator | `circuits/bgr_ptat_generator.spice` | two series PMOS pairs, V2 - V1 = VPTAT, 3-bit trim on the first ratio mirror |
-| bgr_duplicator | `circuits/bgr_duplicator.spice` | four stacked PMOS pairs on long NMOS mirrors, VREF1 = V1 + 4 VPTAT |
+| bgr_ptat_generator | `circuits/bgr_ptat_generator.spice` | two series PMOS pairs, V2 - V1 = VPTAT, 3-bit trim on the first ratio mirror, one unit into NBD while the start-up hold lasts |
+| bgr_duplicator | `circuits/bgr_duplicator.spice` | four stacked PMOS pairs on long NMOS mirrors, VREF1 = V1 + 4 VPTAT, and the start-up hold (ST), which keeps V3, V4 and VREF1 at VSS until Ib arrives |
 | bgr_core | `circuits/bgr_core.spice` | the PTAT generator and the duplicator, drawn as one cell by `layout/bgr_core.py` |
 | bgr_buffer | `circuits/bgr_buffer.spice` | NMOS source follower for VREF2, a matched replica follower for VREF2R with VTEST on its gate, and test sinks switched by VTEST |
 
@@ -66,51 +146,6 @@ the supply current. While designing, one bench at one corner is run with
 `signoff sim signoff/bgr.toml BENCH --corner tt_3v6_27c` after `make layout`.
 The slow supply transients, ramps of 100 ms and dips of 200 ms at the three corners, take 34 runs
 of 0.1 to 0.24 s of circuit time and are run outside CI with `make transients`.
-
-## Results
-
-From `make check` through `.ci/run` in a fresh clone of commit 6aaf987 with an empty HOME, on
-2026-12-24 (signoff 1.6c, 7.6 minutes). Both configurations end in `SIGNOFF PASS`. In
-`signoff/bgr.toml` the core is simulated from its extracted layout (capacitance only) and the other
-blocks from their schematics with estimated wire loads; rows are held at tt_3v6_27c, ss_2v8_0c and
-ff_4v5_70c, and the value given is the worst of the three. The trim decides only on VTEST, VREF2 and
-VREF2R, through a tester's loads.
-
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| VREF1 at 27 C after trim | 1.12 to 1.30 V | 1.2608 to 1.2627 V | met |
-| Temperature coefficient after trim, 0 to 70 C | at most 120 ppm/C | 7.9 ppm/C | met |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 7.9 ppm/C | met |
-| Line regulation, 2.8 to 4.5 V at 27 C | at most 0.4 %/V | 0.072 %/V | met |
-| Supply current at 3.6 V, 27 C, tt | at most 80 nA | 26.7 nA | met |
-| Settling after 10 us and 1 ms ramps to 2.8 V | at most 5 ms | 2.77 ms (ss_2v8_0c, 1 ms) | met |
-| The same at trim codes 000 and 111 (own row) | at most 5 ms | 2.79 ms (ss_2v8_0c, 1 ms, 111) | met |
-| VREF1 sigma/mean before trim, 50 samples at tt | at most 2.0% | 0.94% | met |
-| VREF1 at the default code, tt | 1.12 to 1.30 V | 1.2617 V | met |
-| VREF1 at the default code, every corner | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
-| Model against transistors, held-out codes, supplies and temperatures | at most 3 mV | 1.30 mV (ff_4v5_70c) | met |
-| PSRR at 1 kHz, stretch | at least 40 dB | 15.5 dB (ss_2v8_0c) | unmet |
-| Largest 1/(1 - L) of the current source's loop (own row) | at most 11 | 6.20 (ss_2v8_0c) | met |
-| Slow mode of that loop, fitted to a step (own row) | at most 0.83 ms | 0.69 ms (ss_2v8_0c, loop bench at commit 46d00df) | met |
-| VREF1 noise from 0.1 to 10 Hz, .noise estimate, stretch (own row) | at most 100 uV | 114.7 uV (ss_2v8_0c) | unmet |
-| VREF2 at the default code (own row) | 0.45 to 0.80 V | 0.536 to 0.677 V | met |
-| VREF2 sink against the unit current (own row) | at least 0.5 | 0.95 | met |
-| VTEST at the null against VREF1 (own row) | at most 1 mV | 0.13 mV | met |
-| Trim codes moved by 1 nA of pad leakage at 70 C (own row) | none | none | met |
-| VREF1 after trim, 50 mismatch samples at tt (own row) | 1.12 to 1.30 V | 1.2325 to 1.2860 V | met |
-| Temperature coefficient after trim, 50 samples (own row) | at most 120 ppm/C | 26.1 ppm/C | met |
-| The same, stretch (own row) | at most 60 ppm/C | 26.1 ppm/C | met |
-| VREF1 with the core extracted (`bgr_core.toml`) | 1.12 to 1.30 V | 1.2609 to 1.2624 V | met |
-
-`bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0202 mm2.
-The four planted circuit faults (start-up capacitor, small pnp, dead VREF2 sink, replica switch on
-VSS) and the planted layout fault are caught. `make crossings` held its rows at five crossings of the
-ranges, and `make brownout` (outside CI, on the circuits of commit 6aaf987) held its six rows: after
-1 ms dips to 0 to 1.5 V at the three corners and five crossings, 5 ms dips to 1.8 to 2.5 V and 20 ms
-dips to 1.2 to 1.5 V at ss and 0 C, VREF1 was back within 1% after 4.15 ms at most and the supply
-current within 5% after 3.6 ms at most, against 5 ms. `make psrr-sweep` (outside CI) fits PSRR from
-30 Hz to 10 kHz at the three corners. `signoff/pending` lists the two stretch rows that are unmet, PSRR
-at 1 kHz after three recorded attempts and the noise from 0.1 to 10 Hz.
 
 ## Files
 
