@@ -186,12 +186,14 @@ over the 50 samples at tt_3v6_27c of the same run.
      - 0.819
      - 0.830
      - 0.839
+     -
      - extracted
    * - Gain 1/(1 - L) on a disturbance of I0
      - largest over 0.01 Hz to 1 MHz, which is its DC value
      - 5.54
      - 5.89
      - 6.20
+     -
      - extracted
    * - Open-loop corner of the loop
      - 3 dB below its DC gain
