@@ -50,7 +50,9 @@ WELL_SPACING = 2.0
 PTAP_TO_WELL = 0.5
 
 SPINE_WIDTH = 0.4
+# met3's minimum area is 0.24 um2, 0.6 um of a spine; a shorter spine is drawn 0.7 um long, clear of it on the grid
 MET3_MIN_AREA = 0.24
+SHORT_SPINE = 0.7
 SPINE_PITCH = 0.8
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
@@ -591,7 +593,7 @@ class Router:
                 # a spine that only joins a strap to one pin would fall under met3's minimum area
                 if high - low < MET3_MIN_AREA / SPINE_WIDTH:
                     middle = (low + high) / 2
-                    low, high = snap(middle - 0.35), snap(middle + 0.35)
+                    low, high = snap(middle - SHORT_SPINE / 2), snap(middle + SHORT_SPINE / 2)
                 canvas.box("met3", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
 
     def free_strap(self, wanted, straps):
