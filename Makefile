@@ -46,14 +46,12 @@ brownout: layout
 transients: layout
 	$(SIGNOFF) sim benches/crossings.toml slow_ramp long_dip --samples 0
 
-# outside CI: PSRR of VREF1 from 30 Hz to 10 kHz, a sine fit at each frequency
+# outside CI: PSRR of VREF1 and the rail's rejection from 10 Hz to 100 kHz, .ac at the running operating point
 PSRR_CORNERS := tt_3v6_27c ss_2v8_0c ff_4v5_70c
-PSRR_HZ := 30,100,300,1000,3000,10000
 
 psrr-sweep: layout
 	@for corner in $(PSRR_CORNERS); do \
-	  $(SIGNOFF) sim benches/crossings.toml psrr --corner $$corner --samples 0 --at fripple=$(PSRR_HZ) \
-	    --out build/psrr_sweep/$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/crossings.toml psrr_ac --corner $$corner --samples 0 --out build/psrr_sweep/$$corner || exit 1; \
 	done
 
 # the model's testbench in Icarus, with the committed parameters of tt_3v6_27c

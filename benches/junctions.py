@@ -223,14 +223,46 @@ def write_scripts(listed, folder):
     write_list(listed, folder / "junctions.list")
 
 
+def find_node(listed, scope, local):
+    """The one junction node inside scope whose own name is local, whether the scope below it was kept as
+    subcircuits (xdut.xcore.xdup.s4) or flattened by extraction (xdut.xcore.xdup_s4)."""
+    pattern = re.compile(rf"{re.escape(scope)}\.(.*[._])?{re.escape(local)}")
+    found = [node for node in saved_nodes(listed) if pattern.fullmatch(node)]
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} nodes named {local} inside {scope}: {' '.join(found) or 'none'}")
+    return found[0]
+
+
+def write_aliases(listed, aliases, folder):
+    """alias_nodes.ngs, sourced before the analysis, sets alias_nodes to the voltages to save, and
+    alias_let.ngs, sourced after it, gives each of them its alias as a vector name."""
+    nodes = {name: find_node(listed, *place.split(":", 1)) for name, place in aliases}
+    names = " ".join(vector(node) for node in nodes.values())
+    folder = pathlib.Path(folder)
+    (folder / "alias_nodes.ngs").write_text(f"*ng_script\n.control\nset alias_nodes = ( {names} )\n.endc\n")
+    lets = "\n".join(f"let {name} = {vector(node)}" for name, node in nodes.items())
+    (folder / "alias_let.ngs").write_text(f"*ng_script\n.control\n{lets}\n.endc\n")
+
+
+def alias(text):
+    name, _, place = text.partition("=")
+    if not re.fullmatch(r"[a-z]\w*", name) or not re.fullmatch(r"[\w.]+:\w+", place):
+        raise argparse.ArgumentTypeError(f"{text}: not NAME=SCOPE:NODE")
+    return name, place.lower()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="the deck as simulated, with its includes")
     parser.add_argument("--folder", default=".", help="where the scripts and the list go")
+    parser.add_argument("--alias", type=alias, action="append", default=[],
+                        help="NAME=SCOPE:NODE, a junction node to save under a name that extraction does not change")
     arguments = parser.parse_args(argv)
     try:
         listed = junctions(arguments.deck)
         write_scripts(listed, arguments.folder)
+        if arguments.alias:
+            write_aliases(listed, arguments.alias, arguments.folder)
     except NetlistError as error:
         # ngspice ignores a failed shell command, but signoff voids a run whose log has an error line
         print(f"Error: junction list: {error}")

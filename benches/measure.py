@@ -14,11 +14,15 @@ STUCK_NA = 10.0
 RESOLUTION = 1e-7
 VREF1_RANGE = (1.12, 1.30)
 VREF2R_IDLE_MAX = 0.05
+# VTEST above this turns the replica follower on, which must then lift VREF2R
+VTEST_HIGH = 0.5
+VREF2R_ON_MIN = 0.3
 CURRENT_BAND = 0.05
 CURRENT_WINDOW = 0.1e-3
 SETTLE_BAND = 0.01
 FLAT_BAND = 2e-4
 JUNCTION_COLUMNS = ["junction_max", "junction_index"]
+RAIL_COLUMNS = ["v(xdut.vq)", "v(xdut.xrail.d)"]
 
 
 class MeasureError(Exception):
@@ -201,28 +205,40 @@ def check_running(idd_na, where="the last ms"):
         raise MeasureError(f"stuck: the mean supply current over {where} is {idd_na:.4g} nA, below {STUCK_NA:g} nA")
 
 
-def bench_vref(folder):
-    columns = read_wrdata(folder / "vref.txt", ["v(vref1)", "v(vref2)", "v(vref2r)", "i(vsup)", "sink", "unit"])
+def bench_vref(folder, vtest=0.0):
+    columns = read_wrdata(folder / "vref.txt", ["v(vref1)", "v(vref2)", "v(vref2r)", "i(vsup)", "sink", "unit",
+                                                "v(vdd)", "v(xdut.vq)", "s4", "rail"])
     time = columns["time"]
     stop = time[-1]
     start = stop - 1e-3
     idd_na = supply_current_na(columns, start, stop)
     check_running(idd_na)
+
+    def mean(name):
+        return window_mean(time, columns[name], start, stop)
+
     figures = {
         "idd_na": idd_na,
-        "vref1_v": window_mean(time, columns["v(vref1)"], start, stop),
-        "vref2_v": window_mean(time, columns["v(vref2)"], start, stop),
-        "vref2r_v": window_mean(time, columns["v(vref2r)"], start, stop),
-        "sink_na": window_mean(time, columns["sink"], start, stop) * 1e9,
-        "unit_na": window_mean(time, columns["unit"], start, stop) * 1e9,
+        "vref1_v": mean("v(vref1)"),
+        "vref2_v": mean("v(vref2)"),
+        "vref2r_v": mean("v(vref2r)"),
+        "sink_na": mean("sink") * 1e9,
+        "unit_na": mean("unit") * 1e9,
+        "vq_v": mean("v(xdut.vq)"),
+        "dropout_v": mean("v(vdd)") - mean("v(xdut.vq)"),
+        "headroom_v": mean("v(xdut.vq)") - mean("s4"),
+        "rail_na": mean("rail") * 1e9,
     }
 
     # a dead buffer leaves VREF1 and the supply current almost as they were, so its own figures are rows
     if not figures["unit_na"] > 0:
         raise MeasureError(f"the unit current of the VEB branch is {figures['unit_na']:.4g} nA")
     figures["sink_share"] = figures["sink_na"] / figures["unit_na"]
-    if not abs(figures["vref2r_v"]) <= VREF2R_IDLE_MAX:
-        raise MeasureError(f"VREF2R is {figures['vref2r_v']:.4g} V with VTEST at VSS, above {VREF2R_IDLE_MAX:g} V")
+    if vtest < VTEST_HIGH:
+        if not abs(figures["vref2r_v"]) <= VREF2R_IDLE_MAX:
+            raise MeasureError(f"VREF2R is {figures['vref2r_v']:.4g} V with VTEST at VSS, above {VREF2R_IDLE_MAX:g} V")
+    elif not figures["vref2r_v"] >= VREF2R_ON_MIN:
+        raise MeasureError(f"VREF2R is {figures['vref2r_v']:.4g} V with VTEST at {vtest:g} V, so the replica is off")
     return figures
 
 
@@ -387,7 +403,7 @@ def bench_brownout(folder, down, back, edge, report=print):
 
 
 def bench_step(folder, at, edge, report=print):
-    columns = read_wrdata(folder / "step.txt", ["v(vref1)", "i(vsup)", *JUNCTION_COLUMNS])
+    columns = read_wrdata(folder / "step.txt", ["v(vref1)", "i(vsup)", *RAIL_COLUMNS, *JUNCTION_COLUMNS])
     time, vref1 = columns["time"], columns["v(vref1)"]
     stop = time[-1]
     if not (time[0] + 1e-3 <= at and at + edge < stop - 1e-3):
@@ -404,6 +420,18 @@ def bench_step(folder, at, edge, report=print):
         "settle_ms": settle_after(time, vref1, at + edge, final) * 1e3,
         "junction_v": step[0],
         "idd_peak_ua": peak_current_ua(columns, at, stop),
+        **rail_figures(columns, at, stop),
+    }
+
+
+def rail_figures(columns, at, stop):
+    """VQ before the step, its largest excursion after it, and the peak of the rail's default gate."""
+    time, rail, default = columns["time"], columns[RAIL_COLUMNS[0]], columns[RAIL_COLUMNS[1]]
+    vq_before = window_mean(time, rail, at - 1e-3, at)
+    return {
+        "vq_before_v": vq_before,
+        "vq_excursion_mv": max(abs(v - vq_before) for v in inside(time, rail, at, stop)) * 1e3,
+        "default_gate_peak_v": max(inside(time, default, at, stop)),
     }
 
 
@@ -457,7 +485,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     benches = parser.add_subparsers(dest="bench", required=True)
-    benches.add_parser("vref")
+    vref = benches.add_parser("vref")
+    vref.add_argument("--vtest", type=float, default=float(os.environ.get("SIGNOFF_VTEST", "0")),
+                      help="voltage that drives VTEST through 10 kohm (default: $SIGNOFF_VTEST, else 0)")
     startup = benches.add_parser("startup")
     startup.add_argument(
         "--ramp", type=seconds, default=os.environ.get("SIGNOFF_RAMP"),
@@ -493,7 +523,7 @@ def main(argv=None):
     folder = pathlib.Path(arguments.folder)
     try:
         if arguments.bench == "vref":
-            figures = bench_vref(folder)
+            figures = bench_vref(folder, arguments.vtest)
         elif arguments.bench == "startup":
             if arguments.ramp is None:
                 raise MeasureError("the ramp time is given neither by --ramp nor by SIGNOFF_RAMP")

@@ -14,18 +14,21 @@ RSUP sup vdd 10
 XDUT vdd 0 trim2 trim1 trim0 0 vref1 vref2 vref2r bgr_top
 XLOADS vref1 vref2 vref2r 0 bgr_loads
 
+* the rail's output and its default's gate are traced too, because the default must stay off
+* while the loop runs
+
 * 8 ms after the step, which reads a settle time of up to 7 ms against the last ms
 .tran 5u 20.01m
 
 .control
 shell python3 $ROOT/benches/junctions.py run.sp
 source junction_nodes.ngs
-save v(vref1) i(vsup) $junction_nodes
+save v(vref1) i(vsup) v(xdut.vq) v(xdut.xrail.d) $junction_nodes
 run
 source junction_max.ngs
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata step.txt v(vref1) i(vsup) junction_max junction_index
+wrdata step.txt v(vref1) i(vsup) v(xdut.vq) v(xdut.xrail.d) junction_max junction_index
 .endc
 .end

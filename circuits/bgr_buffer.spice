@@ -1,9 +1,10 @@
 * bgr_buffer: source follower for the VREF2 test copy, and its replica for the trim
-.subckt bgr_buffer VDD VSS NB VTEST VREF1 VREF2 VREF2R
+.subckt bgr_buffer VDD VSS VQ NB VTEST VREF1 VREF2 VREF2R
 
 * follower
 * wide and short, so its gate adds little to VREF1 and VREF2 sits near half of VREF1
-XF1 VDD VREF1 VREF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+XC1 VDD VQ fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+XF1 fd VREF1 VREF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
 * self-cascode sink, one unit
 * a quarter of the gate area of the current source's sinks, because every um2 on NB slows the
@@ -13,7 +14,8 @@ XK2 VREF2 NB km VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 
 * replica follower and sink, copies of the above with VTEST on the gate
 * at VTEST = VSS the follower is off, so neither carries current
-XF2 VDD VTEST VREF2R VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+XC2 VDD VQ fr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+XF2 fr VTEST VREF2R VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 XKR1 kr NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
 XKR2 VREF2R NB kr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 

@@ -1,5 +1,5 @@
 * bgr_current_source: self-biased nanoamp current source
-.subckt bgr_current_source VDD VSS PB NB SU
+.subckt bgr_current_source VDD VSS PB NB VGR H
 
 * pb diode, branch a
 * self-cascode unit: 50 um2 top device sets the current, 10 um x 4 um lower device keeps it saturated

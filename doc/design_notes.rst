@@ -366,57 +366,65 @@ plan's quiet rail feeds the core from a regulated line, on which these steps arr
 Crossings and brown-out
 -----------------------
 
-The figures of this section come from the start-up with injectors from VDD into the core, before the
-hold described above. ``make crossings`` and ``make brownout`` were not run on the present circuits.
-
 ``make crossings`` runs the ``vref``, ``startup`` and ``trim`` benches of ``benches/crossings.toml``
 at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
 2.8 V (ff_2v8_70c), and ff, tt and ss at 0 C and 2.8 V with low-resistance, low-capacitance passives
 (ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). It simulates the core from its extracted
-layout, as ``signoff/bgr.toml`` does. The figures come from ``make crossings`` of commit a0c0d5b,
-after the start-up capacitor went from 1 to 1.5 pF, with the trim deciding through the test pins. The
-startup bench runs there at codes 000, 100 and 111 (2.79 ms at most, ss_4v5_0c on the 1 ms ramp at
-code 111), and every row held. The table gives code 100:
+layout, as ``signoff/bgr.toml`` does. The figures come from ``make crossings`` on the circuits of this
+commit, with the rail, run once. The startup bench runs there at codes 000, 100 and 111 on ramps of
+10 us and 1 ms to 2.8 V (4.47 ms at most, ss_2v8_0c_low_rc on the 1 ms ramp at code 111), and every
+row held. The table gives code 100:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - VREF1, code 100
+     - VQ, VDD - VQ, VQ - S4
      - Settle, 10 us / 1 ms
      - Trim code
      - VREF1 trimmed
      - TC trimmed
    * - ss_4v5_0c
-     - 1.2623 V
-     - 1.75 / 2.77 ms
-     - 100
-     - 1.2622 V
-     - 5.5 ppm/C
-   * - ff_2v8_70c
      - 1.2608 V
-     - 1.49 / 2.38 ms
+     - 2.406 V, 2.094 V, 0.352 V
+     - 2.16 / 4.09 ms
      - 100
-     - 1.2611 V
-     - 8.6 ppm/C
-   * - ff_2v8_0c_low_rc
-     - 1.2615 V
-     - 1.50 / 2.32 ms
-     - 100
-     - 1.2611 V
-     - 8.6 ppm/C
-   * - tt_2v8_0c_low_rc
-     - 1.2580 V
-     - 1.63 / 2.46 ms
-     - 100
-     - 1.2574 V
-     - 18.6 ppm/C
-   * - ss_2v8_0c_low_rc
-     - 1.2542 V
-     - 1.77 / 2.64 ms
-     - 101
-     - 1.2626 V
+     - 1.2606 V
      - 7.4 ppm/C
+   * - ff_2v8_70c
+     - 1.2606 V
+     - 2.300 V, 0.500 V, 0.498 V
+     - 1.62 / 2.20 ms
+     - 100
+     - 1.2610 V
+     - 8.7 ppm/C
+   * - ff_2v8_0c_low_rc
+     - 1.2613 V
+     - 2.335 V, 0.465 V, 0.352 V
+     - 1.70 / 3.21 ms
+     - 100
+     - 1.2610 V
+     - 8.7 ppm/C
+   * - tt_2v8_0c_low_rc
+     - 1.2579 V
+     - 2.349 V, 0.451 V, 0.333 V
+     - 1.92 / 3.64 ms
+     - 101
+     - 1.2667 V
+     - 1.5 ppm/C
+   * - ss_2v8_0c_low_rc
+     - 1.2540 V
+     - 2.361 V, 0.439 V, 0.314 V
+     - 2.26 / 4.14 ms
+     - 101
+     - 1.2625 V
+     - 7.8 ppm/C
+
+The rail holds at every crossing. VDD - VQ is at least 0.439 V at 2.8 V and VQ - S4 at least 0.314 V,
+against 0.3 V and 0.2 V. Without the rail (``make crossings`` of commit a0c0d5b) the 1 ms ramps settled
+within 2.77 ms and every crossing but ss_2v8_0c_low_rc kept code 100. With the rail the 1 ms ramps
+take up to 1.5 ms longer, and tt_2v8_0c_low_rc now also picks code 101.
 
 The trim bench sweeps its own temperatures, so its figures at ff_2v8_0c_low_rc equal those at
 ff_2v8_70c. The low-resistance, low-capacitance passives lower VREF1 at code 100 by 6.8 mV at ss
@@ -771,8 +779,10 @@ ripple together with the core's own paths cut by 6 dB or more, or about 10 pF on
 charger that fills it within the 5 ms budget and a pull-down that removes the overshoot after a starved
 dip faster than Ib can. The first asks for a supply for the loop that no longer follows VDD, and a
 pre-regulator has no headroom at 2.8 V, because the core needs about 2.2 V. The best figure that keeps
-every row is that of the circuit as it is, 15.46 to 16.67 dB. The ``psrr-sweep`` target fits PSRR at
-six frequencies at the three corners (``make psrr-sweep`` on the circuits of commit 6aaf987, core extracted):
+every row was that of the circuit as it was, 15.46 to 16.67 dB, and the quiet rail below supplies the
+loop from such a supply, with 0.6 V found between the core's need at ss_2v8_0c and the lowest supply.
+Before the rail, the ``psrr-sweep`` target fitted PSRR at six frequencies at the three corners
+(``make psrr-sweep`` on the circuits of commit 6aaf987, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -806,8 +816,273 @@ six frequencies at the three corners (``make psrr-sweep`` on the circuits of com
      - 12.4 dB
      - 7.9 dB
 
-From 100 Hz to 1 kHz the rejection falls by 25 to 27 dB, and from 1 to 10 kHz by only 7 to 9 dB more.
-At 30 Hz, ff_4v5_70c lies 8 to 10 dB below the other corners.
+From 100 Hz to 1 kHz the rejection fell by 25 to 27 dB, and from 1 to 10 kHz by only 7 to 9 dB more.
+At 30 Hz, ff_4v5_70c lay 8 to 10 dB below the other corners.
+
+Quiet rail
+----------
+
+The current source, the VEB branch, the core and the trim pins run from VQ, a rail about 2.35 V high
+that a low-dropout regulator holds against the cell. The followers' gates and sinks also run from VQ,
+and their drains go to VDD through NMOS cascodes gated by VQ, so the test sinks and the pads' loads
+never draw from the rail.
+
+Design
+~~~~~~
+
+The pass is a pfet_g5v0d10v5 of 128 um by 4 um from VDD to VQ. Its gate PG is loaded by a
+diode-connected PMOS of 4 um by 4 um on VDD, so PG follows VDD and the pass's VSG holds with ripple.
+The error amplifier is folded. A target branch carries about one unit of I0 from VQ down to node X, a
+sink of 1.5 units on NB pulls X down, and the half unit left over flows through the folding cascode
+XFC out of PG. If VQ rises, the target carries more, less current leaves PG, PG rises and the pass
+carries less. The pass carries about 20 times the diode's current, not the drawn 32, because the diode
+runs at a larger VSG.
+
+The target is built from the devices whose drops make up the core's need: ten triode units gated by
+VGR, an 11-unit diode of the narrow PMOS and a copy of the PB diode. The triode units match the
+current source's own triode resistor, so their drop is I0 times that resistance, which is PTAT, and it
+gives VQ the slope of the core's need. A sum of diode drops alone falls about 0.3 V faster than the
+need over 0 to 70 C. No part of the target depends on VREF1.
+
+A MIM capacitor of 120 um by 120 um (about 29 pF) sits on VQ. The loop's gain falls through one at
+320 to 410 Hz, so at 1 kHz most of the rejection comes from this capacitor and the loop keeps the DC
+level and the load regulation.
+
+The pass's well W is switched to the higher of VDD and VQ. XW2, from VQ to W, is gated by VDD as in a
+cross-coupled pair. XW1, from VDD to W, is gated by PG instead of VQ, because with 0.3 to 0.5 V of
+headroom a cross-coupled pair is off in regulation and the well floats. PG rises to VDD whenever VQ
+is above its target, which is the case on a fall of the supply, and XW1 then turns off. A MIM
+capacitor of 25 um by 25 um from W to VDD keeps the well on VDD for ripple above the loop's bandwidth.
+
+The amplifier's current turns the pass on, so with no loop current the pass is off. The rail's
+default is XDEF, an NMOS from PG to VSS whose gate D is kicked from VDD through a MIM capacitor of
+30 um by 30 um (about 1.8 pF). At power-up D follows the supply, XDEF pulls PG down, the pass is fully
+on and VQ follows VDD until I0 flows. The current source's hold node H then rises to VQ and clamps D
+through XDCL, a static condition, so a supply step with the loop running does not fire the default.
+XDCL is long (0.5 um by 10 um) and the kick capacitor large, so that on a fast return from a dip to
+1 V, where H is left near 1 V, the kick still overcomes the clamp.
+
+Operating point and budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In ``signoff sim signoff/bgr.toml vref --schematic --samples 0`` on the circuits of this commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - VQ
+     - VDD - VQ
+     - VQ - S4
+     - Rail's own current
+   * - ss_2v8_0c
+     - 2.361 V
+     - 0.439 V
+     - 0.308 V
+     - 2.33 nA
+   * - ss_2v8_0c at 70 C
+     - 2.314 V
+     - 0.486 V
+     - 0.442 V
+     - 3.08 nA
+   * - tt_3v6_27c
+     - 2.347 V
+     - 1.253 V
+     - 0.398 V
+     - 3.07 nA
+   * - tt_3v6_27c at 2.8 V
+     - 2.325 V
+     - 0.475 V
+     - 0.376 V
+     - 3.06 nA
+   * - ff_4v5_70c at 2.8 V
+     - 2.300 V
+     - 0.500 V
+     - 0.498 V
+     - 4.12 nA
+
+With VTEST at 1.3 V, where the tester holds it and the test sinks are on, VQ and the headroom are the
+same to 0.1 mV while the supply current rises from 27 to 86 nA at ss_2v8_0c, which shows that the
+cascodes keep the test current off the rail. The rail's own current is all that its sink carries,
+3.07 nA at tt_3v6_27c against a budget of 4 nA. The whole reference draws 33.2 nA there against 36 nA.
+
+Loop
+~~~~
+
+The ``rail_loop`` bench breaks the loop for ac only at the pass gate. The pass's gate moves to a node
+that a 1e12 H inductor ties to PG at DC, so the operating point is the running one, and a 1e12 F
+capacitor drives it with the test signal. A copy of the pass on PG, its drain held at the running VQ
+and its well on a node of its own held at the running W, keeps PG's load. The copy's well is separate
+because on W it carried the test signal from the pass's well into PG, a path at -180 degrees that hid
+the loop above 10 kHz. The bench also steps the load of VQ by 2 nA. In ``signoff sim`` with the core
+on its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - Unity gain
+     - Phase margin
+     - Gain margin
+     - 2 nA load step
+   * - tt_3v6_27c
+     - 22.4 dB
+     - 408 Hz
+     - 92 degrees
+     - 49.2 dB
+     - 24.7 mV, 0.99 ms
+   * - ss_2v8_0c
+     - 20.9 dB
+     - 324 Hz
+     - 92 degrees
+     - 49.7 dB
+     - 27.9 mV, 1.24 ms
+   * - ff_4v5_70c
+     - 21.3 dB
+     - 323 Hz
+     - 96 degrees
+     - 48.0 dB
+     - 33.9 mV, 1.20 ms
+
+The phase never reaches -180 degrees below 1 MHz, so the gain margin is taken where it comes closest.
+With VTEST high the figures move by less than 8 Hz and 0.2 degrees. The load step settles without
+ringing, and its whole change stays, the rail's DC output resistance of 12 to 17 MOhm. The DC gain is
+only about 21 dB, because the target is a chain of high-impedance devices whose conductance the body
+effect and the movement of VGR with VQ reduce to about 3 to 5 nS (scratch runs of the target alone).
+
+Supply rejection with the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An .ac at the running operating point (``psrr_ac`` in ``benches/crossings.toml``, the ``psrr-sweep``
+target) found the paths one at a time on the circuit's first cut, whose PSRR at 1 kHz was 33 to 40 dB
+(scratch runs at ss_2v8_0c, schematic):
+
+- The folding cascode XFC, 40 um wide, coupled PG, which carries the full ripple, into NB through its
+  overlap capacitance, and NB feeds the current source's loop. With VQ held ideal, VREF1 still moved by
+  -38 dB at 1 kHz. At 4 um the same test gives -56 dB, and PSRR at 100 Hz rose from 54 to 74 dB.
+- The pass's output conductance is the main path below 1 kHz, 5 nS at l = 2 um. At l = 4 um it
+  halves, and the rejection of VQ at 100 Hz rose from 24 to 30 dB.
+- The floating well moved with about 70% of the ripple. The capacitor from W to VDD added 3.7 dB to
+  the rejection of VQ at 1 kHz, and XW1 on PG 4 dB to the PSRR of VREF1.
+- At 1 kHz the loop gives little, so the capacitor on VQ sets the rest. With the pass at l = 4 um,
+  20 pF gave 40.4 dB and 29 pF 42.5 dB before XW1 moved to PG, and 29 pF gives 46.5 dB after.
+
+In the CI configuration (``signoff run signoff/bgr.toml`` on the circuits of this commit, core
+extracted) the transient fit gives 44.5 to 46.7 dB at 1 kHz against 15.5 to 16.7 dB without the rail.
+Line regulation from 2.8 to 4.5 V is 0.0007 to 0.0009 %/V against 0.067 to 0.072 %/V, and the supply
+steps that moved VREF1 by 8.6% and 100% now move it by 0.29% and 1.04%. ``make psrr-sweep`` on the
+circuits of this commit (core extracted) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 30 Hz
+     - 100 Hz
+     - 300 Hz
+     - 1 kHz
+     - 3 kHz
+     - 10 kHz
+     - 100 kHz
+     - Least, and where
+   * - tt_3v6_27c
+     - 92.3 dB
+     - 79.6 dB
+     - 61.0 dB
+     - 46.5 dB
+     - 42.1 dB
+     - 44.4 dB
+     - 71.2 dB
+     - 41.2 dB, 5.0 kHz
+   * - ss_2v8_0c
+     - 92.4 dB
+     - 78.0 dB
+     - 57.5 dB
+     - 46.7 dB
+     - 43.0 dB
+     - 46.4 dB
+     - 72.2 dB
+     - 42.5 dB, 4.5 kHz
+   * - ff_4v5_70c
+     - 96.9 dB
+     - 80.1 dB
+     - 57.2 dB
+     - 44.5 dB
+     - 41.2 dB
+     - 42.4 dB
+     - 69.9 dB
+     - 39.9 dB, 5.6 kHz
+
+The rejection is least between 4.5 and 5.6 kHz, and at ff_4v5_70c it dips 0.1 dB below 40 dB there.
+The row is held at 1 kHz only. VQ itself is 28 to 31 dB below the supply ripple at 1 kHz.
+
+Noise
+~~~~~
+
+The target's devices and the pass add noise to VQ, which reaches VREF1 only through the core's
+rejection of its own supply.
+With the core extracted, the noise of VREF1 from 0.1 to 10 Hz is 109.3, 114.9 and 104.4 uV at
+tt_3v6_27c, ss_2v8_0c and ff_4v5_70c, against 109.0, 114.7 and 102.9 uV in the same bench on the
+circuits of commit 9dc9219, which have no rail: 0.3%, 0.2% and 1.4% more. Rows hold each corner to
+1.1 times its figure without the rail.
+
+Start-up, dips and steps
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every startup row but the forward-junction rows, which were unmet before, holds on the circuits of
+this commit: settling within 4.09 ms at ss_2v8_0c on the 1 ms ramp and within 4.42 ms at code 111. On
+1 us ramps the rail lets VQ rise with VDD through the capacitance of PG, and the junction printout
+finds 0.382 V (VM against SA, ff_4v5_70c) and 0.373 V (B1 against R, ss_2v8_0c to 4.5 V), against
+0.394 and 0.402 V without the rail. The supply-step deck traces VQ and D: on 1.7 V steps VQ moves
+by 47 to 68 mV and D rises by at most 46 mV, far below XDEF's threshold, so the default does not fire
+with the loop running.
+
+A dip to 1.0 V that returns over 10 ms takes 7.05 ms at ss_2v8_0c against 6.52 ms without the rail,
+and overshoots by 14.0% at tt_3v6_27c. The overshoot is the core's: on a supply that rises at
+0.26 V/ms through 2 V its outputs run ahead of Ib, and the circuits of commit 9dc9219 overshoot the
+same case by 14.4% in the same bench (schematic). The dip to 2.5 V returning over 10 us, which
+overshot by 23.4% as a supply step with the loop running, now overshoots by 1.24%, and the largest
+forward junction on the returns is 0.212 V against 0.514 V.
+
+The core's start-up hold has a hazard that the rail brings closer. When the hold lets go late, about
+1 ms after a 1 us ramp, V3, V4 and VREF1 rise together with Ib at its full value and overshoot. The
+amount depends on the supply and on small changes to the circuit: in scratch runs of the circuits of
+commit 9dc9219 with the same ramp at ss and 0 C, VREF1 peaked at 1.32 V at 2.8 V, 1.45 V at 2.45 V and
+not at all at 2.5 and 2.6 V, and four variants of the rail's default, which hold the core near
+2.4 V, gave 26 to 35% on that ramp at ss_2v8_0c in the startup bench (schematic). On the circuits of
+this commit the largest overshoot of the startup rows is 7e-5%. A release of the hold that follows Ib
+more slowly needs a change to the drawn core.
+
+Current source's slow mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rail slows the current source's loop. Its slow mode, fitted to a step into NB, was 0.58 ms at
+tt_3v6_27c and 0.70 ms at ss_2v8_0c without the rail, and is 0.73 and 0.86 ms now (schematic),
+0.857 ms at ss_2v8_0c with the core extracted, against a row of 0.83 ms. Three things were tried
+(scratch runs, schematic, at ss_2v8_0c):
+
+1. The sink of 1.5 units at the unit's l = 20 um put 300 um2 of gate on NB: 0.953 ms. At l = 10 um,
+   75 um2, 0.856 ms; at l = 5 um, 0.830 ms, but VQ then fell to 2.276 V at ss_2v8_0c, below its row,
+   because the short sink does not track the NB diode. l = 10 um was kept.
+2. Ideal buffers between NB and the rail's sink and between VGR and the target's triode units:
+   0.786 ms, and the recovery is no longer one exponential, because VQ answers the change of I0 with
+   its own mode near the rail's bandwidth.
+3. A VQ 300 times stiffer (8 nF) with the sink buffered: 0.81 ms. The lower supply of the current
+   source is not the cause either: without the rail, the slow mode at ss is 0.695 ms at 2.4 V and
+   0.697 ms at 2.8 V.
+
+The row stands in ``signoff/pending`` with 0.857 ms. The bench's run after the step was lengthened
+from 22 to 26 ms so that it can decide a slow mode up to 1.3 ms, and a recovery that one exponential
+does not describe now leaves only the slow mode unprinted, not the loop's gain.
+
+Area
+~~~~
+
+The rail is not drawn yet. Its capacitors need about 16,000 um2 of MIM (29 pF on VQ, 1.25 pF on W,
+1.8 pF for the kick), about three quarters of the area of the drawn core. MIM sits above the devices, between metal 3
+and metal 4, so it can cover the current source, the VEB branch and the rail itself.
+
 Output noise
 ------------
 
@@ -975,3 +1250,31 @@ dips are rows of ``make brownout``.
 the fit's four cycles, and at every frequency but 1 kHz the last sample fell a rounding step short of
 it, so the fit failed; at 10 kHz the supply-current check over the ms from 12 ms also lay beyond the
 trace. The deck now runs one cycle more, and at least to 13.5 ms.
+
+**A well that floats in regulation.** The pass's well switch was first a cross-coupled pair, XW1 gated
+by VQ. With 0.3 to 0.5 V between VDD and VQ neither device conducts, so W sat wherever leakage and
+capacitance put it, moved with 70% of the supply ripple, and after start-up stayed up to 90 mV above
+VDD at ss_2v8_0c. The ``rail_loop`` bench could not find a DC loop gain there (L at 0.1 Hz was
+2.8 - 6.5j), and PSRR at 1 kHz was 4 dB lower. XW1 is now gated by PG.
+
+**A wide folding cascode.** XFC of 40 um by 1 um coupled the full ripple of PG into NB through its
+overlap capacitance. With VQ held ideal VREF1 still moved by -38 dB at 1 kHz, and PSRR at 100 Hz was
+54 dB. At 4 um wide the same test gives -56 dB, and PSRR at 100 Hz is 74 dB.
+
+**A clamp that a stale hold keeps on.** The default's clamp was first one short NMOS gated by H. After
+a dip to 1.0 V, H stays near 1 V, which keeps that clamp on, so on a 10 us return the default did not
+fire, the pass carried only a few nA, and VQ took 12 ms to come back at ss_2v8_0c (dip_settle run
+out). A diode under the clamp, as XSHD does for the current source, fixed the return but left D one
+VGS high and let it go 0.45 V below VSS on a falling 1.7 V step, a forward junction on a row that had
+been met. The clamp is now long and weak and the kick capacitor 1.8 pF, so a fast return overcomes a
+clamp held at 1 V, while with H at VQ the clamp holds D below 46 mV on every step. An enable that sensed the
+target's current was also tried and fired the default on dips to 1.8 V, with 17 to 32% overshoot.
+
+**A rail sink on NB of the unit's size.** The rail's sink of 1.5 units at 10 um by 20 um put 300 um2 of
+gate on NB and slowed the current source's slow mode from 0.70 to 0.95 ms at ss_2v8_0c. It is now
+l = 10 um (see Quiet rail, Current source's slow mode).
+
+**Start supply read from the supply current.** The model bench took the start and stop supply where
+the supply current passes 10 nA on a slow ramp. With the rail, the default's current and the
+capacitors' charging cross 10 nA at 0.75 V, before the reference runs, and the bench reported no
+hysteresis. It now takes them where VREF1 passes half its level at 2.8 V.

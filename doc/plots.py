@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 import measure  # noqa: E402
+import smallsignal  # noqa: E402
 import trim  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "bgr" / "spec"
@@ -77,23 +78,19 @@ def startup():
 
 def psrr_sweep():
     figure()
-    for corner in CORNERS:
-        points = []
-        for folder in (ROOT / "build" / "psrr_sweep" / corner / "spec" / "psrr").glob(f"{corner}_fripple_*"):
-            frequency = float(folder.name.rsplit("_", 1)[1])
-            figures = measure.bench_psrr(folder, frequency, 12e-3, 4)
-            points.append((frequency, next(iter(figures.values()))))
-        if len(points) < 6:
-            raise SystemExit(f"psrr sweep at {corner}: {len(points)} frequencies, run make psrr-sweep")
-        points.sort()
-        plt.semilogx([f for f, _ in points], [db for _, db in points], marker="o", label=corner)
+    for index, corner in enumerate(CORNERS):
+        rows = smallsignal.read_psrr(ROOT / "build" / "psrr_sweep" / corner / "spec" / "psrr_ac" / corner / "psrr_ac.txt")
+        frequencies = [row[0] for row in rows]
+        line, = plt.semilogx(frequencies, [smallsignal.rejection_db(row[1]) for row in rows], label=f"VREF1, {corner}")
+        plt.semilogx(frequencies, [smallsignal.rejection_db(row[2]) for row in rows], color=line.get_color(),
+                     linestyle=":", label=f"VQ, {corner}")
     plt.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
     plt.xlabel("ripple frequency (Hz)")
-    plt.ylabel("PSRR of VREF1 (dB)")
-    plt.title("supply rejection, 50 mV of ripple")
+    plt.ylabel("rejection of supply ripple (dB)")
+    plt.title("supply rejection at the running operating point")
     plt.grid(alpha=0.3, which="both")
-    plt.legend(fontsize=7)
-    save("psrr.png", "make psrr-sweep, sine fits, core extracted")
+    plt.legend(fontsize=6, ncol=2)
+    save("psrr.png", "make psrr-sweep, .ac, core extracted")
 
 
 def model_codes():

@@ -68,11 +68,13 @@ LEVEL_TOLERANCE = 1e-6
 LEVEL_RESOLUTION = trim.LEVEL_RESOLUTION
 
 # the start-up time is the settle time after the startup bench's 10 us ramp to 2.8 V, which passes the
-# start supply within its first 10 us; the start and stop supply are where the supply current passes
-# the running level of 10 nA on a slow ramp up and down, whose charging current stays below 1 nA
+# start supply within its first 10 us; the start and stop supply are where VREF1 passes half its level
+# at 2.8 V on a slow ramp up and down, because the rail's default and its capacitors draw more than the
+# running current at supplies where the reference itself is still off
 START_SUPPLY = 2.8
 START_RAMP = 10e-6
 START_END = 10e-3
+START_SHARE = 0.5
 SLOW_RISE = 10e-3
 SLOW_HOLD = 15e-3
 SLOW_END = 25e-3
@@ -407,21 +409,24 @@ def crossing(time, values, level, rising, start, stop):
         if (before < level <= after) if rising else (before >= level > after):
             return time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
     direction = "rises" if rising else "falls"
-    raise MeasureError(f"the supply current never {direction} through {level:g} nA from {start:g} to {stop:g} s")
+    raise MeasureError(f"VREF1 never {direction} through {level:.4g} V from {start:g} to {stop:g} s")
 
 
 def start_figures(slow, start):
     """Start and stop supply from the slow ramp up and down, start-up time from the fast ramp."""
-    time, vdd = slow["time"], slow["v(vdd)"]
-    current = [-value * 1e9 for value in slow["i(vsup)"]]
+    time, vdd, vref1 = slow["time"], slow["v(vdd)"], slow["v(vref1)"]
     if not time[-1] >= SLOW_END * (1 - 1e-4):
         raise MeasureError(f"the slow ramp ends at {time[-1]:g} s, before {SLOW_END:g} s")
     held = -window_mean(time, slow["i(vsup)"], SLOW_HOLD - 1e-3, SLOW_HOLD) * 1e9
     check_running(held, "the ms before the supply falls")
-    rise = crossing(time, current, STUCK_NA, True, 0, SLOW_RISE)
-    fall = crossing(time, current, STUCK_NA, False, SLOW_HOLD, SLOW_END)
-    if any(value >= STUCK_NA for moment, value in zip(time, current) if moment > fall):
-        raise MeasureError("the supply current rises again to the running level after it fell")
+    level = window_mean(time, vref1, SLOW_HOLD - 1e-3, SLOW_HOLD)
+    if not VREF1_RANGE[0] <= level <= VREF1_RANGE[1]:
+        raise MeasureError(f"VREF1 is {level:.4g} V before the supply falls, outside {VREF1_RANGE[0]} to "
+                           f"{VREF1_RANGE[1]} V")
+    rise = crossing(time, vref1, START_SHARE * level, True, 0, SLOW_RISE)
+    fall = crossing(time, vref1, START_SHARE * level, False, SLOW_HOLD, SLOW_END)
+    if any(value >= START_SHARE * level for moment, value in zip(time, vref1) if moment > fall):
+        raise MeasureError("VREF1 rises again after it fell")
     start_v, stop_v = interpolate(time, vdd, rise), interpolate(time, vdd, fall)
     if not stop_v < start_v < START_SUPPLY:
         raise MeasureError(

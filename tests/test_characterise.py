@@ -564,6 +564,13 @@ class StartUp(unittest.TestCase):
         self.assertAlmostEqual(figures["stop_supply"], 1.2, delta=3e-3)
         self.assertAlmostEqual(figures["start_time"], 0.4e-3 * math.log(100), delta=2e-6)
 
+    def test_current_of_the_rail_alone_is_no_start(self):
+        trace = slow_trace(1.3, 1.2)
+        trace["i(vsup)"] = [-60e-9 if 0.5 < vdd < 1.3 else value for vdd, value in zip(trace["v(vdd)"], trace["i(vsup)"])]
+        figures = characterise.start_figures(trace, start_trace(0.4e-3))
+        self.assertAlmostEqual(figures["start_supply"], 1.3, delta=3e-3)
+        self.assertAlmostEqual(figures["stop_supply"], 1.2, delta=3e-3)
+
     def test_no_hysteresis(self):
         with self.assertRaises(MeasureError):
             characterise.start_figures(slow_trace(1.3, 1.4), start_trace())

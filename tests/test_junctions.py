@@ -84,6 +84,17 @@ class JunctionListTest(Folder):
         path = self.deck("XM1 a b gnd 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n")
         self.assertEqual(junctions.junctions(path), [Junction("0", "a", "xm1", "n+")])
 
+    def test_every_p_diffusion_on_the_rail_against_its_well(self):
+        # the list keeps one junction per pair of nodes, named after the first device that has it
+        path = self.deck(".include cells.spice\nXDUT vdd 0 vq pb nb vgr h bgr_rail\n",
+                         (CASES / "rail_cells.spice").read_text())
+        pairs = {(junction.anode, junction.cathode) for junction in junctions.junctions(path)}
+        self.assertIn(("vq", "xdut.w"), pairs)
+        self.assertIn(("vdd", "xdut.w"), pairs)
+        self.assertIn(("xdut.pg", "xdut.w"), pairs)
+        self.assertIn(("xdut.x", "vq"), pairs)
+        self.assertIn(("0", "xdut.w"), pairs)
+
     def test_unknown_kit_device_fails(self):
         path = self.deck("XQ c b e sky130_fd_pr__npn_05v5_W1p00L1p00\n")
         with self.assertRaisesRegex(NetlistError, "npn_05v5.*junctions that the list does not know"):
@@ -121,6 +132,26 @@ class JunctionListTest(Folder):
 
 
 class ListFileTest(Folder):
+    def test_alias_finds_a_node_kept_or_flattened(self):
+        kept = [Junction("xdut.xcore.xdup.s4", "vq", "xdut.xcore.xdup.xt42", "p+")]
+        flat = [Junction("xdut.xcore.xdup_s4", "vq", "xdut.xcore.x7", "p+")]
+        self.assertEqual(junctions.find_node(kept, "xdut.xcore", "s4"), "xdut.xcore.xdup.s4")
+        self.assertEqual(junctions.find_node(flat, "xdut.xcore", "s4"), "xdut.xcore.xdup_s4")
+
+    def test_alias_that_is_not_one_node_fails(self):
+        two = [Junction("xdut.xcore.a.s4", "vq", "xdut.xcore.x1", "p+"),
+               Junction("xdut.xcore.b_s4", "vq", "xdut.xcore.x2", "p+")]
+        with self.assertRaisesRegex(NetlistError, "2 nodes named s4"):
+            junctions.find_node(two, "xdut.xcore", "s4")
+        with self.assertRaisesRegex(NetlistError, "0 nodes named s44"):
+            junctions.find_node(two, "xdut.xcore", "s44")
+
+    def test_aliases_are_saved_and_named(self):
+        listed = [Junction("xdut.xcore.xdup_s4", "vq", "xdut.xcore.x7", "p+")]
+        junctions.write_aliases(listed, [("s4", "xdut.xcore:s4")], self.folder)
+        self.assertIn("set alias_nodes = ( v(xdut.xcore.xdup_s4) )", (self.folder / "alias_nodes.ngs").read_text())
+        self.assertIn("let s4 = v(xdut.xcore.xdup_s4)", (self.folder / "alias_let.ngs").read_text())
+
     def test_list_reads_back(self):
         junctions.write_list(SCHEMATIC, self.folder / "junctions.list")
         self.assertEqual(junctions.read_list(self.folder / "junctions.list"), SCHEMATIC)

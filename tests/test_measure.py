@@ -26,7 +26,7 @@ def write_trace(path, columns):
     """Write columns in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
     names = list(columns)
     rows = zip(*(columns[name] for name in names))
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
     lines += ["".join(f"{value: .8e} " for value in row) for row in rows]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
@@ -56,6 +56,10 @@ def write_vref(folder, current=lambda t: -(20e-9 + 1e-6 * t), vref2=0.6, sink=2e
         "i(vsup)": [current(t) for t in times],
         "sink": [sink + 1e-8 * t for t in times],
         "unit": [unit] * len(times),
+        "v(vdd)": [2.8] * len(times),
+        "v(xdut.vq)": [2.4] * len(times),
+        "s4": [2.05] * len(times),
+        "rail": [3e-9] * len(times),
     })
 
 
@@ -144,6 +148,8 @@ def write_step(folder, before=1.25, after=1.255, excursion=0.03, tau=0.4e-3, cur
     write_trace(folder / "step.txt", {
         "time": times, "v(vref1)": values,
         "i(vsup)": [-2e-6 if abs(t - at - 5e-6) < 1e-9 else current for t in times],
+        "v(xdut.vq)": [2.4 + (0.012 if abs(t - at - 30e-6) < 1e-9 else 0.0) for t in times],
+        "v(xdut.xrail.d)": [0.0 if t < at else 0.05 * math.exp(-(t - at) / 1e-4) for t in times],
         **junction_columns(times, [(at + 20e-6, 20e-6, 0.12, 5)]),
     })
 
@@ -442,6 +448,21 @@ class BenchVrefTest(TraceFolder):
         with self.assertRaisesRegex(MeasureError, "VREF2R"):
             measure.bench_vref(self.folder)
 
+    def test_replica_must_be_on_with_vtest_high(self):
+        write_vref(self.folder, vref2r=0.5)
+        self.assertAlmostEqual(measure.bench_vref(self.folder, vtest=1.3)["vref2r_v"], 0.5, places=9)
+        write_vref(self.folder)
+        with self.assertRaisesRegex(MeasureError, "replica is off"):
+            measure.bench_vref(self.folder, vtest=1.3)
+
+    def test_rail_figures(self):
+        write_vref(self.folder)
+        figures = measure.bench_vref(self.folder)
+        self.assertAlmostEqual(figures["vq_v"], 2.4, places=9)
+        self.assertAlmostEqual(figures["dropout_v"], 0.4, places=9)
+        self.assertAlmostEqual(figures["headroom_v"], 0.35, places=9)
+        self.assertAlmostEqual(figures["rail_na"], 3.0, places=9)
+
     def test_missing_buffer_column_fails(self):
         times = sample(10e-3, 10e-6)
         write_trace(self.folder / "vref.txt", {
@@ -693,6 +714,13 @@ class BenchStepTest(TraceFolder):
             "step: largest forward junction 0.1200 V at 8.02 ms, 0 to xdut.na (n+ junction of xdut.xm1)"
         ])
 
+    def test_rail_and_default_gate(self):
+        write_step(self.folder)
+        figures = self.measure()
+        self.assertAlmostEqual(figures["vq_before_v"], 2.4, places=9)
+        self.assertAlmostEqual(figures["vq_excursion_mv"], 12.0, places=6)
+        self.assertAlmostEqual(figures["default_gate_peak_v"], 0.05, places=9)
+
     def test_unsettled_before_the_step_fails(self):
         write_step(self.folder, late=0.01)
         with self.assertRaisesRegex(MeasureError, "still moves .* before 0.008 s"):
@@ -772,7 +800,8 @@ class MainTest(TraceFolder):
         self.assertEqual(code, 0)
         self.assertEqual(lines, [
             "idd_na = 29.5", "vref1_v = 1.2095", "vref2_v = 0.581", "vref2r_v = 1e-05", "sink_na = 2.095",
-            "unit_na = 2.1", "sink_share = 0.997619",
+            "unit_na = 2.1", "vq_v = 2.4", "dropout_v = 0.4", "headroom_v = 0.35", "rail_na = 3",
+            "sink_share = 0.997619",
         ])
 
     def test_folder_comes_from_signoff_dir(self):
@@ -780,7 +809,7 @@ class MainTest(TraceFolder):
         with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(self.folder)}):
             code, lines, _ = self.run_main(["vref"])
         self.assertEqual(code, 0)
-        self.assertEqual(len(lines), 7)
+        self.assertEqual(len(lines), 11)
 
     def test_line_times_take_unit_prefixes(self):
         write_line(self.folder)
@@ -863,6 +892,7 @@ class MainTest(TraceFolder):
         self.assertEqual(code, 0)
         self.assertEqual([line.split(" = ")[0] for line in lines[1:]], [
             "vref1_before_v", "vref1_final_v", "excursion_pct", "settle_ms", "junction_v", "idd_peak_ua",
+            "vq_before_v", "vq_excursion_mv", "default_gate_peak_v",
         ])
 
     def test_stuck_step_prints_run_length(self):

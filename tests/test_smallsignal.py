@@ -1,4 +1,5 @@
 import cmath
+import contextlib
 import io
 import math
 import pathlib
@@ -191,11 +192,11 @@ class StepFit(unittest.TestCase):
 
     def test_slow_mode_longer_than_the_run_fails(self):
         with self.assertRaisesRegex(MeasureError, "at the end of the run"):
-            self.figures([(0.005, 1.5e-3)])
+            self.figures([(0.005, 2.5e-3)])
 
     def test_slow_mode_just_too_long_for_the_run_fails(self):
         with self.assertRaisesRegex(MeasureError, "before 8 time constants"):
-            self.figures([(0.005, 0.9e-3)])
+            self.figures([(0.005, 1.4e-3)])
 
     def test_time_constants_of_0_3_and_3_ms_fail(self):
         with self.assertRaisesRegex(MeasureError, "at the end of the run"):
@@ -491,6 +492,20 @@ class Bench(unittest.TestCase):
         self.assertIn(".nodeset v(xdut.nb)=0.5917", deck)
         self.assertIn("NBX", (self.folder / "open_loop.spice").read_text())
 
+    def test_loop_bench_without_a_slow_mode_still_prints_its_gain(self):
+        def simulate(deck):
+            if deck.name == "settle.sp":
+                write_raw(deck.parent / "settle.raw", SETTLED)
+                write_step(deck.parent / "step.txt", *recovery([(0.004, 0.3e-3), (0.004, 1.2e-3)]))
+                return 0, "", ""
+            return self.simulate(deck)
+        out, err = io.StringIO(), io.StringIO()
+        self.assertEqual(smallsignal.main(["loop"], self.environ, simulate, out=out, err=err), 0)
+        printed = dict(line.split(" = ") for line in out.getvalue().strip().split("\n"))
+        self.assertIn("loop_amp", printed)
+        self.assertNotIn("loop_tau_ms", printed)
+        self.assertIn("loop: note: no slow mode:", err.getvalue())
+
     def test_noise_bench_takes_no_step(self):
         def simulate(deck):
             if deck.name == "settle.sp":
@@ -539,6 +554,395 @@ class Bench(unittest.TestCase):
         err = io.StringIO()
         self.assertEqual(smallsignal.main(["loop"], self.environ, simulate, out=io.StringIO(), err=err), 1)
         self.assertIn("stuck", err.getvalue())
+
+
+RAIL_CELLS = ROOT / "tests" / "cases" / "rail_cells.spice"
+RAIL_RUNNING = {"xdut.vq": 2.3874, "xdut.xrail.w": 2.8916}
+
+
+def rail_block(text):
+    return text[text.index(".subckt bgr_rail"):text.index(".ends bgr_rail")]
+
+
+class OpenRail(unittest.TestCase):
+    def setUp(self):
+        self.text = RAIL_CELLS.read_text()
+
+    def lines(self, text):
+        return [line.split() for line in rail_block(text).split("\n") if line.strip()]
+
+    def test_pass_moves_to_the_break(self):
+        lines = self.lines(smallsignal.open_rail(self.text, RAIL_RUNNING))
+        gated = [fields[0] for fields in lines if fields[0].startswith("X") and fields[2:3] == ["PGB"]]
+        self.assertEqual(gated, ["XPASS"])
+        self.assertIn(["XPASS", "VQ", "PGB", "VDD", "W"], [fields[:5] for fields in lines])
+
+    def test_break_is_closed_at_dc_and_driven_for_ac(self):
+        text = smallsignal.open_rail(self.text, RAIL_RUNNING)
+        self.assertIn("LBREAK PG PGB 1e12", text)
+        self.assertIn("CBREAK PGB PGAC 1e12", text)
+        self.assertIn("VBREAK PGAC VSS dc 0 ac 1", text)
+
+    def test_copy_loads_pg_at_the_running_point(self):
+        text = smallsignal.open_rail(self.text, RAIL_RUNNING)
+        copies = [fields for fields in self.lines(text) if fields[0] == "XPASSCOPY"]
+        self.assertEqual(copies, [["XPASSCOPY", "VQ_copy", "PG", "VDD", "W_copy", "sky130_fd_pr__pfet_g5v0d10v5",
+                                   "w=128", "l=4", "ad=64", "as=64", "pd=129", "ps=129"]])
+        self.assertIn("VPASSCOPY VQ_copy VSS dc 2.3874", text)
+        self.assertIn("VWELLCOPY W_copy VSS dc 2.8916", text)
+
+    def test_well_is_held_for_dc_only(self):
+        text = smallsignal.open_rail(self.text, RAIL_RUNNING)
+        self.assertIn("LWELL W W_hold 1e15", text)
+        self.assertIn("VWELL W_hold VSS dc 2.8916", text)
+
+    def test_other_blocks_are_left_alone(self):
+        text = smallsignal.open_rail(self.text, RAIL_RUNNING)
+        self.assertEqual(text.count(".ends bgr_rail"), 1)
+        other = text[text.index(".subckt bgr_other"):]
+        self.assertEqual(other, self.text[self.text.index(".subckt bgr_other"):])
+
+    def test_real_rail_breaks_once(self):
+        text = smallsignal.open_rail((ROOT / "circuits" / "bgr_rail.spice").read_text(), RAIL_RUNNING)
+        gated = [fields[0] for fields in self.lines(text) if fields[0].startswith("X") and fields[2:3] == ["PGB"]]
+        self.assertEqual(gated, ["XPASS"])
+
+    def test_missing_pass_fails(self):
+        text = "\n".join(line for line in self.text.split("\n") if not line.startswith("XPASS VQ PG VDD W "))
+        with self.assertRaisesRegex(MeasureError, "not once"):
+            smallsignal.open_rail(text, RAIL_RUNNING)
+
+    def test_second_pass_fails(self):
+        line = next(line for line in self.text.split("\n") if line.startswith("XPASS VQ PG VDD W "))
+        with self.assertRaisesRegex(MeasureError, "not once"):
+            smallsignal.open_rail(self.text.replace(line, line + "\n" + line), RAIL_RUNNING)
+
+    def test_pass_on_another_gate_fails(self):
+        with self.assertRaisesRegex(MeasureError, "is not the pass"):
+            smallsignal.open_rail(self.text.replace("XPASS VQ PG VDD W ", "XPASS VQ NB VDD W "), RAIL_RUNNING)
+
+    def test_net_that_is_already_taken_fails(self):
+        with self.assertRaisesRegex(MeasureError, "already has a net PGB"):
+            smallsignal.open_rail(self.text.replace("CWPG PG VSS", "CWPG PGB VSS"), RAIL_RUNNING)
+
+    def test_missing_running_voltage_fails(self):
+        for name in RAIL_RUNNING:
+            nodes = {key: value for key, value in RAIL_RUNNING.items() if key != name}
+            with self.subTest(name=name), self.assertRaisesRegex(MeasureError, "saved no"):
+                smallsignal.open_rail(self.text, nodes)
+
+    def test_netlist_without_the_rail_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no bgr_rail"):
+            smallsignal.open_rail(self.text.replace("bgr_rail", "bgr_other_rail"), RAIL_RUNNING)
+
+
+def rail_frequencies():
+    return frequencies(low=0.1, high=1e6)
+
+
+def poles(gain, *corners):
+    """L(f) of a DC gain and real poles at the given frequencies."""
+    rows = []
+    for f in rail_frequencies():
+        value = complex(gain)
+        for corner in corners:
+            value /= 1 + 1j * f / corner
+        rows.append((f, value))
+    return rows
+
+
+def bisect(function, low, high):
+    """Root of an increasing or decreasing function between low and high, in log frequency."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == (function(low) > 0):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+class RailMargins(unittest.TestCase):
+    def test_two_poles_with_known_phase_margin(self):
+        gain, first, second = 100.0, 30.0, 4500.0
+        unity = bisect(lambda f: gain / math.hypot(1, f / first) / math.hypot(1, f / second) - 1, 1, 1e5)
+        margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+        figures, notes = smallsignal.rail_margins(poles(gain, first, second))
+        self.assertAlmostEqual(figures["rail_dc_gain_db"], 40.0, delta=0.001)
+        self.assertAlmostEqual(figures["rail_unity_hz"], unity, delta=0.002 * unity)
+        self.assertAlmostEqual(figures["rail_pm_deg"], margin, delta=0.2)
+        self.assertAlmostEqual(margin, 60.0, delta=1.0)
+
+    def test_two_poles_never_reach_minus_180(self):
+        rows = poles(100.0, 30.0, 2000.0)
+        figures, notes = smallsignal.rail_margins(rows)
+        unity = figures["rail_unity_hz"]
+        closest = min((cmath.phase(value), f, value) for f, value in rows if f > unity)
+        self.assertAlmostEqual(figures["rail_gm_db"], -20 * math.log10(abs(closest[2])), places=9)
+        self.assertEqual(rows[-1][0], closest[1])
+        self.assertEqual(len(notes), 1)
+        self.assertIn("comes closest", notes[0])
+        self.assertIn("stays above -180 degrees", notes[0])
+
+    def test_three_poles_with_known_gain_margin(self):
+        gain, corners = 100.0, (30.0, 20e3, 50e3)
+        crossing = bisect(lambda f: sum(math.degrees(math.atan(f / c)) for c in corners) - 180, 1e3, 1e6)
+        margin = 20 * math.log10(math.prod(math.hypot(1, crossing / c) for c in corners) / gain)
+        figures, notes = smallsignal.rail_margins(poles(gain, *corners))
+        self.assertAlmostEqual(figures["rail_gm_db"], margin, delta=0.05)
+        self.assertAlmostEqual(margin, 27.4, delta=0.5)
+        self.assertEqual(notes, [])
+
+    def test_phase_is_unwrapped_past_minus_180(self):
+        phases = smallsignal.unwrapped_phase([value for _, value in poles(100.0, 30.0, 20e3, 50e3)])
+        self.assertLess(phases[-1], -240)
+        self.assertTrue(all(after <= before for before, after in zip(phases, phases[1:])))
+
+    def test_unstable_loop_prints_a_negative_phase_margin(self):
+        figures, _ = smallsignal.rail_margins(poles(1e4, 30.0, 300.0, 1e3))
+        self.assertLess(figures["rail_pm_deg"], 0)
+        self.assertEqual(figures["rail_gm_db"], 0.0)
+
+    def test_gain_below_one_fails(self):
+        with self.assertRaisesRegex(MeasureError, "never crosses 1"):
+            smallsignal.rail_margins(poles(0.8, 30.0, 2000.0))
+
+    def test_gain_that_never_falls_through_one_fails(self):
+        with self.assertRaisesRegex(MeasureError, "does not fall through 1"):
+            smallsignal.rail_margins(poles(1e9, 1e3))
+
+    def test_loop_that_is_not_yet_real_at_the_lowest_frequency_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not real and positive"):
+            smallsignal.rail_margins(poles(100.0, 1.0, 2000.0))
+
+    def test_positive_feedback_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not real and positive"):
+            smallsignal.rail_margins(poles(-100.0, 30.0, 2000.0))
+
+    def test_gain_that_rises_through_one_again_is_noted(self):
+        rows = [(f, value + 5 / (1 + 5j * (f / 1e5 - 1e5 / f))) for f, value in poles(100.0, 30.0, 2000.0)]
+        figures, notes = smallsignal.rail_margins(rows)
+        self.assertTrue(any("rises through 1 again" in note for note in notes))
+
+
+def write_rail(path, rows, names=smallsignal.RAIL_NODES):
+    """A trace of the pass gate and of the break, with the drive at 2 V and L = -v(PG) / v(PGB)."""
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in names)]
+    for f, value in rows:
+        gate = -2 * value
+        lines.append(f" {f:.10e} {gate.real:.10e} {gate.imag:.10e} {2.0:.10e} {0.0:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+class RailTrace(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_round_trip(self):
+        path = self.folder / "rail.txt"
+        written = poles(100.0, 30.0, 2000.0)
+        write_rail(path, written)
+        rows = smallsignal.read_rail(path)
+        self.assertEqual(len(rows), len(written))
+        for (f, value), (f_read, value_read) in zip(written, rows):
+            self.assertAlmostEqual(f_read / f, 1.0, places=9)
+            self.assertAlmostEqual(abs(value_read / value - 1), 0.0, places=9)
+
+    def test_other_vectors_fail(self):
+        path = self.folder / "rail.txt"
+        write_rail(path, poles(100.0, 30.0), names=("v(xdut.xrail.pg)", "v(xdut.pg)"))
+        with self.assertRaisesRegex(MeasureError, "header"):
+            smallsignal.read_rail(path)
+
+    def test_no_drive_fails(self):
+        path = self.folder / "rail.txt"
+        write_rail(path, poles(100.0, 30.0))
+        path.write_text(path.read_text().replace(" 2.0000000000e+00 0.0000000000e+00\n",
+                                                 " 0.0000000000e+00 0.0000000000e+00\n", 1))
+        with self.assertRaisesRegex(MeasureError, "no signal at the pass gate"):
+            smallsignal.read_rail(path)
+
+
+def rail_step(response, start=14e-3, stop=smallsignal.STEP_END, level=2.3874):
+    """VQ before and after the step, the response giving its change at a time after the step, on time points
+    alternately 4 and 16 us apart."""
+    time, vq, t = [], [], start
+    while t <= stop:
+        time.append(t)
+        vq.append(level + (response(t - smallsignal.STEP_AT) if t > smallsignal.STEP_AT else 0.0))
+        t += 4e-6 if len(time) % 2 else 16e-6
+    return time, vq
+
+
+def droop(t, change=-0.028, tau=0.45e-3):
+    return change * (1 - math.exp(-t / tau))
+
+
+def ringing(t, change=-0.028, tau=0.5e-3, period=1.5e-3):
+    return change * (1 - math.exp(-t / tau) * math.cos(2 * math.pi * t / period))
+
+
+class RailStep(unittest.TestCase):
+    def test_droop_of_one_time_constant(self):
+        figures = smallsignal.rail_step_figures(*rail_step(droop))
+        self.assertAlmostEqual(figures["rail_step_mv"], 28.0, delta=0.01)
+        self.assertAlmostEqual(figures["rail_step_change_mv"], -28.0, delta=0.01)
+        self.assertAlmostEqual(figures["rail_step_settle_ms"], 0.45 * math.log(10), delta=0.01)
+
+    def test_ringing_step_overshoots_its_change(self):
+        figures = smallsignal.rail_step_figures(*rail_step(ringing))
+        self.assertAlmostEqual(figures["rail_step_change_mv"], -28.0, delta=0.01)
+        self.assertGreater(figures["rail_step_mv"], 34.0)
+        left = [t * 1e-6 for t in range(5000) if abs(ringing(t * 1e-6) + 0.028) > 0.1 * 0.028]
+        self.assertAlmostEqual(figures["rail_step_settle_ms"], 1e3 * left[-1], delta=0.02)
+
+    def test_flat_trace_fails(self):
+        with self.assertRaisesRegex(MeasureError, "too little to read"):
+            smallsignal.rail_step_figures(*rail_step(lambda t: 0.0))
+
+    def test_slow_recovery_fails(self):
+        with self.assertRaisesRegex(MeasureError, "drifts|too late"):
+            smallsignal.rail_step_figures(*rail_step(lambda t: -0.028 * t / 5e-3))
+
+    def test_drift_before_the_step_fails(self):
+        time, vq = rail_step(droop)
+        vq = [v + 5.0 * (t - time[0]) for t, v in zip(time, vq)]
+        with self.assertRaisesRegex(MeasureError, "before the step"):
+            smallsignal.rail_step_figures(time, vq)
+
+    def test_trace_that_starts_at_the_step_fails(self):
+        with self.assertRaisesRegex(MeasureError, "too late"):
+            smallsignal.rail_step_figures(*rail_step(droop, start=smallsignal.STEP_AT - 0.1e-3))
+
+    def test_trace_that_ends_soon_after_the_step_fails(self):
+        with self.assertRaises(MeasureError):
+            smallsignal.rail_step_figures(*rail_step(droop, stop=smallsignal.STEP_AT + 0.3e-3))
+
+
+class RailOperatingPoint(unittest.TestCase):
+    NODES = {"vref1": 1.26, "xdut.nb": 0.59, "xdut.vq": 2.3874}
+    GOOD = ("-i(vsup) = 5.200000e-08\nv(vref1) = 1.260100e+00\nv(xdut.nb) = 5.900000e-01\n"
+            "v(xdut.vq) = 2.387800e+00\ni(v.xdut.xrail.vpasscopy) = 2.500000e-08\n")
+
+    def test_copy_is_taken_off_the_supply_current(self):
+        idd, copy = smallsignal.rail_op(self.GOOD, 27.1, self.NODES)
+        self.assertAlmostEqual(idd, 27.0, places=6)
+        self.assertAlmostEqual(copy, 25.0, places=6)
+
+    def test_supply_current_with_the_copy_fails(self):
+        with self.assertRaisesRegex(MeasureError, "draws"):
+            smallsignal.rail_op(self.GOOD, 52.0, self.NODES)
+
+    def test_other_vq_fails(self):
+        with self.assertRaisesRegex(MeasureError, "VQ"):
+            smallsignal.rail_op(self.GOOD.replace("2.387800e+00", "2.391500e+00"), 27.0, self.NODES)
+
+    def test_missing_copy_current_fails(self):
+        text = self.GOOD.replace("i(v.xdut.xrail.vpasscopy)", "i(vpasscopy)")
+        with self.assertRaisesRegex(MeasureError, "printed no"):
+            smallsignal.rail_op(text, 27.0, self.NODES)
+
+    def test_copy_that_carries_nothing_fails(self):
+        with self.assertRaisesRegex(MeasureError, "carries"):
+            smallsignal.rail_op(self.GOOD.replace("2.500000e-08", "0.000000e+00"), 52.0, self.NODES)
+
+
+RAIL_SETTLED = dict(SETTLED, **{"v(xdut.vq)": [2.3874, 2.3874, 2.3874], "v(xdut.xrail.w)": [2.89, 2.89, 2.8916]})
+RAIL_PRINTED = ("-i(vsup) = 5.5e-08\nv(vref1) = 1.2601\nv(xdut.nb) = 0.5917\nv(xdut.vq) = 2.3875\n"
+                "i(v.xdut.xrail.vpasscopy) = 2.5e-08\n")
+
+
+class RailBench(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        header = self.folder / "header.spice"
+        header.write_text("* header\n")
+        self.environ = {"SIGNOFF_DIR": str(self.folder), "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": str(RAIL_CELLS)}
+
+    def simulate(self, rows=None):
+        def run(deck):
+            if deck.name == "settle.sp":
+                write_raw(deck.parent / "settle.raw", RAIL_SETTLED)
+                if "IRAILSTEP" in deck.read_text():
+                    time, vq = rail_step(droop)
+                    write_step(deck.parent / "step.txt", time, vq, name="v(xdut.vq)")
+                return 0, "", ""
+            write_rail(deck.parent / "rail.txt", poles(20.0, 30.0, 2000.0) if rows is None else rows)
+            return 0, RAIL_PRINTED, ""
+        return run
+
+    def run_bench(self, argv, rows=None):
+        out, err = io.StringIO(), io.StringIO()
+        status = smallsignal.main(argv, self.environ, self.simulate(rows), out=out, err=err)
+        return status, out.getvalue(), err.getvalue()
+
+    def test_rail_bench_prints_its_figures(self):
+        status, out, err = self.run_bench(["rail"])
+        self.assertEqual(status, 0, err)
+        printed = dict(line.split(" = ") for line in out.strip().split("\n"))
+        self.assertAlmostEqual(float(printed["rail_dc_gain_db"]), 20 * math.log10(20), delta=0.01)
+        self.assertAlmostEqual(float(printed["rail_step_mv"]), 28.0, delta=0.01)
+        self.assertAlmostEqual(float(printed["rail_pass_na"]), 25.0, places=4)
+        self.assertAlmostEqual(float(printed["op_idd_na"]), 30.0, places=4)
+        for name in ("rail_unity_hz", "rail_pm_deg", "rail_gm_db", "rail_step_settle_ms", "rail_step_change_mv"):
+            self.assertIn(name, printed)
+        self.assertIn("rail: note:", err)
+
+    def test_rail_decks(self):
+        self.run_bench(["rail"])
+        settle = (self.folder / "settle.sp").read_text()
+        self.assertIn("IRAILSTEP xdut.vq 0 pwl(0 0 0.0151 0 0.015101 2e-09)", settle)
+        self.assertIn("wrdata step.txt v(xdut.vq)", settle)
+        self.assertIn("XDUT vdd 0 trim2 trim1 trim0 0 vref1", settle)
+        deck = (self.folder / "rail.sp").read_text()
+        self.assertIn("VSUP sup 0 dc {vdd}\n", deck)
+        self.assertIn(".nodeset v(xdut.vq)=2.3874", deck)
+        self.assertIn("wrdata rail.txt v(xdut.xrail.pg) v(xdut.xrail.pgb)", deck)
+        self.assertIn("XPASS VQ PGB VDD W", (self.folder / "open_rail.spice").read_text())
+
+    def test_vtest_high_ties_vtest_to_vdd(self):
+        status, _, err = self.run_bench(["rail", "--vtest", "high"])
+        self.assertEqual(status, 0, err)
+        for name in ("settle.sp", "rail.sp"):
+            deck = (self.folder / name).read_text()
+            self.assertIn("RVTEST vdd vtest 10k", deck)
+            self.assertIn("XDUT vdd 0 trim2 trim1 trim0 vtest vref1", deck)
+
+    def test_other_vtest_is_refused(self):
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            smallsignal.main(["rail", "--vtest", "open"], self.environ, self.simulate())
+
+    def test_loop_that_never_crosses_one_fails(self):
+        status, out, err = self.run_bench(["rail"], rows=poles(0.5, 30.0, 2000.0))
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("never crosses 1", err)
+
+    def test_missing_step_trace_fails(self):
+        def run(deck):
+            write_raw(deck.parent / "settle.raw", RAIL_SETTLED)
+            return 0, "", ""
+        err = io.StringIO()
+        self.assertEqual(smallsignal.main(["rail"], self.environ, run, out=io.StringIO(), err=err), 1)
+        self.assertIn("step.txt", err.getvalue())
+
+    def test_missing_rail_trace_fails(self):
+        def run(deck):
+            if deck.name == "settle.sp":
+                return self.simulate()(deck)
+            return 0, RAIL_PRINTED, ""
+        err = io.StringIO()
+        self.assertEqual(smallsignal.main(["rail"], self.environ, run, out=io.StringIO(), err=err), 1)
+        self.assertIn("rail.txt", err.getvalue())
+
+    def test_op_off_the_transient_fails(self):
+        def run(deck):
+            stdout = self.simulate()(deck)[1]
+            return 0, stdout.replace("v(xdut.vq) = 2.3875", "v(xdut.vq) = 2.3915"), ""
+        err = io.StringIO()
+        self.assertEqual(smallsignal.main(["rail"], self.environ, run, out=io.StringIO(), err=err), 1)
+        self.assertIn("VQ", err.getvalue())
 
 
 if __name__ == "__main__":

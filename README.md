@@ -2,31 +2,43 @@
 
 docnanoref is an always-on, resistor-less nanoamp bandgap reference in SKY130 (sky130A) that runs
 directly from a Li-ion cell. It gives VREF1 of about 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C
-with 31 nA of supply current, and a buffered, level-shifted test copy VREF2. VREF1 is the
+with 33 nA of supply current, and a buffered, level-shifted test copy VREF2. VREF1 is the
 emitter-base voltage of a pnp_05v5 plus four PTAT steps, each the gate-voltage difference of a PMOS
-pair in weak inversion, so the design needs no resistor. Every device on the battery is a g5v0d10v5
-transistor, and each pair sits in its own n-well tied to its common source. A 3-bit code on pins
-trims the PTAT step at production test, through the test pins alone.
+pair in weak inversion, so the design needs no resistor. A low-dropout quiet rail VQ of about 2.35 V
+supplies the current source, the VEB branch, the core and the trim pins, so VREF1 rejects supply
+ripple by 44 dB or more at 1 kHz. Every device on the battery is a g5v0d10v5 transistor, and each pair
+sits in its own n-well tied to its common source. A 3-bit code on pins trims the PTAT step at
+production test, through the test pins alone.
 
 ```
- VDD (2.8 to 4.5 V) supplies every block, VSS is common
-
- +-------------------------------+
- | bgr_current_source            |
- | self-biased loop, start-up    |
- | kick held off by loop current |
- +---+-----------------------+---+
-     | PB (every tail)       | NB
-     +-----------+           +----------------------------------+
-     v           v                                              v
- +--------+  +-------------------------+       +--------------------------------+
- | bgr_   |V1| bgr_core (drawn)        | VREF1 | bgr_buffer                     |
- | veb_   |->| PTAT generator, trim,   |------>| VREF2 follower, replica        |--> VREF2
- | branch |  | duplicator and its      |   |   | follower on VTEST, test sinks  |--> VREF2R
- +--------+  | start-up hold           |   |   +--------------------------------+
-             +-------------------------+   +--> VREF1               ^
-                  ^                                                 |
-               TRIM2..0                                           VTEST
+ VDD (2.8 to 4.5 V) --+----------------------------------------------+
+                      |                                              |
+        +-------------+-------------+                                |
+        | bgr_rail                  |<-- NB, VGR, H from the         |
+        | PMOS pass, 29 pF on VQ,   |    current source (bias,       |
+        | folded error amplifier,   |    target, hold)               |
+        | default held off by H     |                                |
+        +-------------+-------------+                                |
+                      | VQ, about 2.35 V: supply of the four blocks  |
+                      | below and of the followers' gates            |
+                      v                                              |
+ +--------------------+  PB   +------------+  V1                     |
+ | bgr_current_source |------>| bgr_veb_   |------+                  |
+ | self-biased loop,  |       | branch     |      |                  |
+ | start-up kick,     |       +------------+      v                  |
+ | hold H             |  PB   +---------------------------+          |
+ |                    |------>| bgr_core (drawn)          |          |
+ +--------------------+       | PTAT generator, trim,     |--> VREF1 |
+        | NB                  | duplicator, start-up hold |          |
+        |                     +---------------------------+          |
+        |   TRIM2..0 --> bgr_pins --> T2..0 ---^   | VREF1           |
+        |               (two inverters a pin)      v                 |
+        |                     +---------------------------+  drains  |
+        +-------------------->| bgr_buffer                |<---------+
+                              | VREF2 follower, replica   |--> VREF2
+                              | follower on VTEST,        |--> VREF2R
+                              | test sinks                |<-- VTEST
+                              +---------------------------+
 ```
 
 ## Results
