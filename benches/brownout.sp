@@ -24,7 +24,8 @@ run
 source junction_max.ngs
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+* twelve digits, because the 200 ms dips step by less than 1 ns at the return, which eight did not resolve
+option numdgt=12
 wrdata brownout.txt v(vref1) i(vsup) junction_max junction_index
 .endc
 .end

@@ -465,20 +465,24 @@ def first_below(shares, level, begin):
     raise MeasureError(f"the loop current never came within {100 * level:g}% of its settled change")
 
 
-def step_figures(time, current):
-    """The loop current's recovery after the step into NB.
-
-    The remaining share of the change falls as exp(-t / tau) once the fast modes have died away. tau is
-    the slope of its logarithm from FIT_FROM down to FIT_TO, and the line is then checked against the
-    later tail down to CHECK_TO, which the fit never saw."""
+def step_levels(time, values):
+    """The windows before the step and at the end of the run, and the mean of values over each."""
     if not time[0] < STEP_AT - BASELINE_WINDOW:
         raise MeasureError(f"the trace starts at {time[0]:g} s, too late for the level before the step")
     if not time[-1] - FINAL_WINDOW > STEP_AT:
         raise MeasureError(f"the trace ends at {time[-1]:g} s, too early for the level after the step")
     before = (STEP_AT - BASELINE_WINDOW, STEP_AT)
     settled = (time[-1] - FINAL_WINDOW, time[-1])
-    baseline = window_mean(time, current, *before)
-    final = window_mean(time, current, *settled)
+    return before, settled, window_mean(time, values, *before), window_mean(time, values, *settled)
+
+
+def step_figures(time, current):
+    """The loop current's recovery after the step into NB.
+
+    The remaining share of the change falls as exp(-t / tau) once the fast modes have died away. tau is
+    the slope of its logarithm from FIT_FROM down to FIT_TO, and the line is then checked against the
+    later tail down to CHECK_TO, which the fit never saw."""
+    before, settled, baseline, final = step_levels(time, current)
     if not baseline > 0:
         raise MeasureError(f"the loop current before the step is {baseline:.4g} A")
     change = final - baseline
@@ -662,14 +666,7 @@ def rail_step_figures(time, vq):
     The settle time runs from the step to the last entry of VQ into a band of RAIL_SETTLE_BAND times the
     total change around its final level; the levels are means over the windows before the step and at the
     end of the run, and each must drift by less than a tenth of the band."""
-    if not time[0] < STEP_AT - BASELINE_WINDOW:
-        raise MeasureError(f"the trace starts at {time[0]:g} s, too late for the level before the step")
-    if not time[-1] - FINAL_WINDOW > STEP_AT:
-        raise MeasureError(f"the trace ends at {time[-1]:g} s, too early for the level after the step")
-    before = (STEP_AT - BASELINE_WINDOW, STEP_AT)
-    settled = (time[-1] - FINAL_WINDOW, time[-1])
-    baseline = window_mean(time, vq, *before)
-    final = window_mean(time, vq, *settled)
+    before, settled, baseline, final = step_levels(time, vq)
     after = [k for k, t in enumerate(time) if t > STEP_AT]
     excursion = max(abs(vq[k] - baseline) for k in after)
     if not excursion > RAIL_STEP_FLOOR:

@@ -2,14 +2,15 @@ docnanoref datasheet
 ====================
 
 docnanoref is an always-on bandgap reference for SKY130 that runs directly from a Li-ion cell. It
-gives VREF1 of 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C with 31 nA of supply current, and no
+gives VREF1 of 1.26 V from a 2.8 to 4.5 V supply over 0 to 70 C with 33 nA of supply current, and no
 resistor. VREF1 is the emitter-base voltage of a pnp_05v5 plus four PTAT steps, each the gate-voltage
 difference of a PMOS pair in weak inversion, copied by a voltage duplicator of four stacked pairs. A
 source follower gives a level-shifted copy, VREF2, for test, and a matched replica follower on the
 pin VTEST lets a tester read VREF1 without touching it. A 3-bit code on pins trims the PTAT step at
-production test.
+production test. An internal low-dropout rail, VQ, supplies the blocks that set VREF1, so VREF1
+rejects supply ripple by 44 dB or more at 1 kHz.
 
-Every device on the supply is a g5v0d10v5 transistor, and the start-up capacitor is a MIM capacitor.
+Every device on the supply is a g5v0d10v5 transistor, and the capacitors are MIM capacitors.
 
 Pins
 ----
@@ -70,8 +71,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit 33d94be on
-2026-12-24 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
+Figures come from ``make check`` through ``.ci/run`` in a fresh clone of commit b2da121 on
+2026-12-25 (signoff 1.6c), at tt_3v6_27c, ss_2v8_0c (high-resistance, high-capacitance passives) and
 ff_4v5_70c (low-resistance, low-capacitance passives), with the trim code 100 unless stated. The column
 Source says what was simulated: *extracted* means the PTAT generator and the duplicator from their
 extracted layout (capacitance only) with the current source, the VEB branch and the buffer from their
@@ -92,198 +93,268 @@ over the 50 samples at tt_3v6_27c of the same run.
      - Source
    * - VREF1
      - code 100, 27 C at tt, corner temperature elsewhere
-     - 1.2609
-     - 1.2617
-     - 1.2623
+     - 1.2606
+     - 1.2614
+     - 1.2614
      - V
      - extracted
    * - VREF1 after trim
      - 27 C, code chosen at each corner
-     - 1.2608
-     - 1.2617
-     - 1.2627
+     - 1.2606
+     - 1.2614
+     - 1.2614
      - V
      - extracted
    * - Temperature coefficient after trim
      - 0 to 70 C, box method
-     - 7.2
-     - 8.9
-     - 8.9
+     - 7.4
+     - 7.8
+     - 8.7
      - ppm/C
      - extracted
    * - VREF1 after trim, mismatch
      - tt_3v6_27c, 50 samples, 27 C
-     - 1.2319
+     - 1.2178
      - 
-     - 1.2879
+     - 1.2834
      - V
      - extracted
    * - Temperature coefficient after trim, mismatch
      - tt_3v6_27c, 50 samples
      - 0.9
      - 
-     - 26.5
+     - 26.6
      - ppm/C
      - extracted
    * - Temperature coefficient after trim, noisy tester
      - worst over 200 seeds of reading noise
-     - 33.6
-     - 35.9
-     - 36.0
+     - 33.1
+     - 34.9
+     - 38.0
      - ppm/C
      - extracted
    * - Reading noise of the null
      - 1/(600 s) to 2.5 kHz, largest of codes 000 and 111 at 0 and 70 C
-     - 0.561
-     - 0.572
-     - 0.580
+     - 0.545
+     - 0.551
+     - 0.558
      - mV rms
      - extracted
    * - VREF1 sigma/mean before trim
      - tt_3v6_27c, 50 mismatch samples
      - 
-     - 0.93
+     - 0.94
      - 
      - %
      - extracted
    * - Line regulation
      - 2.8 to 4.5 V, 27 C
-     - 0.067
-     - 0.069
-     - 0.072
+     - 0.00074
+     - 0.00076
+     - 0.00087
      - %/V
      - extracted
    * - PSRR
-     - 1 kHz, 50 mV on VDD
-     - 14.5
-     - 14.9
-     - 15.9
+     - 1 kHz, 50 mV on VDD, sine fit
+     - 44.5
+     - 46.5
+     - 46.7
      - dB
      - extracted
    * - Output noise density
      - 10 Hz, .noise estimate
-     - 19.1
      - 19.4
+     - 19.5
      - 20.0
      - uV/sqrt(Hz)
      - extracted
    * - Output noise density
      - 1 kHz, .noise estimate
-     - 7.2
-     - 8.6
-     - 10.8
+     - 6.9
+     - 8.2
+     - 10.2
      - uV/sqrt(Hz)
      - extracted
    * - Output noise
      - 0.1 to 10 Hz, rms, .noise estimate
-     - 103
+     - 104
      - 109
      - 115
      - uV
      - extracted
    * - Loop gain L of the current source
      - DC, at the running operating point
-     - 0.819
-     - 0.830
+     - 0.822
+     - 0.831
      - 0.839
-     -
+     - 
      - extracted
    * - Gain 1/(1 - L) on a disturbance of I0
      - largest over 0.01 Hz to 1 MHz, which is its DC value
-     - 5.54
-     - 5.89
-     - 6.20
-     -
+     - 5.63
+     - 5.91
+     - 6.21
+     - 
      - extracted
    * - Open-loop corner of the loop
      - 3 dB below its DC gain
-     - 2.10
-     - 2.38
-     - 2.77
+     - 1.81
+     - 2.08
+     - 2.50
      - kHz
      - extracted
    * - Time constant of the loop's slow mode
      - fitted to the recovery from a 1.25 pA step into NB
-     - 0.47
-     - 0.58
-     - 0.70
+     - 0.60
+     - 0.73
+     - 0.86
      - ms
+     - extracted
+   * - VQ
+     - code 100, VTEST at VSS, corner supply
+     - 2.347
+     - 2.347
+     - 2.368
+     - V
+     - extracted
+   * - VDD - VQ
+     - 2.8 V, corner temperature
+     - 0.439
+     - 0.475
+     - 0.500
+     - V
+     - extracted
+   * - VQ less the top pair's common source S4
+     - ss, 2.8 V, 0 and 70 C, VTEST at VSS and at 1.3 V
+     - 0.307
+     - 
+     - 0.442
+     - V
+     - extracted
+   * - Rail's own current
+     - target branch and pass gate diode
+     - 2.33
+     - 3.07
+     - 4.14
+     - nA
+     - extracted
+   * - Rail's loop, DC gain
+     - broken for ac at the pass gate
+     - 20.9
+     - 22.4
+     - 22.4
+     - dB
+     - extracted
+   * - Rail's loop, unity gain
+     - VTEST at VSS
+     - 314
+     - 398
+     - 398
+     - Hz
+     - extracted
+   * - Rail's loop, phase margin
+     - VTEST at VSS
+     - 92
+     - 92
+     - 97
+     - degrees
+     - extracted
+   * - Rail's loop, gain margin
+     - where the phase comes closest to -180 degrees
+     - 48.0
+     - 49.2
+     - 49.7
+     - dB
+     - extracted
+   * - Rail's loop, phase margin in test
+     - VTEST high, test sinks on
+     - 92
+     - 92
+     - 97
+     - degrees
+     - extracted
+   * - VQ on a 2 nA load step
+     - change, settles without ringing
+     - 24.7
+     - 24.7
+     - 33.9
+     - mV
      - extracted
    * - Supply current
      - code 100, VTEST at VSS
-     - 25.0
-     - 30.6
-     - 39.1
+     - 27.2
+     - 33.2
+     - 41.6
      - nA
      - extracted
    * - Supply current in test
      - VTEST near VREF1, 0 to 70 C
-     - 107
-     - 128
-     - 156
+     - 110
+     - 131
+     - 155
      - nA
      - extracted
    * - Settling of VREF1 to 1%
      - ramp of 10 us or 1 ms to 2.8 V, from the start of the ramp, codes 000, 100 and 111
-     - 1.54
-     - 3.25
-     - 4.63
+     - 1.61
+     - 3.10
+     - 4.42
      - ms
      - extracted
    * - VREF1 above its final value during start-up
      - ramps of 1 us, 10 us and 1 ms to the corner supply, and to 4.5 V
-     - 0.19
-     - 0.19
-     - 2.9
+     - 1.1e-06
+     - 
+     - 7e-05
      - %
      - extracted
    * - Largest forward junction during start-up
      - the same ramps, every diffusion against its body and every well against the substrate
-     - 0.36
-     - 0.36
-     - 0.40
+     - 0.20
+     - 
+     - 0.38
      - V
      - extracted
    * - VREF2
      - code 100, VTEST at VSS
-     - 0.536
-     - 0.594
-     - 0.677
+     - 0.535
+     - 0.593
+     - 0.675
      - V
      - extracted
    * - VREF2R
      - VTEST at VSS
      - 0.0004
-     - 0.009
-     - 0.23
+     - 0.0090
+     - 0.2311
      - mV
      - extracted
    * - VTEST at the null less VREF1
      - trim, no leakage, magnitude
-     - 0.086
-     - 0.086
-     - 0.128
+     - 0.052
+     - 0.052
+     - 0.102
      - mV
      - extracted
    * - Drift of the reading less the drift of VREF1
      - trim, each of the three decisions, 0 to 70 C
-     - -0.103
-     - -0.090
-     - +0.031
+     - -0.092
+     - -0.081
+     - -0.036
      - mV
      - extracted
    * - VTEST at the null less VREF1, mismatch
      - tt_3v6_27c, 50 samples, largest of each sample's six nulls, magnitude
-     - 0.18
+     - 0.07
      - 
-     - 6.07
+     - 5.62
      - mV
      - extracted
    * - Drift of the reading less the drift of VREF1, mismatch
      - tt_3v6_27c, 50 samples, largest of the three decisions, magnitude
-     - 0.042
+     - 0.022
      - 
-     - 0.198
+     - 0.147
      - mV
      - extracted
    * - VREF1 at code 000 / 111
@@ -295,9 +366,9 @@ over the 50 samples at tt_3v6_27c of the same run.
      - extracted
    * - Model against transistors
      - every code at 2.8 and 4.5 V, temperatures between the fit points
-     - 0.76
-     - 1.09
-     - 1.27
+     - 0.86
+     - 1.02
+     - 1.28
      - mV
      - extracted and model
    * - Area of the core
@@ -311,7 +382,9 @@ over the 50 samples at tt_3v6_27c of the same run.
 The typical column is tt_3v6_27c, and for settling the 1 ms ramp at code 100. The specification holds VREF1 within 1.12 to 1.30 V, the
 temperature coefficient after trim to 120 ppm/C (60 ppm/C as a stretch), line regulation to 0.4 %/V,
 the supply current to 80 nA at tt, settling to 5 ms, sigma/mean to 2.0% and the model to 3 mV, and
-asks for 40 dB of PSRR as a stretch, which the design does not meet. The noise figures are estimates
+asks for 40 dB of PSRR at 1 kHz as a stretch, which the quiet rail meets. VDD - VQ is given at 2.8 V,
+where the pass has the least headroom. The rail's loop is broken for ac at the pass gate with the
+operating point held, and the load step is 2 nA drawn from VQ. The noise figures are estimates
 from .noise at the running operating point. The noise from 0.1 to 10 Hz is about the tester's null
 tolerance of 0.1 mV, so a tester should average its readings of the null.
 
@@ -324,10 +397,6 @@ tolerance of 0.1 mV, so a tester should average its readings of the null.
    VREF1 after supply ramps of 10 us and 1 ms to 2.8 V at ss_2v8_0c (extracted). The shaded band is
    1.12 to 1.30 V.
 
-.. figure:: psrr.png
-
-   PSRR of VREF1 against the ripple frequency, 50 mV on VDD, from sine fits at 30 Hz, 100 Hz, 300 Hz,
-   1 kHz, 3 kHz and 10 kHz (``make psrr-sweep`` on the circuits of commit 6aaf987, core extracted).
 
 .. figure:: vref1_codes.png
 
@@ -355,10 +424,12 @@ Test mode
 VTEST above about half of VREF1 puts the buffer in test mode. The replica follower then drives VREF2R
 from VTEST, and switches on VTEST add a sink of about twenty unit currents to each follower, so that
 a tester's input and pad leakage of a few nA load both pins alike and move the null little. In test
-the supply current rises to 107 to 156 nA over the three corners and 0 to 70 C (``trim`` bench), and
+the supply current rises to 110 to 155 nA over the three corners and 0 to 70 C (``trim`` bench), and
 with VTEST at VSS the replica, its sink and the test sinks add 0.05 nA at ff_4v5_70c (scratch run,
 design notes). The tester's inputs on VREF2 and VREF2R (1 Gohm and 20 pF) draw about 0.5 nA in test,
-against roughly 40 nA or more in each follower (half the rise of the supply current in test). VREF1 itself carries no tester load at any time.
+against roughly 40 nA or more in each follower (half the rise of the supply current in test). The
+followers' drains reach VDD through cascodes, so the test current leaves VQ as it was to 0.1 mV.
+VREF1 itself carries no tester load at any time.
 
 A tester that runs the trim:
 
@@ -371,28 +442,48 @@ A tester that runs the trim:
    search of the Trim section;
 #. ties VTEST to VSS for the application.
 
-In ``make check`` of commit 33d94be the null needed three or four levels, and VTEST at the null lay
-within 0.09 to 0.13 mV of VREF1 at the three corners. Over the 50 mismatch samples at tt_3v6_27c the
-largest distance of a sample's nulls from VREF1 is 0.18 to 6.07 mV, and more than 1 mV on 34 samples,
-because the two followers do not match. The reading is therefore not VREF1 itself, but its drift from
-0 C to 70 C follows that of VREF1 within 0.198 mV on every sample, and only the drift sets the code.
+In ``make check`` through ``.ci/run`` of commit b2da121 the null needed three or four levels, and VTEST
+at the null lay within 0.05 to 0.10 mV of VREF1 at the three corners. Over the 50 mismatch samples at
+tt_3v6_27c the largest distance of a sample's nulls from VREF1 is 0.07 to 5.62 mV, and more than 1 mV
+on 33 samples, because the two followers do not match. The reading is therefore not VREF1 itself, but
+its drift from 0 C to 70 C follows that of VREF1 within 0.147 mV on every sample, and only the drift
+sets the code.
 
-A tester's reading of the null carries 0.44 to 0.58 mV rms over the three corners and the four
-states read. With that noise on every reading the search lands on 011, 100 or 101 rather than always
-on 100, and the temperature coefficient after trim stays within 36.0 ppm/C over 200 seeds at each
-corner (same run).
+A tester's reading of the null carries up to 0.545 to 0.558 mV rms at the three corners, the largest
+of the four states read. With that noise on every reading the search lands on 011, 100 or 101 rather
+than always on 100, and the temperature coefficient after trim stays within 38.0 ppm/C over 200
+seeds at each corner (same run).
+
+Quiet rail
+----------
+
+The current source, the VEB branch, the core and the trim pins run from VQ, about 2.35 V, which a
+low-dropout regulator inside the reference holds against the cell. The pass is a PMOS of 128 um by
+4 um whose gate follows VDD through a diode-connected PMOS, so the pass's VSG holds with ripple, and a
+folded error amplifier compares the current of a target branch from VQ with a sink of 1.5 units of
+I0. The target is made of copies of the core's own drops plus ten triode units that match the
+current source's resistor, so VQ follows the core's need over temperature. 29 pF of MIM on VQ sets
+the rejection at 1 kHz, where the loop has no gain left. The followers' drains reach VDD through
+cascodes, so the test current and the pads' loads never draw from VQ. The rail's own current is about
+1.5 units of I0, 3.1 nA at tt_3v6_27c.
+
+.. figure:: psrr.png
+
+   Rejection of supply ripple by VREF1 (solid) and by VQ (dotted) against frequency, an .ac at the
+   running operating point (``make psrr-sweep`` on the circuits of commit b2da121, core extracted).
+   The dashed line is 40 dB.
 
 Start-up and supply disturbances
 --------------------------------
 
-A MIM capacitor of 1.5 pF couples the start-up node up with the supply and kicks the current source.
-The loop's own current then holds the kick off, so a supply step with the reference running fires
-none. The core holds VREF1 at VSS until the weak-side current of its first duplicator stage has
-arrived, and VREF1 then rises from below. Both draw current only while the loop runs, about 4 nA
-of the supply current.
+At power-up the rail's default pulls the pass gate down, so VQ follows VDD until the current source
+runs, and the hold node H, which the loop's own current lifts, then clamps the default. A MIM
+capacitor of 1.5 pF on VQ kicks the current source, and the loop's current holds the kick off, so a
+supply step with the reference running fires neither. The core holds VREF1 at VSS until the
+weak-side current of its first duplicator stage has arrived, and VREF1 then rises from below.
 
-Figures from ``make check`` through ``.ci/run`` in a fresh clone of commit 33d94be (core
-extracted), worst over the three corners, with settle times from the top of the ramp, return or step:
+Figures from ``make check`` through ``.ci/run`` in a fresh clone of commit b2da121 (core extracted),
+worst over the three corners, with settle times from the top of the ramp, return or step:
 
 .. list-table::
    :header-rows: 1
@@ -403,40 +494,40 @@ extracted), worst over the three corners, with settle times from the top of the 
      - Largest forward junction
      - Peak supply current
    * - Ramp of 1 us, 10 us or 1 ms to the corner supply
-     - 0.59%
-     - 3.31 ms
-     - 0.394 V
-     - 148 uA
+     - 7e-5%
+     - 3.09 ms
+     - 0.382 V
+     - 540 uA
    * - The same ramps to 4.5 V
-     - 2.89%
-     - 3.63 ms
-     - 0.402 V
-     - 168 uA
+     - 3e-5%
+     - 2.75 ms
+     - 0.373 V
+     - 592 uA
    * - Dip to 0, 1.0, 1.8 or 2.5 V for 5 ms, return over 10 us or 10 ms
-     - 23.4%
-     - 6.52 ms
-     - 0.514 V (fall 0.662 V)
-     - 39.6 uA
+     - 14.0%
+     - 7.05 ms
+     - 0.212 V (fall 0.461 V)
+     - 72.6 uA
    * - Supply step of 0.5 V in 10 us, up or down
-     - 8.59% (excursion)
-     - 0.86 ms
-     - 0.194 V
-     - 0.117 uA
+     - 0.29% (excursion)
+     - 0 ms
+     - 0.021 V
+     - 0.172 uA
    * - Supply step of 1.7 V in 10 us, up or down
-     - 100.3% (excursion)
-     - 3.00 ms
-     - 0.284 V
-     - 0.629 uA
+     - 1.04% (excursion)
+     - 0.04 ms
+     - 0.045 V
+     - 0.546 uA
 
-The ramps meet the specification's 5% and 5 ms. Returns over 10 us and supply steps are not met: the
-tails follow a step of the supply with a lag, every current of the core moves with them, and VREF1
-moves by about 8% for a 0.5 V step. A 1.7 V step up at tt and ss sets the start-up hold and takes
-VREF1 to VSS for 2 to 3 ms. The fastest ramps forward-bias a pair's diffusion against its well by up
-to 0.40 V for about a microsecond. A system that steps the cell's supply by more than 0.5 V with the
-reference running should hold the regulators that follow VREF1 for 3 ms afterwards. The earlier
-start-up, with injectors from VDD into the core, overshot by up to 158% on a 1 us ramp (design notes).
-Outside CI, ``make transients`` on the same circuits meets every row on 100 ms ramps. After a 200 ms
-dip to 1.0 V with a 10 ms return VREF1 overshoots by 30% and takes 7.9 ms at ss and 0 C (design notes).
+The ramps meet the specification's 5% and 5 ms, and the supply steps move VREF1 by at most 1.04%
+while VQ moves by 68 mV at most. A 1 us ramp charges the 29 pF on VQ through the fully-on pass and
+draws up to 0.59 mA for about a microsecond, and the fastest ramps forward-bias a diffusion against
+its well by up to 0.38 V for about a microsecond. After a dip to 1.0 V with a 10 ms return VREF1
+overshoots by 14% while the supply is still rising through 2 V and settles 7.05 ms after the top of
+the return at ss and 0 C. The hold of the core lets go late on some fast ramps, and VREF1 then
+overshoots; with VQ near 2.4 V a variant of the rail overshot by up to 35% (design notes, Quiet
+rail). Outside CI, ``make transients`` covers 100 ms ramps and 200 ms dips (design notes, Slow supply
+transients).
 
 Model
 -----

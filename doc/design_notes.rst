@@ -87,11 +87,20 @@ Current budget
    * - Buffer
      - 1 (the replica and the test sinks carry nothing with VTEST at VSS)
      - 2.1 nA
+   * - Quiet rail
+     - 1.5 (the target branch and the pass gate's diode)
+     - 3.1 nA (measured)
    * - Whole reference
-     - 12.5
-     - 26.7 nA (measured)
+     - 14
+     - 33.2 nA (measured)
 
-In ``make check`` of commit 6896ccd the ``vref`` bench measures the buffer's sink at 0.95 to 1.07 times the current of
+The two measured figures come from ``make check`` through ``.ci/run`` of commit b2da121, whose
+``vref`` bench also measures the rail's own current as the current of its sink. Without the rail the
+whole reference drew 26.7 nA by the same bench. A scratch copy of ``bgr_top`` with an ammeter in each
+block's supply (schematic, tt_3v6_27c, after 15 ms) splits the 33.0 nA it draws into 8.6 nA for the
+current source, 2.1 nA for the VEB branch, 17.2 nA for the core, 3.1 nA for the rail and 2.1 nA for
+the follower from VDD, so the current source and the core draw 1.2 and 2.5 nA more than their units
+of I0 in the table. In ``make check`` of commit 6896ccd the ``vref`` bench measures the buffer's sink at 0.95 to 1.07 times the current of
 the VEB branch over the three corners, and VREF2R at 9 uV, 0.4 uV and 0.23 mV at tt_3v6_27c,
 ss_2v8_0c and ff_4v5_70c.
 
@@ -327,26 +336,26 @@ Slow supply transients
 
 ``make transients`` runs 100 ms ramps to 2.8, 3.6 and 4.5 V and 200 ms dips to 0, 1.0, 1.8 and 2.5 V
 with returns over 10 us and 10 ms at the three corners, and the 200 ms dip to 1.0 V with a 10 ms return
-at ss_2v8_0c_low_rc. The figures come from ``signoff sim benches/crossings.toml slow_ramp long_dip
---samples 0 -j 8`` in the clone of commit 33d94be after its CI run (core extracted, 3.3 minutes on 8
-cores).
+at ss_2v8_0c_low_rc. The figures come from ``make transients`` on the circuits of commit b2da121 (core
+extracted, 5.2 minutes on 8 cores), with the brown-out deck printing twelve digits, because at eight
+the time points of the 200 ms dips to 0 V at ff_4v5_70c repeated at the return and the measurement
+refused the traces.
 
-The 100 ms ramps meet every row: VREF1 is within 1% before the top of the ramp, 41 to 74 ms after its
-start, it rises above its final value by at most 0.056%, and no junction is forward-biased by more than
-0.013 V. The 200 ms dips miss three rows. The dip to 1.0 V with a 10 ms return takes 7.72 ms from the
-top of the return at ss_2v8_0c and 7.93 ms at ss_2v8_0c_low_rc, against 5 ms, and overshoots by 29.8%.
-The loop runs weakly through the dip, so the kick does not fire, Ib stays above the hold's threshold,
-and on the slow return the outputs float up while NG lags, as with the earlier start-up (6.26 ms and
-31.7% at ss_2v8_0c_low_rc in the same bench on the circuits of commit 36a1fdd). The 10 us returns from 1.8 and 2.5 V overshoot by 4.9 to 23.4%, the same
-as the 5 ms dips of CI, because they are supply steps with the loop running. The return from 0 V
-starts with R up to 0.42 V above the supply. On the falls the largest forward junction is 0.17 to
-0.66 V, S1 or R above the falling supply. These rows are listed in ``signoff/pending``.
+The 100 ms ramps meet every row: VREF1 is within 1% before the top of the ramp, 41 to 75 ms after its
+start, it rises above its final value by at most 0.0033%, and no junction is forward-biased by more than
+0.208 V. The 200 ms dips miss two rows. The dip to 1.0 V with a 10 ms return takes 7.29 ms from the top
+of the return at ss_2v8_0c and 7.43 ms at ss_2v8_0c_low_rc, against 5 ms, and overshoots by 6.8% at
+tt_3v6_27c. The 10 us returns from 1.8 and 2.5 V, which overshot by 4.9 to 23.4% before the rail,
+now overshoot by 2.8% at most, and the largest forward junction on a return is 0.290 V (from 0 V at
+ff_4v5_70c) against 0.42 V before. On the falls the largest forward junction is 0.461 V. Before the
+rail (``make transients`` in the clone of commit 33d94be) the same dip took 7.72 and 7.93 ms and
+overshot by 29.8%. These rows are listed in ``signoff/pending``.
 
 Supply steps
 ------------
 
 The ``supply_step`` bench steps the supply by 0.5 and 1.7 V in 10 us, up and down within 2.8 to 4.5 V,
-12 ms after power-up. The kick stays off on every step, but the reference moves. On a step up PB lags
+12 ms after power-up. Before the rail, the kick stayed off on every step, but the reference moved. On a step up PB lags
 the supply by about 39 mV for 0.5 V (tt_3v6_27c, scratch run), so every tail carries about three times
 its current until the loop catches up, VEB rises, and the pairs' diodes lag. VREF1 moves by 7.8 to
 8.6% on 0.5 V steps and by 25.8 to 27.6% on 1.7 V steps down and at ff up, and is back within 1% after
@@ -360,8 +369,10 @@ the re-fired kick, and the 0.5 V step up at tt_3v6_27c still moved VREF1 by 11.4
 lengthened the current source's slow mode to 0.80 ms at ss_2v8_0c against 0.83 ms, and was removed. A
 latch on ST that keeps the hold released held the 1.7 V step up to 35% instead of 100%, but latched
 the hold on after the initial ramp of the dip decks and kept VREF1 at VSS, and a capacitor on ST left
-the hold set on the same step while slowing the ramps. The rows stay in ``signoff/pending``. The
-plan's quiet rail feeds the core from a regulated line, on which these steps arrive attenuated.
+the hold set on the same step while slowing the ramps. The quiet rail, which now feeds the current
+source and the core, met the rows: VREF1 moves by 0.29% on 0.5 V steps and 1.04% on 1.7 V steps and
+is back within 1% after 0.04 ms at most, the kick stays off, and the largest forward junction on a
+step is 0.045 V (CI run of commit b2da121, Quiet rail).
 
 Crossings and brown-out
 -----------------------
@@ -370,8 +381,8 @@ Crossings and brown-out
 at five crossings of the specification's ranges: ss at 0 C and 4.5 V (ss_4v5_0c), ff at 70 C and
 2.8 V (ff_2v8_70c), and ff, tt and ss at 0 C and 2.8 V with low-resistance, low-capacitance passives
 (ff_2v8_0c_low_rc, tt_2v8_0c_low_rc, ss_2v8_0c_low_rc). It simulates the core from its extracted
-layout, as ``signoff/bgr.toml`` does. The figures come from ``make crossings`` on the circuits of this
-commit, with the rail, run once. The startup bench runs there at codes 000, 100 and 111 on ramps of
+layout, as ``signoff/bgr.toml`` does. The figures come from ``make crossings`` on the circuits of commit
+b2da121, with the rail, run once. The startup bench runs there at codes 000, 100 and 111 on ramps of
 10 us and 1 ms to 2.8 V (4.47 ms at most, ss_2v8_0c_low_rc on the 1 ms ramp at code 111), and every
 row held. The table gives code 100:
 
@@ -562,7 +573,9 @@ levels of VTEST 4 mV apart, and the start and stop supplies and the start-up tim
 writes the parameter file and runs the model in Icarus at points that the fit did not use: every code
 at 2.8 and 4.5 V, once below and once above 35 C (10 and 60 C, or 25 and 45 C), 32 points, 16 of them
 also in test mode near the null. The model_agreement row holds the largest VREF1 error over those points.
-From ``make check`` of commit 6896ccd, with the core extracted:
+The start and stop supplies are where VREF1 passes half its level at 2.8 V on a ramp of 10 ms up and
+down, so the start supply includes the start-up's own delay on that ramp. From ``make check`` through
+``.ci/run`` of commit b2da121, with the core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -574,25 +587,28 @@ From ``make check`` of commit 6896ccd, with the core extracted:
      - Start / stop supply
      - Start-up time
    * - tt_3v6_27c
-     - 1.07 mV
-     - 1.23 mV
-     - 0.64 mV
-     - 1.323 / 1.200 V
-     - 1.62 ms
+     - 1.02 mV
+     - 0.65 mV
+     - 0.07 mV
+     - 2.267 / 1.333 V
+     - 1.81 ms
    * - ss_2v8_0c
-     - 0.79 mV
-     - 0.85 mV
-     - 0.43 mV
-     - 1.517 / 1.427 V
-     - 1.75 ms
-   * - ff_4v5_70c
-     - 1.30 mV
      - 0.86 mV
      - 0.52 mV
-     - 1.057 / 1.035 V
-     - 1.49 ms
+     - 0.08 mV
+     - 2.731 / 1.434 V
+     - 2.16 ms
+   * - ff_4v5_70c
+     - 1.28 mV
+     - 0.85 mV
+     - 0.07 mV
+     - 1.773 / 1.186 V
+     - 1.62 ms
 
-At its own fit points the model lies within 0.62 to 0.67 mV of the transistors, a figure that no row
+Before the rail the bench took the supplies where the supply current passes 10 nA, and gave 1.323 /
+1.200 V at tt_3v6_27c (``make check`` of commit 6896ccd).
+
+At its own fit points the model lies within 0.59 to 0.64 mV of the transistors, a figure that no row
 holds. The held-out error has three parts of up to about 1 mV each, found while the bench was written:
 kline is linear, and VREF1 at 2.8 V lies about 0.9 mV above the line through 3.6 and 4.5 V at
 tt_3v6_27c; the end codes lie about 0.6 mV high against the single term in ln K; and the codes are
@@ -865,7 +881,7 @@ XDCL is long (0.5 um by 10 um) and the kick capacitor large, so that on a fast r
 Operating point and budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In ``signoff sim signoff/bgr.toml vref --schematic --samples 0`` on the circuits of this commit:
+In ``signoff sim signoff/bgr.toml vref --schematic --samples 0`` on the circuits of commit b2da121:
 
 .. list-table::
    :header-rows: 1
@@ -968,11 +984,11 @@ target) found the paths one at a time on the circuit's first cut, whose PSRR at 
 - At 1 kHz the loop gives little, so the capacitor on VQ sets the rest. With the pass at l = 4 um,
   20 pF gave 40.4 dB and 29 pF 42.5 dB before XW1 moved to PG, and 29 pF gives 46.5 dB after.
 
-In the CI configuration (``signoff run signoff/bgr.toml`` on the circuits of this commit, core
+In ``make check`` through ``.ci/run`` of commit b2da121 (core
 extracted) the transient fit gives 44.5 to 46.7 dB at 1 kHz against 15.5 to 16.7 dB without the rail.
 Line regulation from 2.8 to 4.5 V is 0.0007 to 0.0009 %/V against 0.067 to 0.072 %/V, and the supply
 steps that moved VREF1 by 8.6% and 100% now move it by 0.29% and 1.04%. ``make psrr-sweep`` on the
-circuits of this commit (core extracted) gives:
+circuits of commit b2da121 (core extracted) gives:
 
 .. list-table::
    :header-rows: 1
@@ -1030,8 +1046,8 @@ circuits of commit 9dc9219, which have no rail: 0.3%, 0.2% and 1.4% more. Rows h
 Start-up, dips and steps
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every startup row but the forward-junction rows, which were unmet before, holds on the circuits of
-this commit: settling within 4.09 ms at ss_2v8_0c on the 1 ms ramp and within 4.42 ms at code 111. On
+Every startup row but the forward-junction rows, which were unmet before, holds in the CI run of
+commit b2da121: settling within 4.09 ms at ss_2v8_0c on the 1 ms ramp and within 4.42 ms at code 111. On
 1 us ramps the rail lets VQ rise with VDD through the capacitance of PG, and the junction printout
 finds 0.382 V (VM against SA, ff_4v5_70c) and 0.373 V (B1 against R, ss_2v8_0c to 4.5 V), against
 0.394 and 0.402 V without the rail. The supply-step deck traces VQ and D: on 1.7 V steps VQ moves
@@ -1050,8 +1066,8 @@ The core's start-up hold has a hazard that the rail brings closer. When the hold
 amount depends on the supply and on small changes to the circuit: in scratch runs of the circuits of
 commit 9dc9219 with the same ramp at ss and 0 C, VREF1 peaked at 1.32 V at 2.8 V, 1.45 V at 2.45 V and
 not at all at 2.5 and 2.6 V, and four variants of the rail's default, which hold the core near
-2.4 V, gave 26 to 35% on that ramp at ss_2v8_0c in the startup bench (schematic). On the circuits of
-this commit the largest overshoot of the startup rows is 7e-5%. A release of the hold that follows Ib
+2.4 V, gave 26 to 35% on that ramp at ss_2v8_0c in the startup bench (schematic). In the CI run of
+commit b2da121 the largest overshoot of the startup rows is 7e-5%. A release of the hold that follows Ib
 more slowly needs a change to the drawn core.
 
 Current source's slow mode

@@ -11,7 +11,7 @@ as R21 to R23. A filter capacitor on VREF1, proposed for supply rejection togeth
 of the loop and of the noise, was reviewed the same way (R24 to R26), and the capacitor was withdrawn.
 The review of the quiet rail, the current outputs and the start-up transients gave R27 to R33. R27 to
 R30, R32 and R33 are answered below with the rail. R31 concerns the current outputs, which are not
-built yet, and gets its row with them.
+built yet; its row says so, and its coverage comes with them.
 Each finding below was shown with a failing case and changed the plan or the circuit as
 stated. No limit of the specification was eased. The last column names the row or run that covers the
 finding and whether it has been run on the circuit yet. The figures come from ``make check`` of commit
@@ -298,7 +298,7 @@ otherwise.
        set and released by Ib against I0, not by time. The current source's kick capacitor now runs
        from VQ, and the rail's default is clamped by H while the loop runs.
      - step_excursion_small, step_excursion_large, step_settle and step_junction at every corner, with
-       VQ and the default's gate D traced (``signoff run`` on the circuits of the rail's commit, core
+       VQ and the default's gate D traced (``signoff run`` of commit b2da121, core
        extracted: 0.29% and 1.04% of VREF1 on 0.5 V and 1.7 V steps, back within 0.04 ms, junctions
        at most 0.045 V; VQ moves by 47 to 68 mV and D by at most 46 mV, so the default does not fire).
    * - R30
@@ -314,8 +314,17 @@ otherwise.
        gate, which rises to VDD whenever VQ is above its target; every PMOS on VQ has its well on VQ
        or on its own source, and the printout lists their diffusions with the rest.
      - startup_junction, startup_junction_4v5, dip_junction and step_junction at every corner, with the
-       fall printed (``signoff run`` on the circuits of the rail's commit, core extracted: 0.38 and
+       fall printed (``signoff run`` of commit b2da121, core extracted: 0.38 and
        0.37 V on 1 us ramps in ``signoff/pending``, 0.21 V on returns, 0.045 V on steps).
+   * - R31
+     - With nothing drawn at IEN low, each copy of NB or PB in the current outputs goes from zero to full
+       current on an IEN edge and puts 1.7 to 2.8 fC into NB through its overlap capacitance, which
+       moves I0 by 6 to 8%, and the loop's slow mode decays it only to 11% in 1 ms.
+     - serious
+     - The copies and their cascodes stay on, and IEN steers each cascode's drain between the local
+       diode and a dummy. The supply budget with IEN low is 36 nA.
+     - Not yet covered: the current outputs are not built. The supply_budget row (33.2 nA at
+       tt_3v6_27c against 36 nA) keeps their room, and the disturbance row for IEN comes with them.
    * - R32
      - One inverter a pin on VQ turns the default code 100 into 011 in the core and sends the trim
        search the wrong way.
