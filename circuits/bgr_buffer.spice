@@ -3,6 +3,8 @@
 
 * follower
 * wide and short, so its gate adds little to VREF1 and VREF2 sits near half of VREF1
+* the cascode on VQ takes the follower's current from VDD, so the test sinks and the pads never load
+* the rail, and holds the follower's drain still against supply ripple
 XC1 VDD VQ fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XF1 fd VREF1 VREF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 

@@ -9,14 +9,14 @@ XPD PG PG VDD W sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=5 ps=5
 
 * well at the higher of VDD and VQ
 * XW1 is gated by PG, not VQ, because 0.3 V of headroom leaves a cross-coupled pair off in regulation
-* and the well then floats; PG rises to VDD whenever VQ is above its target, which opens XW1 on a fall
+* and the well then floats; PG rises to VDD whenever VQ is above its target, which turns XW1 off on a fall
 XW1 W PG VDD W sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=2 ps=2
 XW2 W VDD VQ W sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=2 ps=2
 * the capacitor keeps the well on VDD for ripple above the loop's bandwidth
 XCW W VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * reservoir, about 29 pF
-* the loop's gain falls through one near 400 Hz, so at 1 kHz this capacitor does most of the rejection
+* the loop's gain falls through one at 320 to 410 Hz, so at 1 kHz this capacitor does most of the rejection
 XCQ VQ VSS sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 
 * target, one I0 branch from VQ down to X
