@@ -396,10 +396,13 @@ def read_table(path, header):
     return rows
 
 
-def read_complex(path, name):
-    """Frequencies and complex values of one vector."""
-    rows = [(frequency, complex(real, imaginary)) for frequency, real, imaginary in
-            read_table(path, ["frequency", name, name])]
+def read_complex(path, *names):
+    """Frequencies and the complex values of each vector, a tuple (frequency, value, ...) a row."""
+    header = ["frequency"]
+    for name in names:
+        header += [name, name]
+    rows = [(row[0], *(complex(row[1 + 2 * k], row[2 + 2 * k]) for k in range(len(names))))
+            for row in read_table(path, header)]
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two frequencies")
     return rows
@@ -553,13 +556,7 @@ def noise_figures(rows, stdout):
 
 def read_psrr(path):
     """Frequencies and the complex transfers from the supply to each of PSRR_NODES."""
-    header = ["frequency"]
-    for name in PSRR_NODES:
-        header += [name, name]
-    rows = read_table(path, header)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-    return [(row[0], *(complex(row[1 + 2 * k], row[2 + 2 * k]) for k in range(len(PSRR_NODES)))) for row in rows]
+    return read_complex(path, *PSRR_NODES)
 
 
 def rejection_db(gain):
@@ -583,17 +580,11 @@ def psrr_figures(rows):
 
 def read_rail(path):
     """Frequencies and the rail's loop gain L = -v(PG) / v(PGB)."""
-    header = ["frequency"]
-    for name in RAIL_NODES:
-        header += [name, name]
     rows = []
-    for frequency, gate_real, gate_imaginary, drive_real, drive_imaginary in read_table(path, header):
-        drive = complex(drive_real, drive_imaginary)
+    for frequency, gate, drive in read_complex(path, *RAIL_NODES):
         if not abs(drive) > 0:
             raise MeasureError(f"{path}: no signal at the pass gate at {frequency:g} Hz")
-        rows.append((frequency, -complex(gate_real, gate_imaginary) / drive))
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
+        rows.append((frequency, -gate / drive))
     return rows
 
 
