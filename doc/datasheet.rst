@@ -411,7 +411,8 @@ reads VREF2 and VREF2R through inputs of 1 Gohm and 20 pF, and moves VTEST until
 0.1 mV. VTEST is then the reading of VREF1. The first level is 1.2 V, the second assumes a follower
 gain of 0.7 and the later ones are secants, each held for 1 ms, and VTEST is held at its first level
 from power-up. While VTEST is high, each follower carries about twenty units of extra current, so that
-pad leakage that differs between the two pins hardly moves the null.
+pad leakage that is alike on both pins moves the null little. A difference of 0.25 nA between the
+pins moves no code, and 1 nA on one pin alone moves the code by one.
 
 Starting from 000, TRIM2, TRIM1 and TRIM0 are set in turn, and VREF1 is read at 0 C and 70 C. A bit is
 kept when the reading falls with temperature, which asks for a larger PTAT step, and cleared
@@ -422,14 +423,14 @@ Test mode
 ---------
 
 VTEST above about half of VREF1 puts the buffer in test mode. The replica follower then drives VREF2R
-from VTEST, and switches on VTEST add a sink of about twenty unit currents to each follower, so that
-a tester's input and pad leakage of a few nA load both pins alike and move the null little. In test
-the supply current rises to 110 to 155 nA over the three corners and 0 to 70 C (``trim`` bench), and
-with VTEST at VSS the replica, its sink and the test sinks add 0.05 nA at ff_4v5_70c (scratch run,
-design notes). The tester's inputs on VREF2 and VREF2R (1 Gohm and 20 pF) draw about 0.5 nA in test,
-against roughly 40 nA or more in each follower (half the rise of the supply current in test). The
-followers' drains reach VDD through cascodes, so the test current leaves VQ as it was to 0.1 mV.
-VREF1 itself carries no tester load at any time.
+from VTEST, and switches on VTEST add a sink of about twenty unit currents to each follower, so that a
+tester's inputs and pad leakage of a few nA move the null little where they load both pins alike;
+leakage on one pin alone can move the code (Trim). In test the supply current rises to 110 to 155 nA
+over the three corners and 0 to 70 C (``trim`` bench), and with VTEST at VSS the replica, its sink and
+the test sinks add 0.05 nA at ff_4v5_70c (scratch run, design notes). The tester's inputs on VREF2 and
+VREF2R (1 Gohm and 20 pF) draw about 0.5 nA in test, against roughly 40 nA or more in each follower
+(half the rise of the supply current in test). The followers' drains reach VDD through cascodes, so the
+test current leaves VQ as it was to 0.1 mV. VREF1 itself carries no tester load at any time.
 
 A tester that runs the trim:
 
@@ -529,6 +530,10 @@ overshoots; with VQ near 2.4 V a variant of the rail overshot by up to 35% (desi
 rail). Outside CI, ``make transients`` covers 100 ms ramps and 200 ms dips (design notes, Slow supply
 transients).
 
+Restart is shown from 0 V and after the dips in the table. After the supply has stayed below 1.0 V
+for longer, a return slower than 10 us can leave VREF1 late or off, because H stays high through the
+dip and keeps the rail's default off.
+
 Model
 -----
 
@@ -537,8 +542,9 @@ Model
 by the macro ``BGR_PARAMS``, which the ``model`` bench writes for each corner from simulations of the
 blocks at that corner; ``model/bgr_params_tt.svh`` holds the parameters of tt_3v6_27c. The outputs are
 0 until the start-up time after VDD has passed the corner's start supply, and go back to 0 below a
-lower stop supply. A floating trim pin holds every output at 0. With VTEST above half of VREF1 the
-model is in test mode: VREF2 takes the test shift, and VREF2R follows VTEST with the follower's gain
-and equals VREF2 where VTEST equals VREF1 plus the corner's null offset (below 1 uV). VREF2R is 0
-otherwise and never negative. The model does not follow the fall of VREF1 with the supply below about
-2 V.
+lower stop supply. The model restarts after every dip below its stop supply, which the transistors do
+not do after a long brown-out with a slow return (Start-up and supply disturbances). A floating trim
+pin holds every output at 0. With VTEST above half of VREF1 the model is in test mode: VREF2 takes the
+test shift, and VREF2R follows VTEST with the follower's gain and equals VREF2 where VTEST equals VREF1
+plus the corner's null offset (below 1 uV). VREF2R is 0 otherwise and never negative. The model does
+not follow the fall of VREF1 with the supply below about 2 V.

@@ -107,7 +107,10 @@ otherwise.
        the design notes.
      - ``make brownout`` (run: VREF1 back within 1% 1.10 to 2.77 ms after the start of the return and
        the supply current within 5% after 3.3 ms at most, at the three corners and five crossings, held
-       by the rows brownout_recovery and brownout_current).
+       by the rows brownout_recovery and brownout_current). ``make brownout`` has not been run on the
+       present circuit, and a brown-out below 1.0 V held longer than the 5 ms dips of the datasheet's
+       table, with a return slower than 10 us, can fail to restart (datasheet, Start-up and supply
+       disturbances).
    * - R11
      - With the start-up discharge gated by NB, the 1 ms ramp at ss_2v8_0c settled in 4.8 ms at code 100
        with 4% margin, and the higher codes lower Ib by 12%, which scales the Ib-limited part of the
@@ -238,7 +241,8 @@ otherwise.
      - brownout_recovery, brownout_current, brownout_shallow and brownout_shallow_current in
        ``make brownout`` (run with the core extracted: 2.77 ms, 3.3 ms, 2.21 ms and 2.2 ms at most;
        the dip to 1.0 V with a 1 ms return at ss_2v8_0c_low_rc now 2.13 ms), startup at every corner
-       (run: 2.79 ms at most).
+       (run: 2.79 ms at most). ``make brownout`` has not been run on the present circuit, and a long
+       brown-out below 1.0 V with a slow return can fail to restart (R10).
    * - R24
      - With 2 pF on VREF1, a dip of the supply to 1.3 V held for 20 ms at ss_2v8_0c and returning over
        1 ms left VREF1 outside 1% for 5.57 ms (5.89 ms at code 111, 5.17 ms at ss_2v8_0c_low_rc),

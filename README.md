@@ -93,24 +93,29 @@ trim decides only on VTEST, VREF2 and VREF2R, through a tester's loads.
 | VREF2 at the default code (own row) | 0.45 to 0.80 V | 0.535 to 0.675 V | met |
 | VREF2 sink against the unit current (own row) | at least 0.5 | 0.95 | met |
 | VTEST at the null against VREF1 (own row) | at most 1 mV | 0.10 mV | met |
-| Trim codes moved by 1 nA of pad leakage at 70 C (own row) | none | none | met |
+| Trim codes moved by 1 nA of pad leakage on both pins at 70 C, 0.25 nA apart (own row) | none | none | met |
 | Temperature coefficient after trim, worst of 200 seeds of tester noise (own row) | at most 120 ppm/C (60) | 38.0 ppm/C (ff_4v5_70c) | met, stretch met |
 | VREF1 after trim, 50 mismatch samples at tt (own row) | 1.12 to 1.30 V | 1.2178 to 1.2834 V | met |
 | Temperature coefficient after trim, 50 samples (own row) | at most 120 ppm/C (60) | 26.6 ppm/C | met, stretch met |
 | Drift of the null error from 0 to 70 C, 50 samples (own row) | at most 0.7 mV | 0.147 mV | met |
 | VREF1 with the core extracted (`bgr_core.toml`) | 1.12 to 1.30 V | 1.2606 to 1.2614 V | met |
 
+The leakage row puts 1 nA on both pins, 0.25 nA apart. 1 nA on one pin alone moves the trim code by
+one (datasheet, Trim).
+
 `bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0207 mm2. The
-quiet rail is not drawn yet; its capacitors need about 0.016 mm2 of MIM. The six planted circuit
-faults (start-up capacitor, start-up hold released early, small pnp, dead VREF2 sink, replica switch
-on VSS, and the rail without its default) and the planted layout fault are caught. Outside CI,
-`make crossings` and `make psrr-sweep` ran once on the circuits of commit b2da121 (design notes,
-Crossings and brown-out, Quiet rail): every crossing holds its rows, and PSRR is 44.5 to 46.7 dB at
-1 kHz and at least 39.9 dB from 10 Hz to 100 kHz, least near 5 kHz. `make brownout` was last run on
-the circuits of commit 6aaf987, before the present start-up and the rail. `make transients` (100 ms ramps and 200 ms dips, outside CI) ran on the
-circuits of commit b2da121: the ramps meet every row, and the 200 ms dip to 1.0 V with a 10 ms return
-takes 7.43 ms at ss_2v8_0c_low_rc against 5 ms and overshoots by 6.8% at tt_3v6_27c (design notes,
-Slow supply transients).
+quiet rail is not drawn yet; its capacitors need about 0.016 mm2 of MIM. The six planted circuit faults
+(start-up capacitor, start-up hold released early, small pnp, dead VREF2 sink, replica switch on VSS,
+and the rail without its default) and the planted layout fault are caught. Outside CI, `make crossings`
+and `make psrr-sweep` ran once on the circuits of commit b2da121 (design notes, Crossings and
+brown-out, Quiet rail): every crossing holds its rows, and PSRR is 44.5 to 46.7 dB at 1 kHz and at
+least 39.9 dB from 10 Hz to 100 kHz, least near 5 kHz. `make brownout` was last run on the circuits of
+commit 6aaf987, before the present start-up and the rail, and a brown-out that holds the supply below
+1.0 V longer than the 5 ms dips of the table and returns slower than 10 us can leave the reference off
+(datasheet, Start-up and supply disturbances). `make transients` (100 ms ramps and 200 ms dips, outside
+CI) ran on the circuits of commit b2da121: the ramps meet every row, and the 200 ms dip to 1.0 V with a
+10 ms return takes 7.43 ms at ss_2v8_0c_low_rc against 5 ms and overshoots by 6.8% at tt_3v6_27c
+(design notes, Slow supply transients).
 
 The datasheet is `doc/datasheet.rst`. The design is described in `doc/design_notes.rst`, the review of
 its plan in `doc/design_review.rst`.
