@@ -100,8 +100,7 @@ trim decides only on VTEST, VREF2 and VREF2R, through a tester's loads.
 | Drift of the null error from 0 to 70 C, 50 samples (own row) | at most 0.7 mV | 0.147 mV | met |
 | VREF1 with the core extracted (`bgr_core.toml`) | 1.12 to 1.30 V | 1.2606 to 1.2614 V | met |
 
-The leakage row puts 1 nA on both pins, 0.25 nA apart. 1 nA on one pin alone moves the trim code by
-one (datasheet, Trim).
+1 nA of pad leakage on one pin alone moves the trim code by one (datasheet, Trim).
 
 `bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0207 mm2. The
 quiet rail is not drawn yet; its capacitors need about 0.016 mm2 of MIM. The six planted circuit faults
