@@ -374,7 +374,7 @@ over the 50 samples at tt_3v6_27c of the same run.
    * - Area of the core
      - PTAT generator and duplicator
      - 
-     - 0.0207
+     - 0.0208
      - 
      - mm2
      - layout

@@ -509,13 +509,23 @@ each of these rows has a dummy at both ends. Stages 2 to 4 sit in three wells dr
 has its own n-well whose n-tap ring is its common source, the tails share one n-well at VDD, and the
 NMOS mirror is one interdigitated row of 13 fingers with two dummies. The trim strings, switches and
 start-up devices sit in a second NMOS row, and a p-tap bar between the two rows keeps the latch-up
-distances. One thick-oxide marker covers the cell, and the ports are labelled on met3 at its edge.
+distances. One thick-oxide marker covers the cell and reaches 0.18 um past every diffusion and tap,
+as the kit's rule diff/tap.22 asks; the cell's boundary is the marker's edge, and the ports are
+labelled on met3 at that edge.
 Two details differ from the plan: the tails' cascodes are a second row in the tail well rather than
 part of the common-centroid row, and the trim strings are not in the mirror row.
 
-The cell is 145.2 um x 138.8 um, 0.0202 mm2 by signoff's area figure, against the 0.015 mm2 that the
+The cell is 146.58 um x 141.66 um, 0.0208 mm2 by signoff's area figure (``signoff run
+signoff/bgr_core.toml`` on the layout of this commit), against the 0.015 mm2 that the
 plan aims at. The gate area alone is about 9750 um2, and the 2 um spacing between the seven
 high-voltage wells takes much of the rest.
+
+The DRC that signoff runs on the core does not report the kit's rule diff/tap.22, the thick-oxide
+marker's enclosure of diffusion and tap by 0.18 um. ``tests/test_layout.py``, part of ``make check``,
+draws the core afresh and checks that rule with klayout.db. It finds no edge closer than 0.18 um on
+the drawn core, and on a copy with the planted bug of ``tests/faults/hvi_on_footprint.patch`` (the
+marker on the blocks' footprint) it finds the three edges of the NMOS block's p-tap ring at the left,
+the bottom and the right.
 
 ``signoff run signoff/bgr_core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules),
 LVS (93 devices and 9 ports) and extraction, with 2.0 pF of wiring in all. With the core extracted,
@@ -1289,6 +1299,12 @@ target's current was also tried and fired the default on dips to 1.8 V, with 17 
 **A rail sink on NB of the unit's size.** The rail's sink of 1.5 units at 10 um by 20 um put 300 um2 of
 gate on NB and slowed the current source's slow mode from 0.70 to 0.95 ms at ss_2v8_0c. It is now
 l = 10 um (see Quiet rail, Current source's slow mode).
+
+**A thick-oxide marker on the footprint.** The marker and the cell's boundary were first drawn on the
+blocks' footprint, so the p-tap ring of the NMOS block lay on the marker's edge at the left, the
+bottom and the right, 0.18 um short of the kit's rule diff/tap.22. signoff's DRC of the core passed,
+because it does not report that rule. The marker and the boundary now reach 0.18 um past the
+footprint, and ``tests/test_layout.py`` checks the rule (see Layout).
 
 **Start supply read from the supply current.** The model bench took the start and stop supply where
 the supply current passes 10 nA on a slow ramp. With the rail, the default's current and the

@@ -48,6 +48,9 @@ WELL_OVERLAP = 0.33
 TIP_IMPLANT = 0.185
 WELL_SPACING = 2.0
 PTAP_TO_WELL = 0.5
+# the thick-oxide marker reaches this far past every diffusion and tap (the kit's rule diff/tap.22), and the
+# cell's boundary and its met3 ports follow the marker's edge
+HVI_ENCLOSURE = 0.18
 
 SPINE_WIDTH = 0.4
 # met3's minimum area is 0.24 um2, 0.6 um of a spine; a shorter spine is drawn 0.7 um long, clear of it on the grid
@@ -708,6 +711,7 @@ def draw(path):
     footprints = [block.footprint() for block in blocks.values()]
     left, bottom = min(box[0] for box in footprints), min(box[1] for box in footprints)
     right, top = max(box[2] for box in footprints), max(box[3] for box in footprints)
+    left, bottom, right, top = left - HVI_ENCLOSURE, bottom - HVI_ENCLOSURE, right + HVI_ENCLOSURE, top + HVI_ENCLOSURE
     router.draw(bottom, top)
     canvas.box("hvi", left, bottom, right, top)
     canvas.box("boundary", left, bottom, right, top)

@@ -102,7 +102,10 @@ trim decides only on VTEST, VREF2 and VREF2R, through a tester's loads.
 
 1 nA of pad leakage on one pin alone moves the trim code by one (datasheet, Trim).
 
-`bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0207 mm2. The
+`bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0208 mm2. Its
+DRC does not run the kit's rule diff/tap.22, the thick-oxide marker's enclosure of diffusion and tap
+by 0.18 um; `tests/test_layout.py` in `make check` checks that rule on the drawn core, which meets it,
+and finds the three edges of a planted marker drawn on the blocks' footprint. The
 quiet rail is not drawn yet; its capacitors need about 0.016 mm2 of MIM. The six planted circuit faults
 (start-up capacitor, start-up hold released early, small pnp, dead VREF2 sink, replica switch on VSS,
 and the rail without its default) and the planted layout fault are caught. Outside CI, `make crossings`
@@ -165,8 +168,8 @@ The test command is
 
     make check
 
-which checks that the typed-out netlists are current, runs the unit tests of the scripts and the
-model's testbench in Icarus, draws the core, runs `signoff run` on both configurations and prints
+which checks that the typed-out netlists are current, runs the unit tests of the scripts, the check of
+the kit's rule diff/tap.22 on the drawn core and the model's testbench in Icarus, draws the core, runs `signoff run` on both configurations and prints
 `signoff/pending`. CI runs it through `.ci/run`.
 The reference at typical, with its core drawn and extracted, is run with
 
