@@ -102,7 +102,9 @@ trim decides only on VTEST, VREF2 and VREF2R, through a tester's loads.
 
 1 nA of pad leakage on one pin alone moves the trim code by one (datasheet, Trim).
 
-`bgr_core.toml` also passes DRC, LVS and extraction of the drawn core, whose area is 0.0208 mm2. Its
+The CI run of commit d659cc5, the same way on 2026-12-26 (11.6 minutes), gave the same worst figure on
+every row, the same verdicts and the same open rows, and the area below. `bgr_core.toml` also passes
+DRC, LVS and extraction of the drawn core, whose area is 0.0208 mm2 in that run. Its
 DRC does not run the kit's rule diff/tap.22, the thick-oxide marker's enclosure of diffusion and tap
 by 0.18 um; `tests/test_layout.py` in `make check` checks that rule on the drawn core, which meets it,
 and finds the three edges of a planted marker drawn on the blocks' footprint. The
