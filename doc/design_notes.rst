@@ -515,9 +515,8 @@ labelled on met3 at that edge.
 Two details differ from the plan: the tails' cascodes are a second row in the tail well rather than
 part of the common-centroid row, and the trim strings are not in the mirror row.
 
-The cell is 146.58 um x 141.66 um, 0.0208 mm2 by signoff's area figure (``signoff run
-signoff/bgr_core.toml`` on the layout of this commit), against the 0.015 mm2 that the
-plan aims at. The gate area alone is about 9750 um2, and the 2 um spacing between the seven
+The cell is 146.58 um x 141.66 um, 0.0208 mm2 by signoff's area figure in the CI run of commit
+d659cc5 (2026-12-26), against the 0.015 mm2 that the plan aims at. The gate area alone is about 9750 um2, and the 2 um spacing between the seven
 high-voltage wells takes much of the rest.
 
 The DRC that signoff runs on the core does not report the kit's rule diff/tap.22, the thick-oxide
@@ -527,10 +526,11 @@ the drawn core, and on a copy with the planted bug of ``tests/faults/hvi_on_foot
 marker on the blocks' footprint) it finds the three edges of the NMOS block's p-tap ring at the left,
 the bottom and the right.
 
-``signoff run signoff/bgr_core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules),
-LVS (93 devices and 9 ports) and extraction, with 2.0 pF of wiring in all. With the core extracted,
-VREF1 at code 100 is 1.2617 V at tt_3v6_27c, 1.2609 V at ss_2v8_0c and 1.2624 V at ff_4v5_70c. The
-extracted loads exceed the estimates on several nets:
+In the CI run of commit d659cc5, ``signoff run signoff/bgr_core.toml`` passed DRC (the kit's KLayout deck and
+Magic's full rules), LVS (Netgen matched 70 devices, parallel fingers merged, and 8 ports) and
+extraction, with 2.08 pF of wiring in all. With the core extracted, VREF1 at code 100 is 1.2614 V at
+tt_3v6_27c, 1.2608 V at ss_2v8_0c and 1.2606 V at ff_4v5_70c. The extracted loads, from an earlier
+extraction whose loads were not read again in that run, exceed the estimates on several nets:
 
 .. list-table::
    :header-rows: 1

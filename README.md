@@ -171,8 +171,8 @@ The test command is
     make check
 
 which checks that the typed-out netlists are current, runs the unit tests of the scripts, the check of
-the kit's rule diff/tap.22 on the drawn core and the model's testbench in Icarus, draws the core, runs `signoff run` on both configurations and prints
-`signoff/pending`. CI runs it through `.ci/run`.
+the kit's rule diff/tap.22 on the drawn core and the model's testbench in Icarus, draws the core, runs
+`signoff run` on both configurations and prints `signoff/pending`. CI runs it through `.ci/run`.
 The reference at typical, with its core drawn and extracted, is run with
 
     make typical
